@@ -1,0 +1,53 @@
+# espsub build
+
+VLNGGEN_SCRIPT := /usr/local/share/ngspice/scripts/vlnggen
+CONTROL_SOURCES := rtl/espsub_control.sv rtl/espsub_control_cosim.sv
+CONTROL_DIR := build/control
+CONTROL_LIBRARY := $(CONTROL_DIR)/espsub_control_cosim.so
+
+# Keep the caller's compiler flags out of Verilator's make, because gcc 12
+# miscompiles the model under -march=native on some hosts.
+unexport CFLAGS CXXFLAGS CPPFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
+
+.PHONY: all control lint sim test clean
+
+CONFIG := signoff/espsub.toml
+SINE_RUN := build/signoff/espsub.sim.sine/spec/sine/tt
+
+all: control
+
+control: $(CONTROL_LIBRARY)
+
+# Build the d_cosim library
+# vlnggen names its output after the first argument ending in .v and
+# ignores .sv files, so the wrapper is passed through a .v link.
+$(CONTROL_LIBRARY): $(CONTROL_SOURCES) $(VLNGGEN_SCRIPT)
+	rm -rf $(CONTROL_DIR)
+	mkdir -p $(CONTROL_DIR)
+	ln -s ../../rtl/espsub_control_cosim.sv $(CONTROL_DIR)/espsub_control_cosim.v
+	cd $(CONTROL_DIR) && ngspice vlnggen -- --timescale 1ns/1ps \
+		--top-module espsub_control_cosim \
+		../../rtl/espsub_control.sv espsub_control_cosim.v 2>&1 | tee vlnggen.log
+	@test -s $@ || { echo "error: vlnggen did not produce $@"; exit 1; }
+	@if grep -q -- '-march=native' $(CONTROL_DIR)/vlnggen.log; then \
+		echo "error: -march=native in the control build"; rm -f $@; exit 1; fi
+
+# Lint the control
+lint:
+	verilator --lint-only -Wall rtl/espsub_control.sv
+	verilator --lint-only -Wall --timescale 1ns/1ps \
+		--top-module espsub_control_cosim $(CONTROL_SOURCES)
+
+# Run the sine at typical and plot it
+sim: control
+	signoff sim $(CONFIG) sine --corner tt
+	python3 -m espsub.plot $(SINE_RUN)/sine.txt doc/sine_tt.png
+
+# Run the tests, then the whole sign-off, and show what is still open
+test: control
+	python3 -m pytest -q tests
+	signoff run $(CONFIG); status=$$?; \
+		echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,124 @@
+Design notes
+============
+
+Each failure met while the converter was built is kept here with its cause and its fix. Figures
+name the bench, corner and view that gave them. Every view so far is the schematic.
+
+Comparator slice
+----------------
+
+Systematic offset from the SR hold
+   The offset bench at tt gave +1.12 mV with no mismatch, and 30 seeds had a mean of +1.8 mV.
+   The NAND hold gates loaded the two latch outputs unequally, and the difference depended on the
+   stored state. Each latch output now drives an equal inverter and the hold is a NOR pair behind
+   them. The offset bench then gave +2.4 uV and, after later changes, -9.8 uV (offset, tt).
+
+Tail mirror ratio off by a quarter
+   A tail of one 8 um device against the 2 um bias reference carried 50 uA instead of 40 uA at tt,
+   and the injection sources were off the other way. Narrow devices in this kit have a different
+   threshold, so a width ratio is no current ratio. The tail is now five fingers and each
+   injection source two fingers of the reference device itself.
+
+Tail out of saturation at ss_cold
+   The first sizes left 0.07 V across the tail at ss_cold (1.08 V, -40 C) in autozero, because
+   the input common mode equals the output common mode, which sits a load VGS below vdd. Wider,
+   longer loads (4 um by 0.5 um at about 0.6 uA a square) raised it to 0.19 V with a 10 uA
+   reference, and the bias gives only 6 uA there, which helps. The output common mode is then
+   0.9 V at ff_hot, at the top of its window. This is a hand run of one stage, not yet a bench.
+
+Stage gain below the budget
+   The loop bench gives A1 = 4.6 and A2 = 4.2, and the offset bench alpha = 0.70 and
+   beta2 = 0.76 (both tt). The product, 8.5 from the array input to the latch, is about half of
+   the budget's 15. The pair's output conductance (33 uS against a 60 uS load) costs a fifth of
+   each stage's gain, and the gate of the 8 um first-stage pair, with its Miller part, takes
+   alpha below 0.73. This is the main reason the offset row is missed, and the next change is a
+   longer pair and a larger coupling capacitor.
+
+Preset decode
+   The first slice decoded the preset with an AND gate for each bit and polarity, 42 transistors
+   a slice, which made the converter's run 20% slower. The preset is static, so each group now
+   reaches vr1 or vr2 through a static select, twice as wide as its fine switch because the two
+   are in series. The slice keeps its preset pins and decodes them itself.
+
+Reference, mux and bias
+-----------------------
+
+Mid-range mux gates at ss_cold
+   A 10/20 um gate measured 16 kohm at 0.6 V at ss_cold, where both devices sit at threshold and
+   the NMOS also has body effect. Each gate is now sized for the tap that it passes, and the PMOS
+   wells of taps 3 to 8 are tied to their own tap (2.9 kohm for the same gate). A well junction is
+   forward biased by at most 0.31 V there, which passes negligible current.
+
+Slew of large vr steps
+   vr1n falling to tap 1 took 6.7 ns at ss_cold, limited by the NMOS saturation current at a
+   fixed gate drive. Taps 0 to 2 have wider NMOS and taps 6 to 8 wider PMOS, and the select
+   inverters are stronger (vrsettle, ss_cold: 3.2 ns for the step from code 0 to 7).
+
+String-limited settling
+   Mid-range code steps settle in up to 4.8 ns at ss_cold in hand runs, against 2.8 ns with ideal
+   taps, because the 200 ohm string carries the charge of all four buses. Wider switches made it
+   slower. It still fits in the 6 ns from the select change to the fine strobe. It is open until
+   the string impedance is revisited.
+
+Bias start-up
+   The first start-up device injected from vbp into vbn as a source follower, whose drive faded
+   as vbn rose and left the loop in a slow weak state (1.82 us at ss_cold). It now pulls vbp to
+   vss directly (startup, ss_cold: 1.05 us). The first pull-up drew 1.8 uA and was made weaker.
+
+Bias current over corners
+   The beta multiplier gives 6.1 uA at ss_cold and 15.1 uA at ff_hot against 10 uA at tt
+   (startup bench). This keeps gm roughly constant, as intended, but see the phase driver below.
+
+Phase driver
+------------
+
+Delays that follow the bias current
+   The phase driver's current-starved delays follow the bias current, which moves by -40% and
+   +55% over the corners. At ss_cold the coarse strobe chain runs past the next state edge, so
+   the strobe never fires inside the frame and equalise starts late (phase bench, ss_cold). Even
+   with a flat 10 uA reference the delays are 30% slow at ss_cold, because the small output
+   inverters trip late on a slow ramp. This is open. A delay set by gm (C/gm) or by an rppd and a
+   cap_cmim would track the preamplifiers better than one set by current.
+
+Operating point at ss_cold
+   The phase driver's operating point failed at ss_cold, because subthreshold leakage left inner
+   gate nodes almost floating. Its own bench sets rshunt=1e12. The same option made the whole
+   converter's operating point fail at tt with NaN node voltages, so it is not a global option.
+
+Wide single fingers
+   A single-finger device much wider than 10 um lost drive in the kit model (a 30 um PMOS gave
+   2.75 mA against 5.0 mA as six fingers), so the 500 fF edges stuck at 0.40 ns at ss_cold. The
+   driver inverters are split into fingers of 5 um or less, with a four-stage taper of about 3.5.
+
+Control and co-simulation
+-------------------------
+
+vlnggen and SystemVerilog
+   vlnggen names its output after the first argument that ends in .v and skips .sv files, and
+   exits 0 when it fails. The Makefile passes the wrapper through a .v link and checks that the
+   library exists. Verilator stops on a timescale in one file only, so --timescale 1ns/1ps is
+   passed and the synthesisable file has none.
+
+Reset at time zero
+   The Verilated model starts with every input at 0, so it never sees rst_n fall when rst_n is
+   low from time zero, and the reset takes effect only at the first rising clock edge. Benches
+   hold rst_n low over at least one clock edge.
+
+Simulation
+----------
+
+XSPICE truncation tolerance
+   With the d_cosim instance present, ngspice cuts trtol to 1. Over the first 70 ns of the codes
+   bench at tt this took 146 s of CPU against 82 s with trtol at 7, while stage 2's output in
+   slice 4 agreed within 1 uV and the first code was the same. The configuration sets xtrtol to 7,
+   SPICE's own default, for every run.
+
+Run time of the converter
+   About 1,330 PSP devices are evaluated some 4.7 times a time point. The codes bench at ss_cold
+   took the CPU time given below. KLU failed the operating point of the whole converter, so the
+   default solver is used.
+
+ngspice control language
+   In a .control block, each run opens a new plot, so vectors made before it are gone after it,
+   and '>' in a let is taken as output redirection. Loop state is kept in variables (set) and
+   comparisons use gt, lt and ne.

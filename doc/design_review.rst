@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and
+the plan. They worked concrete cases by hand and reported the faults below, each with its failing
+case. The plan was changed for every one of them. A second reading of the plan added D1 and D2.
+The last column names the run that covers each case, and says which runs are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Code 1 centre at ss_cold. Slice 1 sees +102 mV in the coarse step and -7.8 mV in the fine
+       step. Both stages rail in the coarse step, a railed output recovers at about 0.1 V/ns, and
+       stage 2 still has the coarse sign at the fine strobe, so the code reads 0.
+     - high
+     - An equalising switch across each stage's outputs from 1 ns after the coarse strobe to 1 ns
+       after the vr connect, a clamp across the outputs, the tap mux 0.5 ns ahead of the vr
+       connect, and the fine strobe 5.5 ns after it.
+     - The recovery case of the decision bench (full-scale overdrive, then 3.9 mV of the other
+       sign) runs at every corner; it gives the right fine decision at tt. The codes bench covers
+       codes 1, 7, 39 and 56 with the rest. ss_cold waits for the phase driver fix.
+   * - R2
+     - Code 0 centre at ff_hot. Stage 1 outputs rail to vdd, and the PMOS of the off feedback gate
+       leaks about 0.16 nA a square into the floating top plate, 1.1 LSB over 9 ns.
+     - high
+     - The clamp keeps every output 0.25 V inside vdd, the loads hold the output common mode
+       between 0.5 V and 0.9 V, and the feedback switches are 0.3 um wide and 0.5 um long.
+     - The codes bench at ff_hot, once it passes. The slice case that holds a full-scale coarse
+       overdrive for a whole conversion and the ff, 85 C, 1.08 V crossing are not built yet.
+   * - R3
+     - The offset budget used A/(A-1) for the stored offset and left out the coupling divider, so
+       its 30-seed statistic failed 4 mV in about 65% of draws.
+     - high
+     - Budget 0.95 mV sigma with A/(1+A), a latch pair of four times minimum area, and a coupling
+       capacitor five times stage 2's input.
+     - The offset bench prints A1, A2, beta2 and alpha beside the offset, and the offset row runs
+       30 seeds at every corner. It is not met yet.
+   * - R4
+     - A load at 0.1 uA a square gives a stage gain of about 3.75, not 5, and tail and injection
+       mirrors at unlike drain voltages move the load current.
+     - medium
+     - Loads near 0.5 to 1 uA a square, tail and injection built from fingers of the bias
+       reference, gains taken from the operating point.
+     - The loop bench prints gm, gds and gain of each stage at every corner.
+   * - R5
+     - The decision budget summed to the 4 ns limit, and the bench strobed at a time the
+       converter never used.
+     - medium
+     - The coarse strobe is a phase driver delay of 3 ns after the tap connect, used by the
+       converter and the decision bench alike, and each tail carries 50 uA.
+     - The decision bench drives the slice through the phase driver at ss_cold with res and cap
+       at wcs.
+   * - R6
+     - With 0.4 ns between az1 and az2, stage 1 passes only 46% of a change before az2 opens, so
+       half of az1's injection stays and a moving input is taken 0.3 ns early.
+     - medium
+     - A 2 ns gap, at least three stage 1 time constants, and the sine bench takes the sampling
+       instant at the az2 edge that it measures.
+     - The sine bench measures the az2 edge. The ramp-against-bisection case on the slice is not
+       built yet.
+   * - R7
+     - The CPU plan left out the model's mismatch runs, the model fault's reruns and the
+       bisection count, so CI would run past its time.
+     - medium
+     - The model takes the offset sigma from one operating point run, the model fault changes a
+       value that a short block run reads, and every bench prints its CPU time.
+     - Every bench prints cpu_s. The codes bench at ss_cold is timed in the design notes.
+   * - R8
+     - d_cosim adds its own 1 ns on top of the bridges, so the tap select moves 1.2 ns after the
+       state edge.
+     - low
+     - The d_cosim instance and every bridge set delay, rise and fall to 100 ps.
+     - The sine bench prints the tap select's delay from the clock edge.
+   * - D1
+     - The previous code is 0 and the input is near code 60. The control's routed clock-to-select
+       delay at slow, 1.08 V is 1 to 2 ns, so the mux can move seven taps after an equaliser that
+       is timed from the clock has opened.
+     - high
+     - Every phase driver edge is timed from the control's own state outputs, which leave the
+       same register bank as the selects, so a slow control shifts the whole frame and the vr
+       connect always follows the select. The fine decision must still finish before the next
+       clock edge, which holds for a control delay under about 2.5 ns at tt.
+     - Codes at tt with the control delay set to the routed slow-corner value waits for the flow,
+       and so does the flow's clock-to-select constraint.
+   * - D2
+     - rst_n rises close to a clock edge with normal skew between the I and Q macros. One leaves
+       reset an edge before the other, and their valid strobes never coincide again.
+     - medium
+     - rst_n must be released synchronously to clk, with the setup and hold of the control's
+       registers, as the port table states. A synchroniser in each macro would not cure it.
+     - The logic bench with two instances and coincident valid, and the flow's constraint on
+       rst_n, are not built yet.

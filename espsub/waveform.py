@@ -1,0 +1,95 @@
+"""Waveform tables written by ngspice's wrdata, and the converter's outputs decoded from them."""
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+BITS = 6
+CODES = 2 ** BITS
+
+
+class MeasurementError(Exception):
+    """The run's output cannot give the figure."""
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no waveform")
+    names = lines[0].split()
+    try:
+        values = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number ({error})") from None
+    if values.ndim != 2 or values.shape[1] != len(names) or names[0] != "time":
+        raise MeasurementError(f"{path}: {len(names)} names in the header do not fit the rows")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: times must rise and every value must be finite")
+    return {name: values[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasurementError(f"the table has no column {name} (only {', '.join(table)})")
+    return table[name]
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which the waveform crosses the level in one direction, linearly interpolated."""
+    above = value >= level
+    starts = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - value[starts]) / (value[starts + 1] - value[starts])
+    return time[starts] + fraction * (time[starts + 1] - time[starts])
+
+
+def conversions(table, vdd):
+    """(sampling instant, code) of each conversion: the code is read in the middle of its valid pulse,
+    and the input was taken at the last falling edge of az2 before valid rose."""
+    time = column(table, "time")
+    half = vdd / 2
+    rises = crossings(time, column(table, "v(valid)"), half, rising=True)
+    falls = crossings(time, column(table, "v(valid)"), half, rising=False)
+    samples = crossings(time, column(table, "v(xdut.az2)"), half, rising=False)
+    bits = [column(table, f"v(code{bit})") for bit in range(BITS)]
+    found = []
+    for rise in rises:
+        after = falls[falls > rise]
+        before = samples[samples < rise]
+        if not len(after) or not len(before):
+            continue
+        middle = (rise + after[0]) / 2
+        code = sum(int(np.interp(middle, time, bits[bit]) > half) << bit for bit in range(BITS))
+        found.append((before[-1], code))
+    return found
+
+
+def ideal_code(vin, vrefp, vrefn):
+    """Code of an ideal 6-bit quantiser over 2 (vrefp - vrefn) differential full scale."""
+    lsb = 2 * (vrefp - vrefn) / CODES
+    return int(min(CODES - 1, max(0, math.floor(vin / lsb + CODES / 2))))
+
+
+def input_at(table, instant):
+    return float(np.interp(instant, column(table, "time"), column(table, "v(signal)")))
+
+
+def corner_values():
+    """Supply and references of the run, from the environment signoff sets."""
+    try:
+        return tuple(float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREFP", "SIGNOFF_VREFN"))
+    except KeyError as error:
+        raise MeasurementError(f"{error.args[0]} is not set") from None
+    except ValueError as error:
+        raise MeasurementError(f"unreadable corner value ({error})") from None
+
+
+def run_folder():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(os.environ["SIGNOFF_DIR"])

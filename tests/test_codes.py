@@ -1,0 +1,79 @@
+"""Decoding and wrong-code count of the code-centre bench."""
+
+import pytest
+
+from conftest import VDD, frames_table, write_table
+from espsub.codes import wrong_codes
+from espsub.waveform import MeasurementError, conversions, ideal_code, read_table
+
+VREFP, VREFN = 0.85, 0.35
+
+
+def test_every_code_right(centres):
+    table = frames_table(centres, range(64))
+    assert wrong_codes(table, VDD, VREFP, VREFN) == []
+
+
+def test_each_wrong_code_counted(centres):
+    codes = list(range(64))
+    codes[1], codes[39] = 0, 41
+    wrong = wrong_codes(frames_table(centres, codes), VDD, VREFP, VREFN)
+    assert [(index, got) for index, _, got, _ in wrong] == [(1, 0), (39, 41)]
+
+
+def test_bit_order(centres):
+    # Code 1 read as 32 would mean a swapped bit order.
+    found = conversions(frames_table(centres[:3], [1, 32, 6]), VDD)
+    assert [code for _, code in found] == [1, 32, 6]
+
+
+def test_sampling_instant_is_az2_falling_edge(centres):
+    table = frames_table(centres[:2], [0, 1])
+    instants = [instant for instant, _ in conversions(table, VDD)]
+    assert instants[0] == pytest.approx(2e-8 + 2e-8 + 2.3e-9, abs=0.1e-9)
+    assert instants[1] - instants[0] == pytest.approx(4e-8, abs=0.1e-9)
+
+
+def test_ideal_code_edges():
+    lsb = 1.0 / 64
+    assert ideal_code(-0.5 + 0.5 * lsb, VREFP, VREFN) == 0
+    assert ideal_code(0.0 + 0.01 * lsb, VREFP, VREFN) == 32
+    assert ideal_code(-0.01 * lsb, VREFP, VREFN) == 31
+    assert ideal_code(0.7, VREFP, VREFN) == 63
+    assert ideal_code(-0.7, VREFP, VREFN) == 0
+    # Twice the references, twice the LSB.
+    assert ideal_code(0.25, 1.1, 0.1) == 40
+
+
+def test_inputs_off_centre_fail(centres):
+    shifted = [vin + 1.0 / 64 for vin in centres]
+    with pytest.raises(MeasurementError):
+        wrong_codes(frames_table(shifted, range(64)), VDD, VREFP, VREFN)
+
+
+def test_too_few_conversions_fail(centres):
+    with pytest.raises(MeasurementError):
+        wrong_codes(frames_table(centres[:63], range(63)), VDD, VREFP, VREFN)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "codes.txt")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasurementError):
+        read_table("tests/cases/garbled_table.txt")
+
+
+def test_file_round_trip(tmp_path, centres):
+    path = tmp_path / "codes.txt"
+    write_table(path, frames_table(centres, range(64)))
+    assert wrong_codes(read_table(path), VDD, VREFP, VREFN) == []
+
+
+def test_missing_column_fails(centres):
+    table = frames_table(centres, range(64))
+    del table["v(code3)"]
+    with pytest.raises(MeasurementError):
+        wrong_codes(table, VDD, VREFP, VREFN)

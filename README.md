@@ -1,0 +1,126 @@
+# espsub
+
+espsub is a 6-bit, 25 MS/s, fully differential two-step subranging ADC for the I or Q baseband of a
+narrowband receiver, on IHP SG13G2 with sg13_lv devices (1.08 V to 1.32 V, -40 C to 85 C). One
+rppd resistor string gives both the coarse thresholds and the fine range. Seven comparator slices,
+each with its own pair of 3-bit cap_cmim arrays, make the coarse decision on the sampled charge,
+then are preset between the two taps of the selected segment, so that the fine step is a flash
+too. There is no op-amp and no separate sample-and-hold. The technique follows J. Doernberg,
+P. R. Gray and D. A. Hodges, "A 10-bit 5-Msample/s CMOS Two-step Flash ADC", IEEE Journal of
+Solid-State Circuits, April 1989, sections IV to VI, scaled to a 3+3 split.
+
+```
+ vinp, vinn ──────────────┬──────────────────────────────┐
+                          │                              │
+ vrefp ──┐          ┌─────┴──────┐   ┌──────────────┐    │
+         │  taps    │ slice 1    │   │              │    │
+      ladder ──────►│  ...       ├──►│ control      ├──► code[5:0], valid
+         │ tap 1-7  │ slice 7    │dout (d_cosim)    │
+ vrefn ──┘    │     └─────▲──────┘   └──┬───┬───────┘
+              │           │ vr1, vr2    │   │ track, phase1, phase2
+              └──► tap_mux┘◄── sel[7:0] ┘   ▼
+                                         phase_driver ◄── clk       bias ──► vbn, vbp
+```
+
+Each slice holds two arrays (4C, 2C, C and a terminating C of 10 fF units), two capacitively
+coupled preamplifiers with diode loads and PMOS current injection, a regenerative latch and an SR
+hold. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k.
+
+## Results
+
+Every figure below is from the transistor schematic; no layout is drawn yet. The run that made
+each figure is named beside it.
+
+| Figure | Specification | Result | Run |
+|---|---|---|---|
+| Codes at code centres, 64 conversions | every code in order | RESULT_CODES | codes, tt, schematic |
+| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | RESULT_SINE | sine, tt, schematic |
+| Power, supply and string | 5 mW or less | RESULT_POWER | sine, tt, schematic |
+| Tap select delay from the clock edge | | RESULT_SELECT | sine, tt, schematic |
+| Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 3.50 ns at tt; not measured at ss_cold | decision, tt, schematic |
+| Recovery from full-scale overdrive | right fine decision | both signs right at tt | decision, tt, schematic |
+| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | about 9 mV at tt | offset, tt, schematic, 23 of 30 seeds |
+| Autozero loop phase margin | 60 deg or more | 80.8 deg | loop, tt, schematic |
+| Bias start-up | 2 us or less | 1.08 us (tt), 1.05 us (ss_cold), 1.09 us (ff_hot) | startup, schematic |
+
+The binding rows that are not met yet, and every part of the specification that is not built yet,
+are listed with their reasons in `signoff/pending`. CI prints that list after each run.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | input | analog input, 1.0 Vpp differential around 0.6 V, from a 200 ohm source |
+| vrefp, vrefn | input | string ends, 0.85 V and 0.35 V |
+| clk | input | 100 MHz clock |
+| rst_n | input | active-low reset, asserted asynchronously; it must be released synchronously to clk, meeting the setup and hold of the control's registers, so that the I and Q macros leave reset on the same edge |
+| code[5:0] | output | output code, offset binary, held from one valid to the next |
+| valid | output | data-valid strobe, high for one clock in four |
+| vdd, vss | supply | 1.08 V to 1.32 V |
+
+## Conversion frame
+
+A conversion takes four clocks. The control advances its state on each rising edge of clk, and the
+phase driver times every edge inside a state from the control's own state outputs. The selects
+leave the same register bank as those outputs, so a slower control shifts the whole frame and the
+vr connect still follows the tap select.
+
+| State | Arrays | Preamplifiers | Latch |
+|---|---|---|---|
+| 3 and 0 | track the input | autozero | reset |
+| 1 | az1 opens, az2 2 ns later (the sampling instant), then the arrays go to their taps | amplify, then equalised from 1 ns after the coarse strobe | coarse strobe 3 ns after the tap connect |
+| 2 | the tap mux moves, then the arrays go to vr1 and vr2 by preset | equalised until 1 ns after the vr connect | fine strobe 5.5 ns after the vr connect |
+| 3 | track again | autozero | reset; code = 8c + f and valid are output |
+
+## Views
+
+| View | Files | Comment |
+|---|---|---|
+| Schematic | `spice/*.spice` | one block a file, hand-written SPICE with the reason for each size |
+| Control | `rtl/espsub_control.sv` | synthesisable SystemVerilog |
+| Co-simulation | `rtl/espsub_control_cosim.sv`, `spice/control_cosim.spice` | the control in ngspice through d_cosim and Verilator |
+| Benches | `benches/*.sp` | plain ngspice decks |
+| Measurements | `espsub/` | decoding, wrong codes, worst error and power, with tests in `tests/` |
+| Sign-off | `signoff/espsub.toml` | benches, cells and options; the limits are locked in `signoff/espsub.limits.toml` |
+
+## Benches
+
+| Bench | Purpose | CPU time of one run |
+|---|---|---|
+| codes | 64 conversions of the whole converter at code centres | RESULT_CPU_CODES |
+| sine | 64 conversions of a -1 dBFS sine near 4.9 MHz through 200 ohm; worst error, power, tap select delay | RESULT_CPU_SINE |
+| offset | slice, phase driver and bias; bisection of the input that flips the latch after autozero, with A1, A2, beta2 and alpha | 81 s (tt) |
+| decision | slice, phase driver and bias; 3.9 mV of both signs after autozero, and the overdrive recovery case | 44 s (tt) |
+| loop | each preamplifier's autozero loop opened at its feedback switch, with its real loads | 1 s (tt) |
+| startup | bias with its loads from 0 V and a 1 us supply ramp | 2 s to 3 s |
+| phase | phase driver timing into estimated loads (design bench) | 23 s (tt) |
+| vrsettle | string and tap mux settling for the code 0 to 7 step (design bench) | 8 s (tt) |
+| control | the control alone through d_cosim (design bench) | under 1 s |
+
+Every bench prints its own CPU time as cpu_s.
+
+## Using it
+
+You need the tools below on the machine. `.ci/run` installs the Debian and Python packages, and
+expects the others where this machine has them.
+
+- signoff, the project's sign-off command. It judges every row of the specification. Only its
+  last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every failure is on the pending list.
+- ngspice 45 with XSPICE and its vlnggen script, and Verilator.
+- The IHP SG13G2 PDK under `$PDK_ROOT`.
+- Python 3 with numpy and pytest, and matplotlib for `make sim`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the Verilated control library for d_cosim |
+| `make sim` | runs the sine bench at typical and writes `doc/sine_tt.png` |
+| `make test` | runs the tests, then `signoff run signoff/espsub.toml` whole, and prints `signoff/pending` |
+
+To run one bench at one corner while you design, use
+`signoff sim signoff/espsub.toml BENCH --corner tt` (or ss_cold, ff_hot). Two runs of the same bench
+share a folder under `build/signoff`, so start them one after the other.
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
+- `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
