@@ -16,11 +16,12 @@ vreflo reflo 0 {vrefn}
 rreflo reflo vrefn 2
 
 * clock with 100 ps edges through 50 ohm
-vclock clocksource 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+* The first rising edge comes half a period in, so no event of the control falls on the initial time point.
+vclock clocksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclock clocksource clk 50
 
 * reset released just after a falling edge
-vreset resetsource 0 pwl(0 0 {2.5*period+0.2n} 0 {2.5*period+0.3n} {vdd})
+vreset resetsource 0 pwl(0 0 {2*period+0.2n} 0 {2*period+0.3n} {vdd})
 rreset resetsource rst_n 50
 
 * -1 dBFS tone near 4.9 MHz
@@ -42,7 +43,8 @@ ccode4 code4 0 20f
 ccode5 code5 0 20f
 cvalid valid 0 20f
 
-.tran 20p {259.5/fclk} 0 0.2n
+* A 50 ps step limit keeps the latch regeneration and the control's events from stalling the solver.
+.tran 20p {259/fclk} 0 0.05n
 
 .control
 set wr_singlescale

@@ -113,10 +113,26 @@ XSPICE truncation tolerance
    slice 4 agreed within 1 uV and the first code was the same. The configuration sets xtrtol to 7,
    SPICE's own default, for every run.
 
+Solver stalls in the converter
+   The codes bench stopped with 'timestep too small' (cause unrecorded) at the fine strobe of
+   frame 5 with gear integration and at a coarse strobe with reltol 1e-3, and the sine bench
+   stopped at 1.06 us with trapezoidal integration, each with a 200 ps step limit. Every stop fell
+   at a strobe edge, where seven latches regenerate at once. A cshunt of 10 aF on every node and a
+   reltol of 5e-5 each stopped it at the first time point, and rshunt gave NaN node voltages in
+   the operating point. A 50 ps step limit carried the same stretch through at about the same CPU
+   time, and the clock's first rising edge was moved half a period in, so that no control event
+   falls on the initial time point. This is a workaround of the solver, not a change of the
+   circuit.
+
+Offset bench stalls near the threshold
+   In the offset bisection 2 of 30 seeds stopped with 'timestep too small' (trouble with node vdd)
+   when the input lay within about 40 uV of the threshold, while the latch was close to
+   metastable. The same deck with a 10 mohm supply, a 1 nF decoupling capacitor or trapezoidal
+   integration went through, so the stall is numerical and comes and goes with small changes.
+
 Run time of the converter
-   About 1,330 PSP devices are evaluated some 4.7 times a time point. The codes bench at ss_cold
-   took the CPU time given below. KLU failed the operating point of the whole converter, so the
-   default solver is used.
+   About 1,330 PSP devices are evaluated some 4.7 times a time point. KLU failed the operating
+   point of the whole converter, so the default solver is used.
 
 ngspice control language
    In a .control block, each run opens a new plot, so vectors made before it are gone after it,

@@ -1,8 +1,6 @@
 """Wrong codes of the code-centre bench: conversion i must return code i."""
 
-import sys
-
-from .waveform import CODES, MeasurementError, conversions, corner_values, ideal_code, input_at, read_table, run_folder
+from .waveform import CODES, MeasurementError, conversions, ideal_code, input_at, run_post
 
 
 def wrong_codes(table, vdd, vrefp, vrefn):
@@ -20,11 +18,8 @@ def wrong_codes(table, vdd, vrefp, vrefn):
     return wrong
 
 
-def main():
-    vdd, vrefp, vrefn = corner_values()
-    path = run_folder() / "codes.txt"
-    print(f"reading {path}")
-    wrong = wrong_codes(read_table(path), vdd, vrefp, vrefn)
+def report(table, vdd, vrefp, vrefn):
+    wrong = wrong_codes(table, vdd, vrefp, vrefn)
     for index, expected, got, vin in wrong:
         print(f"wrong code: conversion {index} at {vin * 1e3:.2f} mV gave {got}, not {expected}")
     print(f"conversions = {CODES}")
@@ -32,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("codes.txt", report)

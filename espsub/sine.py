@@ -1,10 +1,8 @@
 """Worst code error, power and tap-select delay of the sine bench."""
 
-import sys
-
 import numpy as np
 
-from .waveform import BITS, MeasurementError, column, conversions, corner_values, crossings, ideal_code, input_at, read_table, run_folder
+from .waveform import BITS, MeasurementError, column, conversions, crossings, ideal_code, input_at, run_post
 
 CONVERSIONS = 64
 SUPPLIES = ("supply", "refhi", "reflo")
@@ -50,11 +48,7 @@ def select_delay(table, vdd):
     return max(delays)
 
 
-def main():
-    vdd, vrefp, vrefn = corner_values()
-    path = run_folder() / "sine.txt"
-    print(f"reading {path}")
-    table = read_table(path)
+def report(table, vdd, vrefp, vrefn):
     error, instant, code = worst_error(table, vdd, vrefp, vrefn)
     print(f"worst conversion: code {code} for {input_at(table, instant) * 1e3:.2f} mV sampled at {instant * 1e9:.3f} ns")
     print(f"worst_error_lsb = {error}")
@@ -63,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("sine.txt", report)

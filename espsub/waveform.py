@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -93,3 +94,15 @@ def run_folder():
     if "SIGNOFF_DIR" not in os.environ:
         raise MeasurementError("SIGNOFF_DIR is not set")
     return Path(os.environ["SIGNOFF_DIR"])
+
+
+def run_post(table_name, report):
+    """Read the run's table and corner, print the report's figures, and exit 1 on any measurement error."""
+    try:
+        vdd, vrefp, vrefn = corner_values()
+        path = run_folder() / table_name
+        print(f"reading {path}")
+        report(read_table(path), vdd, vrefp, vrefn)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

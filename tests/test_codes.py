@@ -77,3 +77,33 @@ def test_missing_column_fails(centres):
     del table["v(code3)"]
     with pytest.raises(MeasurementError):
         wrong_codes(table, VDD, VREFP, VREFN)
+
+
+def test_post_fails_without_its_run(monkeypatch, tmp_path):
+    from espsub.codes import report
+    from espsub.waveform import run_post
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VREFP", "0.85")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.35")
+    with pytest.raises(SystemExit) as stop:
+        run_post("codes.txt", report)
+    assert stop.value.code == 1
+
+
+def test_post_prints_the_figures(monkeypatch, tmp_path, centres, capsys):
+    from espsub.codes import report
+    from espsub.waveform import run_post
+
+    codes = list(range(64))
+    codes[7] = 8
+    write_table(tmp_path / "codes.txt", frames_table(centres, codes))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VREFP", "0.85")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.35")
+    run_post("codes.txt", report)
+    printed = capsys.readouterr().out
+    assert "wrong_codes = 1" in printed
+    assert "conversion 7" in printed

@@ -24,7 +24,9 @@ Solid-State Circuits, April 1989, sections IV to VI, scaled to a 3+3 split.
 
 Each slice holds two arrays (4C, 2C, C and a terminating C of 10 fF units), two capacitively
 coupled preamplifiers with diode loads and PMOS current injection, a regenerative latch and an SR
-hold. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k.
+hold. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k, wired
+at its preset pins and decoded inside the slice into a static choice of vr1 or vr2 for each group
+of its arrays. The control's fine state (phase2) then connects the groups to those references.
 
 ## Results
 
