@@ -22,10 +22,10 @@ xarrayp first_inn input input input input on off off on off on
 + off on off on off on vdd 0 cap_array
 xarrayn first_inp input input input input on off off on off on
 + off on off on off on vdd 0 cap_array
-xfirst first_inp first_inn first_outp first_outn off on off on vbn vbp vdd 0 preamp wpair=8u lpair=0.15u
-xcouplep first_secondp first_outp cap_cmim w=5.77u l=5.77u
-xcouplen first_secondn first_outn cap_cmim w=5.77u l=5.77u
-xfirstload first_secondp first_secondn first_loadp first_loadn on off off on vbn vbp vdd 0 preamp wpair=4u lpair=0.15u
+xfirst first_inp first_inn first_outp first_outn off on off on vbn vbp vdd 0 preamp wpair=8u lpair=0.15u size=3
+xcouplep first_secondp first_outp cap_cmim w=4.08u l=4.08u
+xcouplen first_secondn first_outn cap_cmim w=4.08u l=4.08u
+xfirstload first_secondp first_secondn first_loadp first_loadn on off off on vbn vbp vdd 0 preamp wpair=4u lpair=0.15u wswitch=1u lswitch=0.13u
 
 * stage 1 feedback copies and the input copies they see
 xfirstfbpn first_retp on first_outn 0 sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -49,20 +49,20 @@ vfirstp first_stimp 0 dc 0 ac 0.5
 vfirstn first_stimn 0 dc 0 ac 0.5 180
 
 * stage 2, driven through its coupling capacitors from a stage 1 in autozero, into the latch
-xdrive drive_inp drive_inn drive_outp drive_outn on off off on vbn vbp vdd 0 preamp wpair=8u lpair=0.15u
-xcouple2p second_inp drive_outp cap_cmim w=5.77u l=5.77u
-xcouple2n second_inn drive_outn cap_cmim w=5.77u l=5.77u
-xsecond second_inp second_inn second_outp second_outn off on off on vbn vbp vdd 0 preamp wpair=4u lpair=0.15u
+xdrive drive_inp drive_inn drive_outp drive_outn on off off on vbn vbp vdd 0 preamp wpair=8u lpair=0.15u size=3
+xcouple2p second_inp drive_outp cap_cmim w=4.08u l=4.08u
+xcouple2n second_inn drive_outn cap_cmim w=4.08u l=4.08u
+xsecond second_inp second_inn second_outp second_outn off on off on vbn vbp vdd 0 preamp wpair=4u lpair=0.15u wswitch=1u lswitch=0.13u
 xlatch second_outp second_outn off second_dout vdd 0 latch
 csecondout second_dout 0 20f
 
 * stage 2 feedback copies and the input copies they see
-xsecondfbpn second_retp on second_outn 0 sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsecondfbpp second_retp off second_outn vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsecondfbnn second_retn on second_outp 0 sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsecondfbnp second_retn off second_outp vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcopycouplep second_retp drive_outp cap_cmim w=5.77u l=5.77u
-xcopycouplen second_retn drive_outn cap_cmim w=5.77u l=5.77u
+xsecondfbpn second_retp on second_outn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsecondfbpp second_retp off second_outn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsecondfbnn second_retn on second_outp 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsecondfbnp second_retn off second_outp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopycouplep second_retp drive_outp cap_cmim w=4.08u l=4.08u
+xcopycouplen second_retn drive_outn cap_cmim w=4.08u l=4.08u
 xcopygate2p second_copytail second_retp second_copytail 0 sg13_lv_nmos w=4u l=0.15u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcopygate2n second_copytail second_retn second_copytail 0 sg13_lv_nmos w=4u l=0.15u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vcopytail2 second_copytail 0 0.3

@@ -27,12 +27,26 @@ Tail out of saturation at ss_cold
    0.9 V at ff_hot, at the top of its window. This is a hand run of one stage, not yet a bench.
 
 Stage gain below the budget
-   The loop bench gives A1 = 4.6 and A2 = 4.2, and the offset bench alpha = 0.70 and
-   beta2 = 0.76 (both tt). The product, 8.5 from the array input to the latch, is about half of
-   the budget's 15. The pair's output conductance (33 uS against a 60 uS load) costs a fifth of
-   each stage's gain, and the gate of the 8 um first-stage pair, with its Miller part, takes
-   alpha below 0.73. This is the main reason the offset row is missed, and the next change is a
-   longer pair and a larger coupling capacitor.
+   With the first sizes the loop bench gave A1 = 4.6 and A2 = 4.2, and the offset bench
+   alpha = 0.70 and beta2 = 0.76 (both tt). The product, 8.5 from the array input to the latch,
+   is about half of the budget's 15. The pair's output conductance (33 uS against a 60 uS load)
+   costs a fifth of each stage's gain, and the gate of the 8 um first-stage pair, with its Miller
+   part, takes alpha below 0.73. The faster first stage below lowered A1 to 3.7 and the smaller
+   coupling capacitor lowered beta2 to 0.59, so the product is now 6.1 (offset, tt). This is the
+   main reason the offset row is missed.
+
+Input taken 1.4 ns before the az2 edge
+   The sine bench at tt gave a worst error of 2 LSB (sine, tt, schematic, gear and trapezoidal
+   alike). Fitting a delay to its 64 conversions put the effective sampling instant 1.4 ns before
+   the measured az2 edge. Between the az1 and az2 edges, stage 1 must carry each input change
+   through its output pole, loaded by the 50 fF coupling capacitors, and stage 2's autozero loop
+   must store it through its long, narrow feedback switches. Both were slow. Stage 1 now runs at
+   three times stage 2's current, the coupling capacitors are 25 fF and stage 2's feedback
+   switches are 1 um by 0.13 um. A ramp of 13.7 mV/ns on one slice (a hand run with ideal
+   phases, bisection of the ramp's crossing time at tt) then gives a lag of 0.66 ns, against
+   1.35 ns before. Narrower stage 2 switches (0.3/0.5 um and 0.5/0.25 um) left the loop bench
+   below 60 degrees at ss_cold with the smaller coupling capacitor. The wider switch leaks more
+   into stage 2's floating input at ff_hot, which the held-charge case has yet to check.
 
 Preset decode
    The first slice decoded the preset with an AND gate for each bit and polarity, 42 transistors

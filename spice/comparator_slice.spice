@@ -27,14 +27,18 @@ ctopn topn vss 3f
 
 * first stage, crossed so that a positive input difference raises first1p
 * A pair of 8u x 0.15u keeps the gate near 20 fF, so the attenuation stays near 0.7.
-xstage1 topn topp first1p first1n az1 az1_b equalise equalise_b vbn vbp vdd vss preamp wpair=8u lpair=0.15u
+* Three times the current of stage 2 keeps the output pole fast with the coupling capacitors as load,
+* so that the input taken at the az2 edge lags by about 0.7 ns, not 1.4 ns.
+xstage1 topn topp first1p first1n az1 az1_b equalise equalise_b vbn vbp vdd vss preamp wpair=8u lpair=0.15u size=3
 
-* coupling, five times the second stage input
-xcouplep second2p first1p cap_cmim w=5.77u l=5.77u
-xcouplen second2n first1n cap_cmim w=5.77u l=5.77u
+* coupling, 25 fF, about three times the second stage input
+xcouplep second2p first1p cap_cmim w=4.08u l=4.08u
+xcouplen second2n first1n cap_cmim w=4.08u l=4.08u
 
-* second stage, small input so the coupling divider stays above 0.83
-xstage2 second2p second2n out2p out2n az2 az2_b equalise equalise_b vbn vbp vdd vss preamp wpair=4u lpair=0.15u
+* second stage, small input for the coupling divider
+* Its feedback switches are wide and short, so its autozero loop follows stage 1 between the az1 and az2
+* edges and keeps 60 degrees of margin at ss_cold with the 25 fF coupling.
+xstage2 second2p second2n out2p out2n az2 az2_b equalise equalise_b vbn vbp vdd vss preamp wpair=4u lpair=0.15u wswitch=1u lswitch=0.13u
 
 * latch
 xlatch out2p out2n strobe dout vdd vss latch
