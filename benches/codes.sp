@@ -25,10 +25,14 @@ vreset resetsource 0 pwl(0 0 {2*period+0.2n} 0 {2*period+0.3n} {vdd})
 rreset resetsource rst_n 50
 
 * one code centre a frame, each change a 1 ns ramp while the arrays track
+* The steps are a pulsed current integrated on a capacitor, because a B-source staircase with floor()
+* stalled the solver at the first time point.
 .param start={5.5/fclk+1n}
-.func stepindex(t) {max(0, floor((t-start)/frame))}
-.func stepramp(t) {min(1, max(0, (t-start-frame*stepindex(t))/edge))}
-bsignal signal 0 v=lsb*(min(63, stepindex(time)+stepramp(time)) + 0.5 - 32)
+istep 0 stair pulse(0 {lsb*1p/edge} {start} 1p 1p {edge-1p} {frame})
+cstair stair 0 1p
+rstair stair 0 1e12
+vbase base 0 {0.5*lsb-0.5}
+esignal signal base stair 0 1
 bsourcep sourcep 0 v=vcm + v(signal)/2
 bsourcen sourcen 0 v=vcm - v(signal)/2
 rsourcep sourcep vinp 200

@@ -24,8 +24,9 @@ The last column names the run that covers each case, and says which runs are not
        after the vr connect, a clamp across the outputs, the tap mux 0.5 ns ahead of the vr
        connect, and the fine strobe 5.5 ns after it.
      - The recovery case of the decision bench (full-scale overdrive, then 3.9 mV of the other
-       sign) runs at every corner; it gives the right fine decision at tt. The codes bench covers
-       codes 1, 7, 39 and 56 with the rest. ss_cold waits for the phase driver fix.
+       sign) runs with the decision row at ss_cold. At tt it gives the right fine decision for
+       both signs (decision, tt, schematic). The codes bench covers codes 1, 7, 39 and 56 with the
+       rest. ss_cold waits for the phase driver fix.
    * - R2
      - Code 0 centre at ff_hot. Stage 1 outputs rail to vdd, and the PMOS of the off feedback gate
        leaks about 0.16 nA a square into the floating top plate, 1.1 LSB over 9 ns.
@@ -63,8 +64,10 @@ The last column names the run that covers each case, and says which runs are not
      - medium
      - A 2 ns gap, at least three stage 1 time constants, and the sine bench takes the sampling
        instant at the az2 edge that it measures.
-     - The sine bench measures the az2 edge. The ramp-against-bisection case on the slice is not
-       built yet.
+     - The sine bench measures the az2 edge. It found the input taken 1.4 ns early, because
+       stage 1 and stage 2's autozero loop were slow, and the stages were changed (design notes).
+       The ramp-against-bisection case was run by hand on one slice (0.66 ns after the change),
+       and is not a bench yet.
    * - R7
      - The CPU plan left out the model's mismatch runs, the model fault's reruns and the
        bisection count, so CI would run past its time.

@@ -42,7 +42,7 @@ each figure is named beside it.
 | Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 3.52 ns at tt; not measured at ss_cold | decision, tt and ss_cold, schematic |
 | Recovery from full-scale overdrive | right fine decision | both signs right at tt | decision, tt, schematic |
 | Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | about 9 mV at tt | offset, tt, schematic, 23 of 30 seeds |
-| Autozero loop phase margin, worse stage | 60 deg or more | 63.4 deg (ss_cold), 77.9 deg (tt), 83.5 deg (ff_hot) | loop, schematic |
+| Autozero loop phase margin, worse stage | 60 deg or more | 63.4 deg (ss_cold), 85.8 deg (tt), 89.9 deg (ff_hot) | loop, schematic |
 | Bias start-up | 2 us or less | 1.13 us (tt), 1.03 us (ss_cold), 1.15 us (ff_hot) | startup, schematic |
 
 The binding rows that are not met yet, and every part of the specification that is not built yet,
