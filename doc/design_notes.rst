@@ -138,6 +138,13 @@ Solver stalls in the converter
    falls on the initial time point. This is a workaround of the solver, not a change of the
    circuit.
 
+Code-centre staircase at the first time point
+   After the stage change, the codes bench stopped with 'timestep too small' at the initial time
+   point, while the sine bench, with the same converter, ran on. The same deck with a constant
+   input went through, so the input staircase, a B-source built with floor(), was the cause. The
+   staircase is now a pulsed current integrated on a capacitor, and the whole codes bench then
+   ran at tt and ff_hot with every code right.
+
 Offset bench stalls near the threshold
    In the offset bisection 2 of 30 seeds stopped with 'timestep too small' (trouble with node vdd)
    when the input lay within about 40 uV of the threshold, while the latch was close to
@@ -145,7 +152,12 @@ Offset bench stalls near the threshold
    integration went through, so the stall is numerical and comes and goes with small changes.
 
 Run time of the converter
-   About 1,330 PSP devices are evaluated some 4.7 times a time point. KLU failed the operating
+   About 1,330 PSP devices are evaluated some 4.7 times a time point, and the 50 ps step limit
+   gives about 85,000 time points a run. One codes run at ss_cold took 2,884 s of CPU (a run by
+   hand of the design before the stage change, trapezoidal integration, 50 ps step limit, with
+   63 of 64 codes wrong because of the phase driver). With the present design the codes run at
+   ss_cold stops in its operating point after 29 s, and the runs at tt and ff_hot took 3,462 s
+   and 3,251 s, the sine run at tt 3,429 s (one whole signoff run). KLU failed the operating
    point of the whole converter, so the default solver is used.
 
 ngspice control language

@@ -31,22 +31,27 @@ of its arrays. The control's fine state (phase2) then connects the groups to tho
 ## Results
 
 Every figure below is from the transistor schematic; no layout is drawn yet. The run that made
-each figure is named beside it.
+each figure is named beside it, and all come from one whole `signoff run` of the present design,
+but for the decision and recovery figures, which come from `signoff sim` of the decision bench.
 
 | Figure | Specification | Result | Run |
 |---|---|---|---|
-| Codes at code centres, 64 conversions | every code in order | RESULT_CODES | codes, tt, schematic |
-| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | RESULT_SINE | sine, tt, schematic |
-| Power, supply and string | 5 mW or less | RESULT_POWER | sine, tt, schematic |
-| Tap select delay from the clock edge | | RESULT_SELECT | sine, tt, schematic |
+| Codes at code centres, 64 conversions | every code in order | 0 wrong codes at tt and ff_hot; ss_cold does not run | codes, schematic |
+| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | 1 LSB | sine, tt, schematic |
+| Power, supply and string | 5 mW or less | 1.96 mW | sine, tt, schematic |
+| Tap select delay from the clock edge | | 0.33 ns | sine, tt, schematic |
 | Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 3.52 ns at tt; not measured at ss_cold | decision, tt and ss_cold, schematic |
 | Recovery from full-scale overdrive | right fine decision | both signs right at tt | decision, tt, schematic |
-| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | about 9 mV at tt | offset, tt, schematic, 23 of 30 seeds |
+| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | 13 mV at tt | offset, tt, schematic, 30 seeds |
 | Autozero loop phase margin, worse stage | 60 deg or more | 63.4 deg (ss_cold), 85.8 deg (tt), 89.9 deg (ff_hot) | loop, schematic |
-| Bias start-up | 2 us or less | 1.13 us (tt), 1.03 us (ss_cold), 1.15 us (ff_hot) | startup, schematic |
+| Bias start-up | 2 us or less | 1.13 us (tt), 1.04 us (ss_cold), 1.15 us (ff_hot) | startup, schematic |
 
 The binding rows that are not met yet, and every part of the specification that is not built yet,
 are listed with their reasons in `signoff/pending`. CI prints that list after each run.
+
+![Sine bench at tt: input and codes](doc/sine_tt.png)
+
+The plot shows the sine bench at tt on the schematic (`make sim` writes it).
 
 ## Ports
 
@@ -89,9 +94,9 @@ vr connect still follows the tap select.
 
 | Bench | Purpose | CPU time of one run |
 |---|---|---|
-| codes | 64 conversions of the whole converter at code centres | RESULT_CPU_CODES |
-| sine | 64 conversions of a -1 dBFS sine near 4.9 MHz through 200 ohm; worst error, power, tap select delay | RESULT_CPU_SINE |
-| offset | slice, phase driver and bias; bisection of the input that flips the latch after autozero, with A1, A2, beta2 and alpha | 81 s (tt) |
+| codes | 64 conversions of the whole converter at code centres | 58 min (tt), 54 min (ff_hot) |
+| sine | 64 conversions of a -1 dBFS sine near 4.9 MHz through 200 ohm; worst error, power, tap select delay | 57 min (tt) |
+| offset | slice, phase driver and bias; bisection of the input that flips the latch after autozero, with A1, A2, beta2 and alpha | 100 s to 145 s (tt) |
 | decision | slice, phase driver and bias; 3.9 mV of both signs after autozero, and the overdrive recovery case | 44 s (tt) |
 | loop | each preamplifier's autozero loop opened at its feedback switch, with its real loads | 1 s (tt) |
 | startup | bias with its loads from 0 V and a 1 us supply ramp | 2 s to 3 s |
