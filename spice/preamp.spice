@@ -3,6 +3,8 @@
 .subckt preamp inp inn outp outn az az_b equalise equalise_b vbn vbp vdd vss
 + wpair=8u lpair=0.15u size=1 wswitch=0.3u lswitch=0.5u
 
+* Keep size odd: the junction expressions of the tail and loads below are the kit's odd-finger ones.
+
 * input pair
 xpairp outn inp tail vss sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 xpairn outp inn tail vss sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}

@@ -79,30 +79,31 @@ def test_missing_column_fails(centres):
         wrong_codes(table, VDD, VREFP, VREFN)
 
 
-def test_post_fails_without_its_run(monkeypatch, tmp_path):
-    from espsub.codes import report
-    from espsub.waveform import run_post
-
+@pytest.fixture
+def run_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_VREFP", "0.85")
     monkeypatch.setenv("SIGNOFF_VREFN", "0.35")
+    return tmp_path
+
+
+def test_post_fails_without_its_run(run_environment):
+    from espsub.codes import report
+    from espsub.waveform import run_post
+
     with pytest.raises(SystemExit) as stop:
         run_post("codes.txt", report)
     assert stop.value.code == 1
 
 
-def test_post_prints_the_figures(monkeypatch, tmp_path, centres, capsys):
+def test_post_prints_the_figures(run_environment, centres, capsys):
     from espsub.codes import report
     from espsub.waveform import run_post
 
     codes = list(range(64))
     codes[7] = 8
-    write_table(tmp_path / "codes.txt", frames_table(centres, codes))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_VREFP", "0.85")
-    monkeypatch.setenv("SIGNOFF_VREFN", "0.35")
+    write_table(run_environment / "codes.txt", frames_table(centres, codes))
     run_post("codes.txt", report)
     printed = capsys.readouterr().out
     assert "wrong_codes = 1" in printed
