@@ -9,7 +9,7 @@ CONTROL_LIBRARY := $(CONTROL_DIR)/espsub_control_cosim.so
 # miscompiles the model under -march=native on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
 
-.PHONY: all control lint sim test clean
+.PHONY: all control lint sim test crossings clean
 
 CONFIG := signoff/espsub.toml
 SINE_RUN := build/signoff/espsub.sim.sine/spec/sine/tt
@@ -48,6 +48,10 @@ test: control
 	python3 -m pytest -q tests
 	signoff run $(CONFIG); status=$$?; \
 		echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Run each block's shortest bench at the crossing corners, outside CI
+crossings:
+	sh crossings/run.sh
 
 clean:
 	rm -rf build

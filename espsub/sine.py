@@ -1,35 +1,43 @@
-"""Worst code error, power and tap-select delay of the sine bench."""
+"""Worst code error, distance from the code centre, power and tap-select delay of one part of the sine bench."""
 
 import numpy as np
 
-from .waveform import BITS, MeasurementError, column, conversions, crossings, ideal_code, input_at, run_post
+from .waveform import BITS, MeasurementError, column, crossings, ideal_code, input_at, part_conversions, run_post
 
-CONVERSIONS = 64
 SUPPLIES = ("supply", "refhi", "reflo")
 SOURCES = {"supply": "vsupply", "refhi": "vrefhi", "reflo": "vreflo"}
 
 
 def worst_error(table, vdd, vrefp, vrefn):
-    """Largest |code - ideal code| in LSB, over the conversions, and where it was."""
-    found = conversions(table, vdd)
-    if len(found) < CONVERSIONS:
-        raise MeasurementError(f"only {len(found)} conversions were decoded, not {CONVERSIONS}")
-    errors = [(abs(code - ideal_code(input_at(table, instant), vrefp, vrefn)), instant, code) for instant, code in found[:CONVERSIONS]]
+    """Largest |code - ideal code| in LSB over the part's conversions, with its instant and code."""
+    _, found = part_conversions(table, vdd)
+    errors = [(abs(code - ideal_code(input_at(table, instant), vrefp, vrefn)), instant, code) for instant, code in found]
     return max(errors)
 
 
+def worst_distance(table, vdd, vrefp, vrefn):
+    """Largest distance in LSB from the input at a sampling instant to the centre of the code returned.
+    An ideal quantiser gives at most 0.5 inside the full scale."""
+    _, found = part_conversions(table, vdd)
+    lsb = 2 * (vrefp - vrefn) / 2 ** BITS
+    return max(abs(input_at(table, instant) / lsb + 2 ** (BITS - 1) - 0.5 - code) for instant, code in found)
+
+
 def power(table, vdd):
-    """Power in W delivered by the supply and both reference sources, averaged over whole conversions
-    (from the first rising edge of valid to the last)."""
+    """Power in W delivered by the supply and both reference sources, averaged over the part's whole
+    conversions (from the rising edge of valid of the lead-in to that of the last conversion)."""
     time = column(table, "time")
+    lead, found = part_conversions(table, vdd)
     rises = crossings(time, column(table, "v(valid)"), vdd / 2, rising=True)
-    if len(rises) < 2:
-        raise MeasurementError("fewer than two valid pulses, so no whole conversion to average over")
+    rises = rises[rises > lead[0]]
+    if len(rises) < len(found) + 1:
+        raise MeasurementError("valid did not rise once for every conversion of the part, so no whole conversion to average over")
+    start, end = rises[0], rises[len(found)]
     delivered = sum(-column(table, f"v({node})") * column(table, f"i({SOURCES[node]})") for node in SUPPLIES)
-    inside = (time >= rises[0]) & (time <= rises[-1])
-    window = np.concatenate(([rises[0]], time[inside], [rises[-1]]))
+    inside = (time >= start) & (time <= end)
+    window = np.concatenate(([start], time[inside], [end]))
     values = np.interp(window, time, delivered)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(window)) / (rises[-1] - rises[0]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(window)) / (end - start))
 
 
 def select_delay(table, vdd):
@@ -52,6 +60,7 @@ def report(table, vdd, vrefp, vrefn):
     error, instant, code = worst_error(table, vdd, vrefp, vrefn)
     print(f"worst conversion: code {code} for {input_at(table, instant) * 1e3:.2f} mV sampled at {instant * 1e9:.3f} ns")
     print(f"worst_error_lsb = {error}")
+    print(f"worst_distance_lsb = {worst_distance(table, vdd, vrefp, vrefn):.4f}")
     print(f"power_mw = {power(table, vdd) * 1e3:.4f}")
     print(f"tap_select_delay_ns = {select_delay(table, vdd) * 1e9:.4f}")
 

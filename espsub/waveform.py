@@ -9,6 +9,7 @@ import numpy as np
 
 BITS = 6
 CODES = 2 ** BITS
+PART = 8
 
 
 class MeasurementError(Exception):
@@ -68,6 +69,15 @@ def conversions(table, vdd):
         code = sum(int(np.interp(middle, time, bits[bit]) > half) << bit for bit in range(BITS))
         found.append((before[-1], code))
     return found
+
+
+def part_conversions(table, vdd):
+    """The lead-in conversion and the part's own conversions, the last PART + 1 that were decoded.
+    Anything decoded before them came out of reset and is not judged."""
+    found = conversions(table, vdd)
+    if len(found) < PART + 1:
+        raise MeasurementError(f"{len(found)} conversions were decoded, not a lead-in and {PART}")
+    return found[-PART - 1], found[-PART:]
 
 
 def ideal_code(vin, vrefp, vrefn):

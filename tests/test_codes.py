@@ -9,16 +9,40 @@ from espsub.waveform import MeasurementError, conversions, ideal_code, read_tabl
 VREFP, VREFN = 0.85, 0.35
 
 
-def test_every_code_right(centres):
-    table = frames_table(centres, range(64))
-    assert wrong_codes(table, VDD, VREFP, VREFN) == []
+def part_inputs(centres, part):
+    """Lead-in centre and the part's eight centres, as the bench applies them."""
+    lead = 63 if part == 0 else 8 * part - 1
+    return [centres[lead]] + centres[8 * part:8 * part + 8], [lead] + list(range(8 * part, 8 * part + 8))
+
+
+@pytest.mark.parametrize("part", [0, 3, 7])
+def test_every_code_right(centres, part):
+    inputs, codes = part_inputs(centres, part)
+    assert wrong_codes(frames_table(inputs, codes), VDD, VREFP, VREFN) == []
 
 
 def test_each_wrong_code_counted(centres):
-    codes = list(range(64))
-    codes[1], codes[39] = 0, 41
-    wrong = wrong_codes(frames_table(centres, codes), VDD, VREFP, VREFN)
-    assert [(index, got) for index, _, got, _ in wrong] == [(1, 0), (39, 41)]
+    inputs, codes = part_inputs(centres, 4)
+    codes[2], codes[7] = 32, 40
+    wrong = wrong_codes(frames_table(inputs, codes), VDD, VREFP, VREFN)
+    assert [(index, expected, got) for index, expected, got, _ in wrong] == [(1, 33, 32), (6, 38, 40)]
+
+
+def test_wrong_lead_in_is_not_counted(centres):
+    inputs, codes = part_inputs(centres, 0)
+    codes[0] = 12
+    assert wrong_codes(frames_table(inputs, codes), VDD, VREFP, VREFN) == []
+
+
+def test_conversion_out_of_reset_is_skipped(centres):
+    inputs, codes = part_inputs(centres, 2)
+    assert wrong_codes(frames_table([0.0] + inputs, [5] + codes), VDD, VREFP, VREFN) == []
+
+
+def test_lead_in_off_the_part_boundary_fails(centres):
+    inputs, codes = [centres[20]] + centres[21:29], list(range(20, 29))
+    with pytest.raises(MeasurementError):
+        wrong_codes(frames_table(inputs, codes), VDD, VREFP, VREFN)
 
 
 def test_bit_order(centres):
@@ -46,14 +70,16 @@ def test_ideal_code_edges():
 
 
 def test_inputs_off_centre_fail(centres):
-    shifted = [vin + 1.0 / 64 for vin in centres]
+    inputs, codes = part_inputs(centres, 1)
+    inputs[4] += 1.0 / 64
     with pytest.raises(MeasurementError):
-        wrong_codes(frames_table(shifted, range(64)), VDD, VREFP, VREFN)
+        wrong_codes(frames_table(inputs, codes), VDD, VREFP, VREFN)
 
 
 def test_too_few_conversions_fail(centres):
+    inputs, codes = part_inputs(centres, 1)
     with pytest.raises(MeasurementError):
-        wrong_codes(frames_table(centres[:63], range(63)), VDD, VREFP, VREFN)
+        wrong_codes(frames_table(inputs[:8], codes[:8]), VDD, VREFP, VREFN)
 
 
 def test_missing_file_fails(tmp_path):
@@ -68,12 +94,12 @@ def test_garbled_file_fails():
 
 def test_file_round_trip(tmp_path, centres):
     path = tmp_path / "codes.txt"
-    write_table(path, frames_table(centres, range(64)))
+    write_table(path, frames_table(*part_inputs(centres, 5)))
     assert wrong_codes(read_table(path), VDD, VREFP, VREFN) == []
 
 
 def test_missing_column_fails(centres):
-    table = frames_table(centres, range(64))
+    table = frames_table(*part_inputs(centres, 5))
     del table["v(code3)"]
     with pytest.raises(MeasurementError):
         wrong_codes(table, VDD, VREFP, VREFN)
@@ -101,10 +127,11 @@ def test_post_prints_the_figures(run_environment, centres, capsys):
     from espsub.codes import report
     from espsub.waveform import run_post
 
-    codes = list(range(64))
-    codes[7] = 8
-    write_table(run_environment / "codes.txt", frames_table(centres, codes))
+    inputs, codes = part_inputs(centres, 6)
+    codes[8] = 54
+    write_table(run_environment / "codes.txt", frames_table(inputs, codes))
     run_post("codes.txt", report)
     printed = capsys.readouterr().out
     assert "wrong_codes = 1" in printed
-    assert "conversion 7" in printed
+    assert "conversion 7 at" in printed
+    assert "gave 54, not 55" in printed

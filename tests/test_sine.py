@@ -1,10 +1,10 @@
-"""Worst error, power and tap-select delay of the sine bench."""
+"""Worst error, distance from the centre, power and tap-select delay of one sine part."""
 
 import numpy as np
 import pytest
 
-from conftest import VDD, frames_table
-from espsub.sine import power, select_delay, worst_error
+from conftest import FRAME, PERIOD, VDD, frames_table
+from espsub.sine import power, select_delay, worst_distance, worst_error
 from espsub.waveform import MeasurementError
 
 VREFP, VREFN = 0.85, 0.35
@@ -12,7 +12,8 @@ LSB = 1.0 / 64
 
 
 def sine_inputs():
-    return [0.45 * np.sin(2 * np.pi * 0.196 * index) for index in range(64)]
+    """A lead-in and eight conversions of a -1 dBFS tone at 0.196 of the conversion rate."""
+    return [0.45 * np.sin(2 * np.pi * 0.196 * index) for index in range(9)]
 
 
 def ideal(vin):
@@ -29,26 +30,49 @@ def test_ideal_codes_give_zero():
 def test_worst_is_the_largest_in_either_order(first, second):
     inputs = sine_inputs()
     codes = [ideal(vin) for vin in inputs]
-    codes[5] += first if codes[5] < 60 else -first
-    codes[40] += second if codes[40] < 60 else -second
+    codes[2] += first if codes[2] < 60 else -first
+    codes[7] += second if codes[7] < 60 else -second
     error, instant, _ = worst_error(frames_table(inputs, codes), VDD, VREFP, VREFN)
     assert error == 2
-    assert instant == pytest.approx((4 + 4 * (5 if first == 2 else 40)) * 1e-8 + 2.3e-9, abs=0.2e-9)
+    frame = 2 if first == 2 else 7
+    assert instant == pytest.approx(2 * PERIOD + frame * FRAME + 2 * PERIOD + 2.3e-9, abs=0.2e-9)
 
 
 def test_error_below_the_code_counts():
-    inputs = [0.1] * 64
-    codes = [ideal(0.1) - 3] * 64
+    inputs = [0.1] * 9
+    codes = [ideal(0.1) - 3] * 9
     error, _, _ = worst_error(frames_table(inputs, codes), VDD, VREFP, VREFN)
     assert error == 3
 
 
-def supply_table(current, volts=VDD, frames=4):
-    """valid rises every 40 ns; the supply source delivers the given current (negative in ngspice's sign)."""
-    steps = np.arange(0, (frames + 1) * 400)
-    time = steps * 0.1e-9
-    valid = np.where(steps % 400 < 100, VDD, 0.0)
-    table = {"time": time, "v(valid)": valid}
+def test_lead_in_error_is_not_counted():
+    inputs = sine_inputs()
+    codes = [ideal(vin) for vin in inputs]
+    codes[0] = 0
+    error, _, _ = worst_error(frames_table(inputs, codes), VDD, VREFP, VREFN)
+    assert error == 0
+
+
+def test_distance_of_an_ideal_quantiser():
+    inputs = [(code + 0.3) * LSB - 0.5 for code in range(20, 29)]
+    assert worst_distance(frames_table(inputs, range(20, 29)), VDD, VREFP, VREFN) == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_distance_of_a_code_off_by_one(shift):
+    inputs = [(code + 0.3) * LSB - 0.5 for code in range(20, 29)]
+    codes = list(range(20, 29))
+    codes[4] += shift
+    # 0.3 LSB above the floor is 0.2 below the centre, so one code up is 1.2 away and one down 0.8.
+    expected = 1.2 if shift > 0 else 0.8
+    assert worst_distance(frames_table(inputs, codes), VDD, VREFP, VREFN) == pytest.approx(expected, abs=1e-6)
+
+
+def supply_table(current, volts=VDD, conversions=9):
+    """frames_table with the supply and both references; the supply delivers the given current
+    (negative in ngspice's sign)."""
+    table = frames_table([0.0] * conversions, [32] * conversions)
+    time = table["time"]
     for node, source, level in (("supply", "vsupply", volts), ("refhi", "vrefhi", 0.85), ("reflo", "vreflo", 0.35)):
         table[f"v({node})"] = np.full_like(time, level)
         table[f"i({source})"] = np.zeros_like(time)
@@ -61,9 +85,15 @@ def test_power_of_a_constant_current():
 
 
 def test_power_averages_whole_conversions():
-    # A pulse of 2 mA for 10 ns in every 40 ns frame averages to 0.5 mA, or 0.6 mW.
+    # A pulse of 2 mA for one clock in every 40 ns frame averages to 0.5 mA, or 0.6 mW.
     table = supply_table(lambda time: np.where(np.round(time / 0.1e-9) % 400 < 100, 2e-3, 0.0))
     assert power(table, VDD) == pytest.approx(0.6e-3, rel=0.02)
+
+
+def test_power_leaves_out_the_start():
+    # 10 mA before the lead-in's valid pulse must not count.
+    table = supply_table(lambda time: np.where(time < 2 * PERIOD + 4 * PERIOD, 10e-3, 1e-3))
+    assert power(table, VDD) == pytest.approx(1.2e-3, rel=1e-3)
 
 
 def test_string_current_counts_once():
@@ -73,9 +103,8 @@ def test_string_current_counts_once():
     assert power(table, VDD) == pytest.approx(0.5e-3, rel=1e-3)
 
 
-def test_power_needs_two_conversions():
-    table = supply_table(lambda time: np.full_like(time, 1e-3), frames=1)
-    table["v(valid)"][table["time"] > 20e-9] = 0
+def test_power_needs_the_whole_part():
+    table = supply_table(lambda time: np.full_like(time, 1e-3), conversions=8)
     with pytest.raises(MeasurementError):
         power(table, VDD)
 

@@ -1,0 +1,47 @@
+* Converter bench surroundings
+* The chip starts from a supply ramp with every node at 0 V (the decks run .tran with uic), is held in
+* reset for seven clocks while the bias and both autozero loops settle, and leaves reset on the rising
+* edge after the falling edge at 7 periods. The lead-in conversion then samples at the falling edge at
+* 8 periods (first_sample) and every later one a frame after it.
+
+.param period={1/fclk} frame={4/fclk} lsb={2*(vrefp-vrefn)/64}
+.param ramp=10n release={7*period+0.2n} first_sample={8*period}
+.param conversions=9 stop={first_sample+(conversions-1)*frame+4.7*period}
+
+* supplies and references from 0 V
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply vdd 0.5
+vrefhi refhi 0 pwl(0 0 {ramp} {vrefp})
+rrefhi refhi vrefp 2
+vreflo reflo 0 pwl(0 0 {ramp} {vrefn})
+rreflo reflo vrefn 2
+vcommon common 0 pwl(0 0 {ramp} {vcm})
+
+* clock with 100 ps edges through 50 ohm
+* The first rising edge comes half a period in, so no event of the control falls on the initial time point.
+vclock clocksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+rclock clocksource clk 50
+
+* reset released just after a falling edge
+vreset resetsource 0 pwl(0 0 {release} 0 {release+0.1n} {vdd})
+rreset resetsource rst_n 50
+
+* input through 200 ohm from the deck's v(signal)
+esourcep sourcep common signal 0 0.5
+esourcen sourcen common signal 0 -0.5
+rsourcep sourcep vinp 200
+rsourcen sourcen vinn 200
+
+xdut vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 valid vdd 0 espsub
+
+* output loads
+ccode0 code0 0 20f
+ccode1 code1 0 20f
+ccode2 code2 0 20f
+ccode3 code3 0 20f
+ccode4 code4 0 20f
+ccode5 code5 0 20f
+cvalid valid 0 20f
+
+* A 50 ps step limit keeps the latch regeneration and the control's events from stalling the solver.
+.tran 20p {stop} 0 0.05n uic
