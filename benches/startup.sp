@@ -104,9 +104,14 @@ let vbn_final = v(vbn)[last]
 let vbp_final = v(vbp)[last]
 
 * Find last exit from the 2% band
-let outside = abs(vdeg - vdeg[last]) - 0.02 * vdeg[last]
-meas tran tsettle when outside=0 cross=last
-let settle_us = tsettle * 1e6
+* A reference that never started ends near zero, where the band is empty, so it is given the whole run.
+if iref lt 1u
+  let settle_us = 5
+else
+  let outside = abs(vdeg - vdeg[last]) - 0.02 * vdeg[last]
+  meas tran tsettle when outside=0 cross=last
+  let settle_us = tsettle * 1e6
+end
 let iref_ua = iref * 1e6
 let ibias_ua = ibias * 1e6
 let pbias_uw = ibias * v(vdd_bias)[last] * 1e6

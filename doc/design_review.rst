@@ -100,3 +100,65 @@ The last column names the run that covers each case, and says which runs are not
        registers, as the port table states. A synchroniser in each macro would not cure it.
      - The logic bench with two instances and coincident valid, and the flow's constraint on
        rst_n, are not built yet.
+
+Second round
+------------
+
+The first converter ran at typical and showed three faults of the plan (S1 to S3). The plan was then
+changed so that the frame is timed by both clock edges, the offset budget is redone from the kit's
+mismatch data and the converter rows run in eight parts. A second reading of the changed plan, with
+the landed netlists for sizes, added S4 to S6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ss_cold. The beta multiplier gives 6.1 uA against 10 uA at tt, and the phase driver's
+       current-starved delays stretch with it, so the coarse strobe runs past the next state edge
+       and never fires inside the frame.
+     - high
+     - Every settling interval is bounded by clock edges. The phase driver gates its buffered
+       clock with the control's registered state through latched enables, and static gates only
+       order the switches.
+     - COVER_S1
+   * - S2
+     - tt, 30 seeds. The offset row gives 13 mV, because the latch's 0.6 um by 0.13 um input pair
+       alone has 20 mV of sigma, its cross-coupled pairs add as much again, and G is 6.1.
+     - high
+     - The offset budget counts every latch pair with the kit's mismatch coefficients and is held
+       at the corner with the lowest G.
+     - COVER_S2
+   * - S3
+     - One 64-conversion run of the converter costs about 57 CPU minutes, so a whole CI run took an
+       hour before any layout, model or logic.
+     - high
+     - The codes and sine rows run in eight parts of eight conversions, side by side, at reltol
+       1e-3, and every bench has a CPU target.
+     - COVER_S3
+   * - S4
+     - ss_cold, 45% duty. A sampling sequence started at the rising edge ends about 3.8 ns later and
+       leaves 1.2 ns before the coarse strobe, and stage 1's tail is out of saturation, so its time
+       constant is 1.34 ns.
+     - high
+     - The sampling sequence starts at the falling edge in state 0, the az1 to az2 gap is at least
+       three stage-1 time constants and at most 2.5 ns at ss_cold, stage 1's tail stays saturated,
+       and tracking lasts 10 ns.
+     - COVER_S4
+   * - S5
+     - ff_hot. With G of 12 at tt, ff_hot has 8.3, and the latch's three pairs and stage 2 give
+       9.4 mV, so 3 sigma at the input is 3.8 mV before any mean.
+     - high
+     - G of 12 or more at ff_hot, with beta2 taken on the real stage-2 input.
+     - COVER_S5
+   * - S6
+     - The converter rows carried no part split, and the CPU targets were two to three times below
+       the measured costs, so a whole run would take 60 to 65 minutes on 8 cores.
+     - medium
+     - The part split is in the locked rows, and the targets follow the measured costs.
+     - COVER_S6
