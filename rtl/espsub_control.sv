@@ -4,9 +4,10 @@ module espsub_control (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [6:0] dout,
-  output logic       track,
-  output logic       phase1,
-  output logic       phase2,
+  output logic       enable_track,
+  output logic       enable_coarse,
+  output logic       enable_fine,
+  output logic       enable_reference,
   output logic [7:0] sel,
   output logic [5:0] code,
   output logic       valid
@@ -16,6 +17,7 @@ module espsub_control (
   logic [1:0] state_next;
   logic [2:0] coarse;
   logic [2:0] ones;
+  logic       converted;
 
   // Count slices above threshold
   function automatic logic [2:0] count_ones(input logic [6:0] bits);
@@ -31,19 +33,21 @@ module espsub_control (
   assign state_next = state + 2'd1;
 
   // Advance the frame
-  // Decode the phase outputs from the next state and register them, because
-  // they must leave the same register bank as sel with no gates behind it.
+  // The phase driver latches each enable and takes every window edge from
+  // its own clock, so an enable only has to settle within half a clock.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state  <= 2'd3;
-      track  <= 1'b1;
-      phase1 <= 1'b0;
-      phase2 <= 1'b0;
+      state            <= 2'd3;
+      enable_track     <= 1'b1;
+      enable_coarse    <= 1'b0;
+      enable_fine      <= 1'b0;
+      enable_reference <= 1'b0;
     end else begin
-      state  <= state_next;
-      track  <= (state_next == 2'd3) || (state_next == 2'd0);
-      phase1 <= (state_next == 2'd1);
-      phase2 <= (state_next == 2'd2);
+      state            <= state_next;
+      enable_track     <= (state_next == 2'd3);
+      enable_coarse    <= (state_next == 2'd1);
+      enable_fine      <= (state_next == 2'd2);
+      enable_reference <= (state_next == 2'd1) || (state_next == 2'd2);
     end
   end
 
@@ -59,13 +63,19 @@ module espsub_control (
   end
 
   // Encode the fine decision
+  // valid waits for the first coarse decision, because the state 0 that
+  // follows reset closes no conversion.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code  <= 6'd0;
-      valid <= 1'b0;
+      converted <= 1'b0;
+      code      <= 6'd0;
+      valid     <= 1'b0;
     end else begin
-      valid <= (state_next == 2'd3);
-      if (state_next == 2'd3) begin
+      if (state_next == 2'd2) begin
+        converted <= 1'b1;
+      end
+      valid <= (state_next == 2'd0) && converted;
+      if (state_next == 2'd0) begin
         code <= {coarse, ones};
       end
     end

@@ -1,7 +1,7 @@
 * espsub control, d_cosim view
 
 .subckt control_cosim rst_n clk dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ track phase1 phase2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ enable_track enable_coarse enable_fine enable_reference sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + code0 code1 code2 code3 code4 code5 valid vdd vss delay=100p
 
 * Sense the inputs
@@ -14,15 +14,17 @@ asense [rst_n clk dout7 dout6 dout5 dout4 dout3 dout2 dout1]
 
 * Run the Verilated control
 acontrol [rst_n_d clk_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d]
-+ [track_d phase1_d phase2_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
++ [enable_track_d enable_coarse_d enable_fine_d enable_reference_d
++ sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
 + code5_d code4_d code3_d code2_d code1_d code0_d valid_d] control
 .model control d_cosim simulation="$ROOT/build/control/espsub_control_cosim.so"
 + delay={delay}
 
 * Drive the outputs
-adrive [track_d phase1_d phase2_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
+adrive [enable_track_d enable_coarse_d enable_fine_d enable_reference_d
++ sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
 + code5_d code4_d code3_d code2_d code1_d code0_d valid_d]
-+ [track phase1 phase2 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++ [enable_track enable_coarse enable_fine enable_reference sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + code5 code4 code3 code2 code1 code0 valid] drive
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100p t_fall=100p
