@@ -1,30 +1,38 @@
 * phase_driver timing testbench
 .include ../spice/phase_driver.spice
-.include ../spice/bias.spice
 
-* supplies and bias
-vsupply vdd 0 {vdd}
+.param period={1/fclk}
+.param duty=0.5
+
+* supply ramp from 0 V
+* The latches have no operating point worth solving for, so the bench starts as the chip does.
+vsupply vdd 0 pwl(0 0 10n {vdd})
 vground vss 0 0
 vmeter vdd vdd_driver 0
-xbias vbn vbp vdd vss bias
 
-* give every node a leak path
-* Without it the operating point fails at ss_cold, where subthreshold leakage leaves the inner nodes of the gates almost floating.
-.option rshunt=1e12
-
-* 100 MHz clock through 50 ohm
-vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+* clock through 50 ohm
+* Rising edges fall at 11 ns + k periods, and state 1 of the second frame starts at the seventh.
+.param first_edge=11n
+vclock clock_source 0 pulse(0 {vdd} {first_edge} 100p 100p {duty*period-100p} {period})
 rclock clock_source clk 50
 
-* control states 3, 0, 1, 2, each 0.1 ns after a rising clock edge
-vtrack track 0 pulse(0 {vdd} 1.1n 100p 100p 19.9n 40n)
-vphase1 phase1 0 pulse(0 {vdd} 21.1n 100p 100p 9.9n 40n)
-vphase2 phase2 0 pulse({vdd} 0 1.1n 100p 100p 29.9n 40n)
+* control enables, 0.1 ns after each rising edge through 50 ohm
+* enable_track is high from the ramp to the first state 0, as in reset.
+.param track_end={first_edge+period+0.1n}
+vtrack track_source 0 pwl(0 0 10n {vdd} {track_end} {vdd} {track_end+100p} 0 {track_end+3*period} 0
++ {track_end+3*period+100p} {vdd} {track_end+4*period} {vdd} {track_end+4*period+100p} 0) r={track_end+100p}
+vcoarse coarse_source 0 pulse(0 {vdd} {first_edge+2*period+0.1n} 100p 100p {period-100p} {4*period})
+vfine fine_source 0 pulse(0 {vdd} {first_edge+3*period+0.1n} 100p 100p {period-100p} {4*period})
+vreference reference_source 0 pulse(0 {vdd} {first_edge+2*period+0.1n} 100p 100p {2*period-100p} {4*period})
+rtrack track_source enable_track 50
+rcoarse coarse_source enable_coarse 50
+rfine fine_source enable_fine 50
+rreference reference_source enable_reference 50
 
-xdriver clk clk_buf track phase1 phase2 vbn vbp sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b
-+ equalise equalise_b strobe vdd_driver vss phase_driver
+xdriver clk clk_buf enable_track enable_coarse enable_fine enable_reference
++ sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd_driver vss phase_driver
 
-* estimated loads of seven slices and their wires
+* seven slices and 60 fF of wire a line, with margin
 cclock clk_buf 0 20f
 csample sample 0 500f
 csampleb sample_b 0 500f
@@ -41,81 +49,89 @@ cequaliseb equalise_b 0 200f
 cstrobe strobe 0 350f
 
 .control
-save track phase1 phase2 sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd i(vmeter)
-tran 10p 85n 0 20p
+set num_threads=1
+save clk sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd i(vmeter)
+echo "phase: transient to 110 ns from a supply ramp"
+tran 10p 110n 0 20p uic
 
-* reference edges of the second frame
-let half = 0.5 * v(vdd)[0]
-let low = 0.1 * v(vdd)[0]
-let high = 0.9 * v(vdd)[0]
-meas tran t3 when v(track)=$&half rise=2
-meas tran t1 when v(phase1)=$&half rise=2
-meas tran t2 when v(phase2)=$&half rise=2
-let t3_end = t3 + 40n
+* clock edges of the second frame
+let supply = v(vdd)[length(v(vdd)) - 1]
+let half = 0.5 * supply
+let low = 0.1 * supply
+let high = 0.9 * supply
+meas tran rise_state1 when v(clk)=$&half rise=7
+meas tran rise_state2 when v(clk)=$&half rise=8
+meas tran rise_state3 when v(clk)=$&half rise=9
+meas tran fall_state0 when v(clk)=$&half fall=6
+meas tran fall_state1 when v(clk)=$&half fall=7
+meas tran fall_state2 when v(clk)=$&half fall=8
+meas tran fall_state3 when v(clk)=$&half fall=9
 
-* edges after track rises
-meas tran fine_down when v(fine)=$&half fall=1 td=$&t3
-meas tran strobe_down_fine when v(strobe)=$&half fall=1 td=$&t3
-meas tran sample_up when v(sample)=$&half rise=1 td=$&t3
-meas tran az1_up when v(az1)=$&half rise=1 td=$&t3
-meas tran az2_up when v(az2)=$&half rise=1 td=$&t3
+* sampling sequence from the falling edge in state 0
+meas tran az1_open when v(az1)=$&half fall=1 td=$&fall_state0
+meas tran az2_open when v(az2)=$&half fall=1 td=$&fall_state0
+meas tran sample_open when v(sample)=$&half fall=1 td=$&fall_state0
+meas tran coarse_close when v(coarse)=$&half rise=1 td=$&fall_state0
 
-* edges after phase1 rises
-meas tran az1_down when v(az1)=$&half fall=1 td=$&t1
-meas tran az2_down when v(az2)=$&half fall=1 td=$&t1
-meas tran sample_down when v(sample)=$&half fall=1 td=$&t1
-meas tran coarse_up when v(coarse)=$&half rise=1 td=$&t1
-meas tran strobe_up_coarse when v(strobe)=$&half rise=1 td=$&t1
-meas tran equalise_up when v(equalise)=$&half rise=1 td=$&t1
+* strobe and equalise windows
+meas tran coarse_strobe_up when v(strobe)=$&half rise=1 td=$&fall_state1
+meas tran coarse_strobe_down when v(strobe)=$&half fall=1 td=$&rise_state2
+meas tran equalise_up when v(equalise)=$&half rise=1 td=$&rise_state2
+meas tran equalise_down when v(equalise)=$&half fall=1 td=$&fall_state2
+meas tran fine_strobe_up when v(strobe)=$&half rise=1 td=$&rise_state3
+meas tran fine_strobe_down when v(strobe)=$&half fall=1 td=$&fall_state3
 
-* edges after phase2 rises
-meas tran coarse_down when v(coarse)=$&half fall=1 td=$&t2
-meas tran strobe_down_coarse when v(strobe)=$&half fall=1 td=$&t2
-meas tran fine_up when v(fine)=$&half rise=1 td=$&t2
-meas tran equalise_down when v(equalise)=$&half fall=1 td=$&t2
-meas tran strobe_up_fine when v(strobe)=$&half rise=1 td=$&t2
+* switch from taps to references at the rising edge in state 2
+meas tran coarse_open when v(coarse)=$&half fall=1 td=$&rise_state2
+meas tran fine_close when v(fine)=$&half rise=1 td=$&rise_state2
 
-* print edges from their own state edge
-let fine_fall_ns = (fine_down - t3) * 1e9
-let strobe_fall_fine_ns = (strobe_down_fine - t3) * 1e9
-let sample_rise_ns = (sample_up - t3) * 1e9
-let az1_rise_ns = (az1_up - t3) * 1e9
-let az2_rise_ns = (az2_up - t3) * 1e9
-let az1_fall_ns = (az1_down - t1) * 1e9
-let az2_fall_ns = (az2_down - t1) * 1e9
-let sample_fall_ns = (sample_down - t1) * 1e9
-let coarse_rise_ns = (coarse_up - t1) * 1e9
-let strobe_coarse_ns = (strobe_up_coarse - t1) * 1e9
-let equalise_rise_ns = (equalise_up - t1) * 1e9
-let coarse_fall_ns = (coarse_down - t2) * 1e9
-let strobe_fall_coarse_ns = (strobe_down_coarse - t2) * 1e9
-let fine_rise_ns = (fine_up - t2) * 1e9
-let equalise_fall_ns = (equalise_down - t2) * 1e9
-let strobe_fine_ns = (strobe_up_fine - t2) * 1e9
-print fine_fall_ns strobe_fall_fine_ns sample_rise_ns az1_rise_ns az2_rise_ns
-print az1_fall_ns az2_fall_ns sample_fall_ns coarse_rise_ns strobe_coarse_ns equalise_rise_ns
-print coarse_fall_ns strobe_fall_coarse_ns fine_rise_ns equalise_fall_ns strobe_fine_ns
+* tracking from the falling edge in state 3
+meas tran fine_open when v(fine)=$&half fall=1 td=$&fall_state3
+meas tran sample_close when v(sample)=$&half rise=1 td=$&fall_state3
+meas tran az1_close when v(az1)=$&half rise=1 td=$&fall_state3
+meas tran az2_close when v(az2)=$&half rise=1 td=$&fall_state3
 
-* print the intervals that the comparator relies on
-let az2_gap_ns = az2_fall_ns - az1_fall_ns
-let coarse_to_strobe_ns = strobe_coarse_ns - coarse_rise_ns
-let fine_to_strobe_ns = strobe_fine_ns - fine_rise_ns
-let fine_to_equalise_ns = equalise_fall_ns - fine_rise_ns
-let strobe_to_equalise_ns = equalise_rise_ns - strobe_coarse_ns
-print az2_gap_ns coarse_to_strobe_ns fine_to_strobe_ns fine_to_equalise_ns strobe_to_equalise_ns
+* print each edge in ns after its own clock edge
+let az1_open_ns = (az1_open - fall_state0) * 1e9
+let az2_open_ns = (az2_open - fall_state0) * 1e9
+let sample_open_ns = (sample_open - fall_state0) * 1e9
+let coarse_close_ns = (coarse_close - fall_state0) * 1e9
+let coarse_strobe_up_ns = (coarse_strobe_up - fall_state1) * 1e9
+let coarse_strobe_down_ns = (coarse_strobe_down - rise_state2) * 1e9
+let equalise_up_ns = (equalise_up - rise_state2) * 1e9
+let equalise_down_ns = (equalise_down - fall_state2) * 1e9
+let fine_strobe_up_ns = (fine_strobe_up - rise_state3) * 1e9
+let fine_strobe_down_ns = (fine_strobe_down - fall_state3) * 1e9
+let coarse_open_ns = (coarse_open - rise_state2) * 1e9
+let fine_close_ns = (fine_close - rise_state2) * 1e9
+let fine_open_ns = (fine_open - fall_state3) * 1e9
+let sample_close_ns = (sample_close - fall_state3) * 1e9
+let az1_close_ns = (az1_close - fall_state3) * 1e9
+let az2_close_ns = (az2_close - fall_state3) * 1e9
+print az1_open_ns az2_open_ns sample_open_ns coarse_close_ns
+print coarse_strobe_up_ns coarse_strobe_down_ns equalise_up_ns equalise_down_ns fine_strobe_up_ns fine_strobe_down_ns
+print coarse_open_ns fine_close_ns fine_open_ns sample_close_ns az1_close_ns az2_close_ns
 
-* print non-overlap gaps at half supply
-let sample_coarse_gap_ns = coarse_rise_ns - sample_fall_ns
-let coarse_fine_gap_ns = fine_rise_ns - coarse_fall_ns
-let fine_sample_gap_ns = sample_rise_ns - fine_fall_ns
-let sample_az_gap_ns = az1_rise_ns - sample_rise_ns
-print sample_coarse_gap_ns coarse_fine_gap_ns fine_sample_gap_ns sample_az_gap_ns
+* print the intervals that the slices rely on
+let az_gap_ns = az2_open_ns - az1_open_ns
+let taps_before_state1_ns = (rise_state1 - coarse_close) * 1e9
+let taps_before_strobe_ns = (coarse_strobe_up - coarse_close) * 1e9
+let references_before_strobe_ns = (fine_strobe_up - fine_close) * 1e9
+print az_gap_ns taps_before_state1_ns taps_before_strobe_ns references_before_strobe_ns
+
+* print break-before-make gaps at half supply
+let az2_sample_gap_ns = sample_open_ns - az2_open_ns
+let sample_coarse_gap_ns = coarse_close_ns - sample_open_ns
+let coarse_fine_gap_ns = fine_close_ns - coarse_open_ns
+let fine_sample_gap_ns = sample_close_ns - fine_open_ns
+let sample_az1_gap_ns = az1_close_ns - sample_close_ns
+print az2_sample_gap_ns sample_coarse_gap_ns coarse_fine_gap_ns fine_sample_gap_ns sample_az1_gap_ns
 
 * find the slowest 10-90% edge and the worst complement skew
 let edge_worst = 0
 foreach line sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-  meas tran edge_rise trig v($line) val=$&low rise=1 td=$&t3 targ v($line) val=$&high rise=1 td=$&t3
-  meas tran edge_fall trig v($line) val=$&high fall=1 td=$&t3 targ v($line) val=$&low fall=1 td=$&t3
+  meas tran edge_rise trig v($line) val=$&low rise=1 td=$&fall_state0 targ v($line) val=$&high rise=1 td=$&fall_state0
+  meas tran edge_fall trig v($line) val=$&high fall=1 td=$&fall_state0 targ v($line) val=$&low fall=1 td=$&fall_state0
   if edge_rise > edge_worst
     let edge_worst = edge_rise
   end
@@ -125,10 +141,10 @@ foreach line sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equ
 end
 let skew_worst = 0
 foreach line sample coarse fine az1 az2 equalise
-  meas tran true_up when v($line)=$&half rise=1 td=$&t3
-  meas tran complement_down when v({$line}_b)=$&half fall=1 td=$&t3
-  meas tran true_down when v($line)=$&half fall=1 td=$&t3
-  meas tran complement_up when v({$line}_b)=$&half rise=1 td=$&t3
+  meas tran true_up when v($line)=$&half rise=1 td=$&fall_state0
+  meas tran complement_down when v({$line}_b)=$&half fall=1 td=$&fall_state0
+  meas tran true_down when v($line)=$&half fall=1 td=$&fall_state0
+  meas tran complement_up when v({$line}_b)=$&half rise=1 td=$&fall_state0
   let skew_rise = abs(true_up - complement_down)
   let skew_fall = abs(true_down - complement_up)
   if skew_rise > skew_worst
@@ -142,8 +158,9 @@ let edge_max_ns = edge_worst * 1e9
 let skew_max_ns = skew_worst * 1e9
 print edge_max_ns skew_max_ns
 
-* average supply current of the driver over one frame
-meas tran idd_average avg i(vmeter) from=$&t3 to=$&t3_end
+* average supply current over one frame
+let frame_end = fall_state0 + 4 * (rise_state3 - rise_state2)
+meas tran idd_average avg i(vmeter) from=$&fall_state0 to=$&frame_end
 let idd_ua = idd_average * 1e6
 print idd_ua
 

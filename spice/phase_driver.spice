@@ -9,129 +9,143 @@ xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} ad={ndn*wn/ngn*0.34u} as=
 xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} ad={ndp*wp/ngp*0.34u} as={(ngp+1-ndp)*wp/ngp*0.34u} pd={ndp*2*(wp/ngp+0.34u)} ps={(ngp+1-ndp)*2*(wp/ngp+0.34u)}
 .ends pd_inv
 
+* long-channel inverter, one stage of the az2 gap
+.subckt pd_slow in out vdd vss
+xn out in vss vss sg13_lv_nmos w=0.3u l=0.44u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long channel sets about 0.17 ns a stage at ss_cold
+xp out in vdd vdd sg13_lv_pmos w=0.6u l=0.44u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ twice the nmos balances rise and fall
+.ends pd_slow
+
 * two-input nand
-.subckt pd_nand2 a b out vdd vss
-xna out a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the inverter, two in series
-xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the inverter, two in series
-xpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as the inverter
-xpb out b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as the inverter
+.subckt pd_nand2 a b out vdd vss wn=1u wp=1u
+xna out a mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ twice the inverter, two in series
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ twice the inverter, two in series
+xpa out a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ same as the inverter
+xpb out b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ same as the inverter
 .ends pd_nand2
 
 * two-input nor
-.subckt pd_nor2 a b out vdd vss
-xna out a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as the inverter
-xnb out b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as the inverter
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the inverter, two in series
-xpb out b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the inverter, two in series
+.subckt pd_nor2 a b out vdd vss wn=0.5u wp=2u
+xna out a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ same as the inverter
+xnb out b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ same as the inverter
+xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ twice the inverter, two in series
+xpb out b mid vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ twice the inverter, two in series
 .ends pd_nor2
 
-* rising-edge delay, pull-down starved from vbn
-.subckt pd_rise_delay in out vbn vdd vss ws=2u side=3u
-xp ramp in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ resets the ramp in about 0.1 ns
-xn ramp in tail vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch only, the tail sets the current
-xs tail vbn vss vss sg13_lv_nmos w={ws} l=1u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)} $ copy of the reference at ws=2u
-xc ramp vss cap_cmim w={side} l={side} $ ramp capacitor, about 1.5 fF/um2
-xo ramp out vdd vss pd_inv
-.ends pd_rise_delay
+* three-input nor
+.subckt pd_nor3 a b c out vdd vss wn=0.5u wp=3u
+xna out a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ same as the inverter
+xnb out b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ same as the inverter
+xnc out c vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} $ same as the inverter
+xpa upper a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ three times the inverter, three in series
+xpb lower b upper vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ three times the inverter, three in series
+xpc out c lower vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} $ three times the inverter, three in series
+.ends pd_nor3
 
-* falling-edge delay, pull-up starved from vbp
-.subckt pd_fall_delay in out vbp vdd vss ws=4u side=3u
-xs tail vbp vdd vdd sg13_lv_pmos w={ws} l=1u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)} $ copy of the reference at ws=4u
-xp ramp in tail vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch only, the tail sets the current
-xn ramp in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ resets the ramp in about 0.1 ns
-xc ramp vss cap_cmim w={side} l={side} $ ramp capacitor, about 1.5 fF/um2
-xo ramp out vdd vss pd_inv
-.ends pd_fall_delay
+* latch, transparent while open is high
+.subckt pd_latch d q q_b open open_b vdd vss wn=0.5u wp=1u
+xtn d open store vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ input gate, same as the inverter
+xtp d open_b store vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input gate, same as the inverter
+xhold store q_b vdd vss pd_inv wn={wn} wp={wp}
+xkeepn keep q_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ keeper, weaker than the input gate
+xkeepp keep q_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ keeper, weaker than the input gate
+xfn keep open_b store vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ keeper gate, minimum
+xfp keep open store vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ keeper gate, minimum
+xout q_b q vdd vss pd_inv
+.ends pd_latch
 
 * line driver with complement
 .subckt pd_line_pair in out out_b vdd vss wn=10u wp=30u
-xtn in vdd pass vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pass gate stands in for the extra inverter of out_b
-xtp in vss pass vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ pass gate stands in for the extra inverter of out_b
-xa1 pass true1 vdd vss pd_inv wn=0.5u wp=1.5u $ pmos three times nmos balances rise and fall
-xa2 true1 true2 vdd vss pd_inv wn={wn/12} wp={wp/12} $ taper of about 3.5
-xa3 true2 true3 vdd vss pd_inv wn={wn/3.5} wp={wp/3.5} $ taper of about 3.5
-xa4 true3 out vdd vss pd_inv wn={wn} wp={wp}
-xb0 in comp0 vdd vss pd_inv wn=0.5u wp=1.5u $ pmos three times nmos balances rise and fall
-xb1 comp0 comp1 vdd vss pd_inv wn=0.5u wp=1.5u $ pmos three times nmos balances rise and fall
-xb2 comp1 comp2 vdd vss pd_inv wn={wn/12} wp={wp/12} $ taper of about 3.5
-xb3 comp2 comp3 vdd vss pd_inv wn={wn/3.5} wp={wp/3.5} $ taper of about 3.5
-xb4 comp3 out_b vdd vss pd_inv wn={wn} wp={wp}
+xtn in vdd pass vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate stands in for the extra inverter of out_b
+xtp in vss pass vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pass gate stands in for the extra inverter of out_b
+xa1 pass true1 vdd vss pd_inv wn={wn/4} wp={wp/4} $ taper of about 4, pmos three times nmos
+xa2 true1 out vdd vss pd_inv wn={wn} wp={wp}
+xb1 in comp1 vdd vss pd_inv wn={wn/16} wp={wp/16} $ taper of about 4, pmos three times nmos
+xb2 comp1 comp2 vdd vss pd_inv wn={wn/4} wp={wp/4} $ taper of about 4
+xb3 comp2 out_b vdd vss pd_inv wn={wn} wp={wp}
 .ends pd_line_pair
 
 * line driver
 .subckt pd_line in out vdd vss wn=7u wp=21u
-xa1 in stage1 vdd vss pd_inv wn=0.5u wp=1.5u $ pmos three times nmos balances rise and fall
-xa2 stage1 stage2 vdd vss pd_inv wn={wn/12} wp={wp/12} $ taper of about 3.5
-xa3 stage2 stage3 vdd vss pd_inv wn={wn/3.5} wp={wp/3.5} $ taper of about 3.5
-xa4 stage3 out vdd vss pd_inv wn={wn} wp={wp}
+xa1 in stage1 vdd vss pd_inv wn={wn/4} wp={wp/4} $ taper of about 4, pmos three times nmos
+xa2 stage1 out vdd vss pd_inv wn={wn} wp={wp}
 .ends pd_line
 
-.subckt phase_driver clk clk_buf track phase1 phase2 vbn vbp sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd vss
+.subckt phase_driver clk clk_buf enable_track enable_coarse enable_fine enable_reference
++ sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd vss
 
 * clock buffer
-xclk1 clk clk_n vdd vss pd_inv
-xclk2 clk_n clk_buf vdd vss pd_inv wn=1u wp=2u $ 20 fF of control clock input
+xclock1 clk clock_n vdd vss pd_inv wn=2u wp=4u $ about 30 fF of latches and gates
+xclock2 clock_n clock_p vdd vss pd_inv wn=2u wp=4u $ about 30 fF of latches and gates
+xclock3 clock_n clk_buf vdd vss pd_inv wn=1u wp=2u $ 20 fF of control clock input
 
-* state inputs
-xtrack1 track track_n vdd vss pd_inv
-xtrack2 track_n track_buf vdd vss pd_inv
-xphase1a phase1 phase1_n vdd vss pd_inv
-xphase1b phase1_n phase1_buf vdd vss pd_inv
-xphase2a phase2 phase2_n vdd vss pd_inv
-xphase2b phase2_n phase2_buf vdd vss pd_inv
+* hold the enables
+* Latches open while the window's clock phase is off, so an enable never reaches a window mid-phase.
+xlatchcoarse enable_coarse coarse_held coarse_held_b clock_p clock_n vdd vss pd_latch
+xlatchequalise enable_coarse equalise_held equalise_held_b clock_n clock_p vdd vss pd_latch
+xlatchfine enable_fine fine_held fine_held_b clock_n clock_p vdd vss pd_latch
 
-* bias decoupling
-xcbn vbn vss cap_cmim w=8u l=8u $ about 100 fF holds vbn against tail kicks
-xcbp vbp vdd cap_cmim w=8u l=8u $ about 100 fF holds vbp against tail kicks
-
-* autozero opens at the end of tracking
-* az1 closes once sample has closed
-xazstart track_n sample_b az1_late vdd vss pd_nor2
-xaz1line az1_late az1 az1_b vdd vss pd_line_pair wn=4u wp=12u $ 200 fF in 0.3 ns at ss_cold
-
-* az2 opens 2 ns after az1, the sampling instant
-xaz2delay1 az1_late az2_mid vbp vdd vss pd_fall_delay ws=4u side=2.79u $ 1 ns
-xaz2delay2 az2_mid az2_late vbp vdd vss pd_fall_delay ws=4u side=2.79u $ 1 ns
-xaz2line az2_late az2 az2_b vdd vss pd_line_pair wn=4u wp=12u $ 200 fF in 0.3 ns at ss_cold
-
-* sample closes after fine opens and opens after az2
-xsamplehold track_buf az2_late sample_hold_n vdd vss pd_nor2
-xsamplestart sample_hold_n fine sample_start vdd vss pd_nor2
-xsampledelay sample_start sample_late vbp vdd vss pd_fall_delay ws=4u side=1u $ 0.25 ns
-xsampleline sample_late sample sample_b vdd vss pd_line_pair wn=10u wp=30u $ 500 fF in 0.3 ns at ss_cold
-
-* coarse closes after sample opens
-xcoarsestart phase1_n sample coarse_start vdd vss pd_nor2
-xcoarseline coarse_start coarse coarse_b vdd vss pd_line_pair wn=10u wp=30u $ 500 fF in 0.3 ns at ss_cold
-
-* coarse strobe 3 ns after coarse
-xcoarsewait1 coarse_start coarse_wait1 vbn vdd vss pd_rise_delay ws=2u side=2.9u $ 1 ns
-xcoarsewait2 coarse_wait1 coarse_wait2 vbn vdd vss pd_rise_delay ws=2u side=2.9u $ 1 ns
-xcoarsewait3 coarse_wait2 coarse_wait3 vbn vdd vss pd_rise_delay ws=2u side=2.9u $ 1 ns
-xcoarsestrobe coarse_wait3 coarse_start strobe_coarse_n vdd vss pd_nand2
-
-* fine closes after coarse opens
-xfinestart phase2_n coarse fine_start vdd vss pd_nor2
-xfineline fine_start fine fine_b vdd vss pd_line_pair wn=10u wp=30u $ 500 fF in 0.3 ns at ss_cold
-
-* fine strobe 5.5 ns after fine
-xfinewait1 fine_start fine_wait1 vbn vdd vss pd_rise_delay ws=2u side=2.28u $ 1 ns, also ends equalise
-xfinewait2 fine_wait1 fine_wait2 vbn vdd vss pd_rise_delay ws=2u side=3.15u $ 1.125 ns
-xfinewait3 fine_wait2 fine_wait3 vbn vdd vss pd_rise_delay ws=2u side=3.15u $ 1.125 ns
-xfinewait4 fine_wait3 fine_wait4 vbn vdd vss pd_rise_delay ws=2u side=3.15u $ 1.125 ns
-xfinewait5 fine_wait4 fine_wait5 vbn vdd vss pd_rise_delay ws=2u side=3.15u $ 1.125 ns
-xfinestrobe fine_wait5 fine_start strobe_fine_n vdd vss pd_nand2
-
-* strobe
-xstrobeon strobe_coarse_n strobe_fine_n strobe_on vdd vss pd_nand2
+* gate the strobe windows
+xstrobecoarse clock_n coarse_held strobe_coarse_n vdd vss pd_nand2 wn=2u wp=2u $ fanout of about 3
+xstrobefine clock_p fine_held strobe_fine_n vdd vss pd_nand2 wn=2u wp=2u $ fanout of about 3
+xstrobeon strobe_coarse_n strobe_fine_n strobe_on vdd vss pd_nand2 wn=3u wp=3u $ fanout of about 4
 xstrobeline strobe_on strobe vdd vss pd_line wn=7u wp=21u $ 350 fF in 0.3 ns at ss_cold
 
-* equalise from 1 ns after the coarse strobe to 1 ns after fine
-xequalisecoarse strobe_coarse_n strobe_coarse vdd vss pd_inv
-xequalisewait strobe_coarse equalise_late vbn vdd vss pd_rise_delay ws=2u side=2.41u $ 1 ns
-xequalisehold phase2_n fine_wait1 equalise_hold vdd vss pd_nor2
-xequaliseoff equalise_late equalise_hold equalise_off vdd vss pd_nor2
-xequaliseon equalise_off equalise_on vdd vss pd_inv
+* gate the equalise window
+xequalisegate clock_n equalise_held_b equalise_on vdd vss pd_nor2 wn=1u wp=4u $ fanout of about 3
 xequaliseline equalise_on equalise equalise_b vdd vss pd_line_pair wn=4u wp=12u $ 200 fF in 0.3 ns at ss_cold
+
+* track from falling edge to falling edge
+xtrackmaster enable_track track_master track_master_b clock_p clock_n vdd vss pd_latch
+xtrackslave track_master track track_b clock_n clock_p vdd vss pd_latch wn=1u wp=2u $ track_b drives the az1 gate directly
+
+* reference window from the rising edge in state 2
+xreferencemaster enable_reference reference_master reference_master_b clock_n clock_p vdd vss pd_latch
+xreferenceslave reference_master reference reference_b clock_p clock_n vdd vss pd_latch
+
+* open az1 as tracking ends
+* az1 closes only once sample has closed.
+xaz1gate track_b sample_b az1_on vdd vss pd_nor2 wn=1.5u wp=4.5u $ fanout of about 3
+xaz1copy track_b sample_b az1_early vdd vss pd_nor2 $ keeps the gap chain off the az1 line's input
+xaz1line az1_on az1 az1_b vdd vss pd_line_pair wn=6u wp=18u $ 200 fF in 0.2 ns at ss_cold
+
+* delay az2 behind az1
+* Take the gap from another even tap to change its length, about 0.2 ns a stage pair at ss_cold.
+xgap1 az1_early gap1 vdd vss pd_slow
+xgap2 gap1 gap2 vdd vss pd_slow
+xgap3 gap2 gap3 vdd vss pd_slow
+xgap4 gap3 gap4 vdd vss pd_slow
+xgap5 gap4 gap5 vdd vss pd_slow
+xgap6 gap5 gap6 vdd vss pd_slow
+xgap7 gap6 gap7 vdd vss pd_slow
+xgap8 gap7 gap8 vdd vss pd_slow
+xgap9 gap8 gap9 vdd vss pd_slow
+xgap10 gap9 gap10 vdd vss pd_slow
+xgap11 gap10 gap11 vdd vss pd_slow
+xgap12 gap11 gap12 vdd vss pd_slow
+xgap13 gap12 gap13 vdd vss pd_slow
+xgap14 gap13 gap14 vdd vss pd_slow
+xgap15 gap14 gap15 vdd vss pd_slow
+xgap16 gap15 gap16 vdd vss pd_slow
+xgap17 gap16 gap17 vdd vss pd_slow
+xgap18 gap17 gap18 vdd vss pd_slow
+
+* open az2 at the end of the gap
+* az2 closes with az1, so stage 2 autozeroes for the whole track window.
+xaz2gate az1_early gap12 az2_off vdd vss pd_nor2 wn=1u wp=4u $ fanout of about 3
+xaz2line az2_off az2_b az2 vdd vss pd_line_pair wn=6u wp=18u $ 200 fF in 0.2 ns at ss_cold
+xaz2on az2_off az2_on vdd vss pd_inv
+
+* open sample after az2, close it after fine
+xsamplehold track az2_on sample_hold vdd vss pd_nor2
+xsamplegate sample_hold fine sample_on vdd vss pd_nor2 wn=1u wp=4u $ fanout of about 4
+xsampleline sample_on sample sample_b vdd vss pd_line_pair wn=10u wp=30u $ 500 fF in 0.3 ns at ss_cold
+
+* connect the taps after sample, until the reference window
+xcoarsegate reference track sample coarse_on vdd vss pd_nor3 wn=0.75u wp=4.5u $ fanout of about 4
+xcoarseline coarse_on coarse coarse_b vdd vss pd_line_pair wn=10u wp=30u $ 500 fF in 0.3 ns at ss_cold
+
+* connect vr1 and vr2 after coarse, until tracking
+xfinegate reference_b track coarse fine_on vdd vss pd_nor3 wn=0.75u wp=4.5u $ fanout of about 4
+xfineline fine_on fine fine_b vdd vss pd_line_pair wn=10u wp=30u $ 500 fF in 0.3 ns at ss_cold
 
 .ends phase_driver
