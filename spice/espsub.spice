@@ -31,11 +31,12 @@ xslice7 vinp vinn tap7 tap1 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b 
 
 * bias and timing
 xbias vbn vbp vdd vss bias
-xphase clk clk_buf track phase1 phase2 vbn vbp sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd vss phase_driver
+xphase clk clk_buf enable_track enable_coarse enable_fine enable_reference
++ sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd vss phase_driver
 
 * conversion control
-xcontrol rst_n clk_buf dout1 dout2 dout3 dout4 dout5 dout6 dout7 track phase1 phase2
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 code0 code1 code2 code3 code4 code5 valid vdd vss control_cosim
+xcontrol rst_n clk_buf dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ enable_track enable_coarse enable_fine enable_reference sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 code0 code1 code2 code3 code4 code5 valid vdd vss control_cosim
 
 * wiring along the row of seven slices, estimated at 0.2 fF/um over 300 um
 cwirevinp vinp vss 60f

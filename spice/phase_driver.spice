@@ -55,8 +55,8 @@ xout q_b q vdd vss pd_inv
 
 * line driver with complement
 .subckt pd_line_pair in out out_b vdd vss wn=10u wp=30u
-xtn in vdd pass vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate stands in for the extra inverter of out_b
-xtp in vss pass vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pass gate stands in for the extra inverter of out_b
+xtn in vdd pass vss sg13_lv_nmos w={wn/10} l=0.13u as={wn/10*0.34u} ad={wn/10*0.34u} ps={2*(wn/10+0.34u)} pd={2*(wn/10+0.34u)} $ pass gate stands in for the extra inverter of out_b
+xtp in vss pass vdd sg13_lv_pmos w={wn/10} l=0.13u as={wn/10*0.34u} ad={wn/10*0.34u} ps={2*(wn/10+0.34u)} pd={2*(wn/10+0.34u)} $ pass gate stands in for the extra inverter of out_b
 xa1 pass true1 vdd vss pd_inv wn={wn/4} wp={wp/4} $ taper of about 4, pmos three times nmos
 xa2 true1 out vdd vss pd_inv wn={wn} wp={wp}
 xb1 in comp1 vdd vss pd_inv wn={wn/16} wp={wp/16} $ taper of about 4, pmos three times nmos
