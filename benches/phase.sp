@@ -127,6 +127,20 @@ let fine_sample_gap_ns = sample_close_ns - fine_open_ns
 let sample_az1_gap_ns = az1_close_ns - sample_close_ns
 print az2_sample_gap_ns sample_coarse_gap_ns coarse_fine_gap_ns fine_sample_gap_ns sample_az1_gap_ns
 
+* time each window spends high over the frame, so a glitch shows
+* The strobe should total one clock period, equalise the high phase and az1 a little under one period.
+let frame_end = fall_state0 + 4 * (rise_state3 - rise_state2)
+let strobe_level = v(strobe) gt half
+let equalise_level = v(equalise) gt half
+let az1_level = v(az1) gt half
+meas tran strobe_high integ strobe_level from=$&fall_state0 to=$&frame_end
+meas tran equalise_high integ equalise_level from=$&fall_state0 to=$&frame_end
+meas tran az1_high integ az1_level from=$&fall_state0 to=$&frame_end
+let strobe_high_ns = strobe_high * 1e9
+let equalise_high_ns = equalise_high * 1e9
+let az1_high_ns = az1_high * 1e9
+print strobe_high_ns equalise_high_ns az1_high_ns
+
 * find the slowest 10-90% edge and the worst complement skew
 let edge_worst = 0
 foreach line sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
@@ -159,7 +173,6 @@ let skew_max_ns = skew_worst * 1e9
 print edge_max_ns skew_max_ns
 
 * average supply current over one frame
-let frame_end = fall_state0 + 4 * (rise_state3 - rise_state2)
 meas tran idd_average avg i(vmeter) from=$&fall_state0 to=$&frame_end
 let idd_ua = idd_average * 1e6
 print idd_ua

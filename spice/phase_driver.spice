@@ -10,9 +10,9 @@ xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} ad={ndp*wp/ngp*0.34u} as=
 .ends pd_inv
 
 * long-channel inverter, one stage of the az2 gap
-.subckt pd_slow in out vdd vss
-xn out in vss vss sg13_lv_nmos w=0.3u l=0.44u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long channel sets about 0.17 ns a stage at ss_cold
-xp out in vdd vdd sg13_lv_pmos w=0.6u l=0.44u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ twice the nmos balances rise and fall
+.subckt pd_slow in out vdd vss length=0.46u
+xn out in vss vss sg13_lv_nmos w=0.3u l={length} as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long channel sets the stage delay
+xp out in vdd vdd sg13_lv_pmos w=0.6u l={length} as=0.2p ad=0.2p ps=1.88u pd=1.88u $ twice the nmos balances rise and fall
 .ends pd_slow
 
 * two-input nand
@@ -55,8 +55,8 @@ xout q_b q vdd vss pd_inv
 
 * line driver with complement
 .subckt pd_line_pair in out out_b vdd vss wn=10u wp=30u
-xtn in vdd pass vss sg13_lv_nmos w={wn/10} l=0.13u as={wn/10*0.34u} ad={wn/10*0.34u} ps={2*(wn/10+0.34u)} pd={2*(wn/10+0.34u)} $ pass gate stands in for the extra inverter of out_b
-xtp in vss pass vdd sg13_lv_pmos w={wn/10} l=0.13u as={wn/10*0.34u} ad={wn/10*0.34u} ps={2*(wn/10+0.34u)} pd={2*(wn/10+0.34u)} $ pass gate stands in for the extra inverter of out_b
+xtn in vdd pass vss sg13_lv_nmos w={wn/10} l=0.13u as={wn/10*0.34u} ad={wn/10*0.34u} ps={2*(wn/10+0.34u)} pd={2*(wn/10+0.34u)} $ pass gate matches the delay of the extra inverter of out_b
+xtp in vss pass vdd sg13_lv_pmos w={wn/10} l=0.13u as={wn/10*0.34u} ad={wn/10*0.34u} ps={2*(wn/10+0.34u)} pd={2*(wn/10+0.34u)} $ pass gate matches the delay of the extra inverter of out_b
 xa1 pass true1 vdd vss pd_inv wn={wn/4} wp={wp/4} $ taper of about 4, pmos three times nmos
 xa2 true1 out vdd vss pd_inv wn={wn} wp={wp}
 xb1 in comp1 vdd vss pd_inv wn={wn/16} wp={wp/16} $ taper of about 4, pmos three times nmos
@@ -109,25 +109,20 @@ xaz1copy track_b sample_b az1_early vdd vss pd_nor2 $ keeps the gap chain off th
 xaz1line az1_on az1 az1_b vdd vss pd_line_pair wn=6u wp=18u $ 200 fF in 0.2 ns at ss_cold
 
 * delay az2 behind az1
-* Take the gap from another even tap to change its length, about 0.2 ns a stage pair at ss_cold.
-xgap1 az1_early gap1 vdd vss pd_slow
-xgap2 gap1 gap2 vdd vss pd_slow
-xgap3 gap2 gap3 vdd vss pd_slow
-xgap4 gap3 gap4 vdd vss pd_slow
-xgap5 gap4 gap5 vdd vss pd_slow
-xgap6 gap5 gap6 vdd vss pd_slow
-xgap7 gap6 gap7 vdd vss pd_slow
-xgap8 gap7 gap8 vdd vss pd_slow
-xgap9 gap8 gap9 vdd vss pd_slow
-xgap10 gap9 gap10 vdd vss pd_slow
-xgap11 gap10 gap11 vdd vss pd_slow
-xgap12 gap11 gap12 vdd vss pd_slow
-xgap13 gap12 gap13 vdd vss pd_slow
-xgap14 gap13 gap14 vdd vss pd_slow
-xgap15 gap14 gap15 vdd vss pd_slow
-xgap16 gap15 gap16 vdd vss pd_slow
-xgap17 gap16 gap17 vdd vss pd_slow
-xgap18 gap17 gap18 vdd vss pd_slow
+* Trim the gap with gap_length, which it follows roughly as the square.
+.param gap_length=0.46u
+xgap1 az1_early gap1 vdd vss pd_slow length={gap_length}
+xgap2 gap1 gap2 vdd vss pd_slow length={gap_length}
+xgap3 gap2 gap3 vdd vss pd_slow length={gap_length}
+xgap4 gap3 gap4 vdd vss pd_slow length={gap_length}
+xgap5 gap4 gap5 vdd vss pd_slow length={gap_length}
+xgap6 gap5 gap6 vdd vss pd_slow length={gap_length}
+xgap7 gap6 gap7 vdd vss pd_slow length={gap_length}
+xgap8 gap7 gap8 vdd vss pd_slow length={gap_length}
+xgap9 gap8 gap9 vdd vss pd_slow length={gap_length}
+xgap10 gap9 gap10 vdd vss pd_slow length={gap_length}
+xgap11 gap10 gap11 vdd vss pd_slow length={gap_length}
+xgap12 gap11 gap12 vdd vss pd_slow length={gap_length}
 
 * open az2 at the end of the gap
 * az2 closes with az1, so stage 2 autozeroes for the whole track window.
