@@ -87,12 +87,40 @@ Phase driver
 ------------
 
 Delays that follow the bias current
-   The phase driver's current-starved delays follow the bias current, which moves by -40% and
-   +55% over the corners. At ss_cold the coarse strobe chain runs past the next state edge, so
-   the strobe never fires inside the frame and equalise starts late (phase bench, ss_cold). Even
-   with a flat 10 uA reference the delays are 30% slow at ss_cold, because the small output
-   inverters trip late on a slow ramp. This is open. A delay set by gm (C/gm) or by an rppd and a
-   cap_cmim would track the preamplifiers better than one set by current.
+   The first phase driver's current-starved delays followed the bias current, which moves by -40%
+   and +55% over the corners. At ss_cold the coarse strobe chain ran past the next state edge, so
+   the strobe never fired inside the frame (phase, ss_cold, first design). Even with a flat 10 uA
+   reference the delays were 30% slow there, because the small output inverters trip late on a
+   slow ramp. The frame is now timed by the clock's own edges. The strobe and equalise windows are
+   the buffered clock gated by an enable held in a latch, tracking runs through a flip-flop on the
+   falling edge, and a flip-flop on the rising edge moves the arrays from taps to references. Each
+   window edge now lands 0.23 ns to 0.59 ns after its clock edge over the three corners, and
+   moving the duty cycle to 45% or 55% changes no edge by more than 2 ps (phase, all corners).
+
+Operating point of the latched phase driver
+   The clock-gated phase driver had no operating point at ss_cold. Gmin stepping, source stepping
+   and the transient fallback all failed with NaN node voltages, even with rshunt=1e12, because
+   the enable latches and flip-flops are bistable and subthreshold leakage leaves their stored
+   nodes almost floating. Every bench now starts as the chip does, from a 10 ns supply ramp with
+   uic, and holds reset while the bias and the autozero loops settle.
+
+Wasted stages in the line drivers
+   The four-stage line drivers put the strobe and equalise edges 0.62 ns to 0.76 ns after their
+   clock edge at ss_cold, because the first stage drove a gate only about its own size. The
+   drivers now taper by about 4 in two stages (three for the complement), and the window gates
+   drive them directly, so every strobe and equalise edge lands within 0.59 ns of its clock edge
+   at ss_cold (phase, ss_cold).
+
+Complement skew after the shorter drivers
+   The shorter line pair gave 0.11 ns between each line and its complement at ss_cold. The pass
+   gate that stands in for the complement's extra inverter was too strong. It is now a tenth of
+   the driver's NMOS width for both devices, and the skew is 20 ps or less at every corner
+   (phase, all corners).
+
+Gap chain on the az1 gate
+   The az2 gap chain hung on the az1 gate's output, which slowed az1's opening to 0.72 ns after
+   the falling edge at ss_cold. A small copy of the gate now drives the chain, and az1 opens
+   0.67 ns after the edge (phase, ss_cold).
 
 Operating point at ss_cold
    The phase driver's operating point failed at ss_cold, because subthreshold leakage left inner
