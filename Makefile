@@ -9,7 +9,7 @@ CONTROL_LIBRARY := $(CONTROL_DIR)/espsub_control_cosim.so
 # miscompiles the model under -march=native on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
 
-.PHONY: all control lint sim test clean
+.PHONY: all control lint sim test clean layout
 
 CONFIG := signoff/espsub.toml
 SINE_RUN := build/signoff/espsub.sim.sine/spec/sine/tt
@@ -31,6 +31,10 @@ $(CONTROL_LIBRARY): $(CONTROL_SOURCES) $(VLNGGEN_SCRIPT)
 	@test -s $@ || { echo "error: vlnggen did not produce $@"; exit 1; }
 	@if grep -q -- '-march=native' $(CONTROL_DIR)/vlnggen.log; then \
 		echo "error: -march=native in the control build"; rm -f $@; exit 1; fi
+
+# Draw the comparator slice
+layout:
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/comparator_slice.py --gds build/gds/comparator_slice.gds
 
 # Lint the control
 lint:

@@ -1,0 +1,505 @@
+# Comparator slice layout
+
+import argparse
+import os
+import sys
+
+KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# Capacitor arrays
+UNIT_SIDE = 2.58
+COUPLE_SIDE = 4.08
+UNIT_PITCH = 4.2
+ARRAY_CORE = [["t", "4", "4", "2"],
+              ["2", "4", "4", "1"]]
+
+# Array switches, width of the n device per group (the p device is twice as wide)
+SWITCH_WIDTH = {"4": 4.0, "2": 2.0, "1": 1.0, "t": 1.0}
+PRESET_FINGERS = {"4": 2, "2": 2, "1": 1}
+SWITCH_LENGTH = 0.13
+
+# Preset inverters
+PRESET_N = 0.3
+PRESET_P = 0.3
+
+# Preamplifier stages
+STAGE1 = {"wpair": 8.0, "lpair": 0.15, "size": 3, "wswitch": 0.3, "lswitch": 0.5}
+STAGE2 = {"wpair": 4.0, "lpair": 0.15, "size": 1, "wswitch": 1.0, "lswitch": 0.13}
+PAIR_FINGER = 2.0
+TAIL_FINGER = 2.0
+TAIL_LENGTH = 1.0
+INJECT_FINGER = 4.0
+INJECT_LENGTH = 1.0
+LOAD_FINGER = 4.0
+LOAD_LENGTH = 0.5
+EQUALISE_N = 1.0
+EQUALISE_P = 2.0
+CLAMP_N = 4.0
+
+# Latch
+LATCH_TAIL = 2.0
+LATCH_PAIR = 0.6
+LATCH_CROSS_N = 1.0
+LATCH_CROSS_P = 1.0
+LATCH_RESET = 0.5
+LATCH_SENSE_P = 0.5
+LATCH_SENSE_N = 0.3
+LATCH_NOR_P = 1.0
+LATCH_NOR_N = 0.3
+LATCH_BUFFER_A = (0.5, 0.3)
+LATCH_BUFFER_B = (2.0, 1.0)
+MIN_LENGTH = 0.13
+
+# Layers
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+
+TRACK_PITCH = 0.42
+WIRE = 0.2
+VIA = 0.19
+
+PORTS = ("vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b "
+         "az2 az2_b equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd vss").split()
+
+
+class Builder:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("comparator_slice")
+        self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.pcells = {}
+        self.drops = {}
+
+    def box(self, layer, x0, y0, x1, y1, cell=None):
+        (cell or self.top).shapes(self.layer[layer]).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, half, cell=None):
+        self.box(layer, x - half, y - half, x + half, y + half, cell)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.pcells[key]
+
+    def place(self, cell, x, y, mirror=False):
+        trans = db.DCplxTrans(1.0, 0.0, mirror, x, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def drop(self, net, x, y, metal):
+        self.drops.setdefault(net, []).append((x, y, metal))
+
+
+def shapes_of(builder, cell, layer):
+    result = set()
+    for item in cell.begin_shapes_rec(builder.layer[layer]):
+        result.add(item.shape().dbox.transformed(item.dtrans()))
+    return sorted(result, key=lambda box: (box.left, box.bottom))
+
+
+class Row:
+    """Transistors side by side, actives on one baseline, the channel on the gate side."""
+
+    def __init__(self, builder, kind):
+        self.builder = builder
+        self.kind = kind
+        self.rail = "vdd" if kind == "pmos" else "vss"
+        self.items = []
+
+    def add(self, w, l, d, g, s, ng=1):
+        self.items.append((w, l, ng, d, g, s))
+
+    def dummy(self, w, l):
+        self.add(w, l, self.rail, self.rail, self.rail)
+
+    def pair(self, w, l, first, second, pattern):
+        # Interdigitate two devices finger by finger, with a dummy at each end
+        self.dummy(w, l)
+        for letter in pattern:
+            d, g, s = first if letter == "a" else second
+            self.add(w, l, d, g, s)
+        self.dummy(w, l)
+
+    def footprint(self, item):
+        w, l, ng, *_ = item
+        cell = self.builder.pcell(self.kind, {"w": f"{w * ng:.3f}u", "l": f"{l:.3f}u", "ng": ng})
+        stripes = [box for box in shapes_of(self.builder, cell, "Metal1") if abs(box.bottom) < 1e-6]
+        centres = sorted({round(box.center().x, 3) for box in stripes})
+        gates = sorted({(round(box.left, 3), round(box.right, 3)) for box in shapes_of(self.builder, cell, "GatPoly")})
+        return cell, centres, gates
+
+    def width(self):
+        total = 0.0
+        for item in self.items:
+            _, centres, _ = self.footprint(item)
+            total += centres[-1] + 0.8
+        return total
+
+    def build(self, x_start, base, rail_gap):
+        b = self.builder
+        mirror = self.kind == "nmos"
+        sign = -1.0 if mirror else 1.0
+        height = max(w for w, *_ in self.items)
+        rail_y = height + rail_gap
+        x = x_start
+
+        # Place fingers and their terminal straps
+        for item in self.items:
+            w, l, ng, d, g, s = item
+            cell, centres, gates = self.footprint(item)
+
+            def at(local_x, local_y):
+                return x + local_x, base + sign * local_y
+
+            for index, centre in enumerate(centres):
+                net = s if index % 2 == 0 else d
+                if net == self.rail:
+                    px, py = at(centre, w)
+                    _, ry = at(centre, rail_y)
+                    b.box("Metal1", px - 0.08, py, px + 0.08, ry)
+                    continue
+                px, py = at(centre, 0.15)
+                x0, y0 = at(centre - 0.105, 0.005)
+                x1, y1 = at(centre + 0.105, 0.455)
+                b.box("Metal1", x0, y0, x1, y1)
+                self.stack(px, py, sign)
+
+            column = centres[-1] + 0.5
+            gate_centre = (gates[-1][0] + gates[-1][1]) / 2
+            for left, right in gates:
+                x0, y0 = at(left, 0.0)
+                x1, y1 = at(right, -0.58)
+                b.box("GatPoly", x0, y0, x1, y1)
+            x0, y0 = at(gates[0][0], -0.22)
+            x1, y1 = at(max(gates[-1][1], gate_centre + 0.15), -0.58)
+            b.box("GatPoly", x0, y0, x1, y1)
+            x0, y0 = at(gate_centre - 0.15, -0.22)
+            b.box("GatPoly", x0, y0, x1, y1)
+            cx, cy = at(gate_centre, -0.4)
+            b.square("Cont", cx, cy, 0.08)
+            x0, y0 = at(gate_centre - 0.13, -0.27)
+            x1, y1 = at(column + 0.145, -0.53)
+            b.box("Metal1", x0, y0, x1, y1)
+            gx, gy = at(column, -0.4)
+            self.stack(gx, gy, -sign)
+            b.place(cell, x, base, mirror)
+            for index, centre in enumerate(centres):
+                net = s if index % 2 == 0 else d
+                if net != self.rail:
+                    b.drop(net, *at(centre, 0.15), self.metal())
+            b.drop(g, gx, gy, self.metal())
+            x += column + 0.35
+
+        # Rail with body taps and its links to the channel
+        left, right = x_start - 1.2, x + 0.9
+        _, r0 = at(0, rail_y)
+        _, r1 = at(0, rail_y + 0.8)
+        b.box("Metal1", left, r0, right, r1)
+        tap = b.pcell("ntap1" if self.kind == "pmos" else "ptap1", {"w": f"{right - left - 0.4:.2f}u", "l": "0.78u"})
+        tap_box = tap.dbbox()
+        b.place(tap, left + 0.2 - tap_box.left, (r0 + r1) / 2 - tap_box.center().y)
+        for link in (left + 0.4, right - 0.4):
+            ly = (r0 + r1) / 2
+            self.stack(link, ly, sign)
+            b.drop(self.rail, link, ly, self.metal())
+        if self.kind == "pmos":
+            b.box("NWell", left - 0.4, base - 0.8, right + 0.4, r1 + 0.6)
+            b.box("pSD", x_start - 0.2, base - 0.3, x, base + height + 0.3)
+        return left, right
+
+    def metal(self):
+        return "Metal2" if self.kind == "pmos" else "Metal4"
+
+    def stack(self, x, y, away):
+        # Stretch the landing pads away from the channel to meet the minimum metal areas
+        b = self.builder
+        pad = (x - 0.14, y - 0.145 * away, x + 0.14, y + 0.395 * away)
+        b.square("Via1", x, y, 0.095)
+        b.box("Metal2", *pad)
+        if self.kind == "nmos":
+            b.square("Via2", x, y, 0.095)
+            b.box("Metal3", *pad)
+            b.square("Via3", x, y, 0.095)
+            b.box("Metal4", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+
+def local_box(builder, layer, frame, x0, y0, x1, y1):
+    gx0, gy0 = frame(x0, y0)
+    gx1, gy1 = frame(x1, y1)
+    builder.box(layer, gx0, gy0, gx1, gy1)
+
+
+def capacitor_array(b, side, left, bottom, flip):
+    """Place one array, its dummy ring tied to the top plate, and its bottom-plate drops."""
+    columns, rows = len(ARRAY_CORE[0]) + 2, len(ARRAY_CORE) + 2
+    span = (columns - 1) * UNIT_PITCH + UNIT_SIDE
+    top_net = "top" + side
+
+    def frame(x, y):
+        return (left + span - x if flip else left + x), bottom + y
+
+    unit = b.pcell("cmim", {"w": f"{UNIT_SIDE}u", "l": f"{UNIT_SIDE}u"})
+
+    # Place the units, core in the middle
+    for row in range(rows):
+        for column in range(columns):
+            ux = column * UNIT_PITCH
+            uy = row * UNIT_PITCH
+            gx, gy = frame(ux + UNIT_SIDE if flip else ux, uy)
+            b.place(unit, gx, gy)
+            core = 0 < row < rows - 1 and 0 < column < columns - 1
+            if not core:
+                continue
+            group = ARRAY_CORE[row - 1][column - 1]
+            offset = 0.9 if row == 1 else 1.7
+            vx, vy = frame(ux + offset, uy - 0.3)
+            b.square("Via4", vx, vy, 0.095)
+            b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
+            b.drop(f"bottom{group}_{side}", vx, vy, "Metal4")
+
+    # Join the dummy bottom plates in an outer Metal5 band
+    outer = (-2.0, -2.0, span + 2.0, (rows - 1) * UNIT_PITCH + UNIT_SIDE + 2.0)
+    local_box(b, "Metal5", frame, outer[0], outer[1], -0.4, outer[3])
+    local_box(b, "Metal5", frame, span + 0.4, outer[1], outer[2], outer[3])
+    local_box(b, "Metal5", frame, outer[0], outer[1], outer[2], -0.4)
+    local_box(b, "Metal5", frame, outer[0], outer[3] - 1.6, outer[2], outer[3])
+
+    # Strap every top plate, dummies included, and tie it to the band
+    for row in range(rows):
+        centre = row * UNIT_PITCH + UNIT_SIDE / 2
+        local_box(b, "TopMetal1", frame, outer[0], centre - 0.82, outer[2], centre + 0.82)
+        for x in (-1.2, span + 1.2):
+            vx, vy = frame(x, centre)
+            b.square("TopVia1", vx, vy, 0.21)
+    local_box(b, "TopMetal1", frame, outer[0], 0.0, 0.5, (rows - 1) * UNIT_PITCH + UNIT_SIDE)
+    local_box(b, "TopMetal1", frame, span - 0.5, 0.0, outer[2], (rows - 1) * UNIT_PITCH + UNIT_SIDE)
+
+    # Take the top plate down from the band
+    vx, vy = frame(span / 2, -1.2)
+    b.square("Via4", vx, vy, 0.095)
+    b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
+    b.drop(top_net, vx, vy, "Metal4")
+    return outer[2] - outer[0]
+
+
+def coupling_capacitor(b, top_net, bottom_net, left, bottom, flip):
+    side = COUPLE_SIDE
+
+    def frame(x, y):
+        return (left + side - x if flip else left + x), bottom + y
+
+    cell = b.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
+    gx, gy = frame(side if flip else 0.0, 0.0)
+    b.place(cell, gx, gy)
+
+    # Bottom plate drop
+    vx, vy = frame(1.0, -0.3)
+    b.square("Via4", vx, vy, 0.095)
+    b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
+    b.drop(bottom_net, vx, vy, "Metal4")
+
+    # Top plate over a separate Metal5 landing
+    local_box(b, "TopMetal1", frame, side - 2.1, -2.42, side - 0.46, 1.0)
+    local_box(b, "Metal5", frame, side - 1.98, -2.3, side - 0.58, -0.9)
+    vx, vy = frame(side - 1.28, -1.6)
+    b.square("TopVia1", vx, vy, 0.21)
+    vx, vy = frame(side - 1.28, -2.1)
+    b.square("Via4", vx, vy, 0.095)
+    b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
+    b.drop(top_net, vx, vy, "Metal4")
+
+
+def pack_tracks(drops):
+    """Give each net one Metal3 track, sharing a track only where spans leave a gap."""
+    spans = sorted((min(x for x, _, _ in points), max(x for x, _, _ in points), net) for net, points in drops.items())
+    ends = []
+    track = {}
+    for left, right, net in spans:
+        for index, end in enumerate(ends):
+            if left - end > 0.8:
+                ends[index] = right
+                track[net] = index
+                break
+        else:
+            track[net] = len(ends)
+            ends.append(right)
+    return track, len(ends)
+
+
+def draw_channel(b, track, bottom):
+    for net, points in b.drops.items():
+        ty = bottom + track[net] * TRACK_PITCH
+        xs = [x for x, _, _ in points]
+        b.box("Metal3", min(xs) - 0.145, ty - 0.1, max(xs) + 0.145, ty + 0.1)
+        for x, y, metal in points:
+            b.box(metal, x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
+            b.square("Via2" if metal == "Metal2" else "Via3", x, ty, 0.095)
+        if net in PORTS:
+            x = min(xs)
+            b.box("Metal3.pin", x - 0.145, ty - 0.1, x + 0.855, ty + 0.1)
+            b.top.shapes(b.layer["Metal3.pin"]).insert(db.DText(net, db.DTrans(db.DVector(x + 0.355, ty))))
+
+
+def array_switches(row, side, kind):
+    """Bottom-plate switches of one array, group by group."""
+    flip = kind == "pmos"
+    scale = 2.0 if flip else 1.0
+    for group in ("4", "2", "1", "t"):
+        bottom = f"bottom{group}_{side}"
+        reference = f"reference{group}_{side}" if group != "t" else f"vr1{side}"
+        w = SWITCH_WIDTH[group] * scale
+        row.add(w, SWITCH_LENGTH, bottom, "sample_b" if flip else "sample", "vin" + side)
+        row.add(w, SWITCH_LENGTH, bottom, "coarse_b" if flip else "coarse", "tap" + side)
+        row.add(w, SWITCH_LENGTH, bottom, "fine_b" if flip else "fine", reference)
+        if group == "t":
+            continue
+        bit = {"4": "preset2", "2": "preset1", "1": "preset0"}[group]
+        fingers = PRESET_FINGERS[group]
+        high, low = (bit + "_b", bit) if flip else (bit, bit + "_b")
+        row.add(2 * w / fingers, SWITCH_LENGTH, reference, high, "vr2" + side, fingers)
+        row.add(2 * w / fingers, SWITCH_LENGTH, reference, low, "vr1" + side, fingers)
+
+
+def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
+    tail = name + "_tail"
+    tails = 5 * sizes["size"]
+    injects = 2 * sizes["size"]
+    pair_fingers = int(round(sizes["wpair"] / PAIR_FINGER))
+    half = pair_fingers // 2
+    pattern = "abba" * (half // 2) + "ab" * (half % 2)
+    lpair = sizes["lpair"]
+    wswitch, lswitch = sizes["wswitch"], sizes["lswitch"]
+    first = (outn, inp, tail)
+    second = (outp, inn, tail)
+
+    # Input pair in two interdigitated halves around the equaliser
+    nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails // 2)
+    nrow.add(wswitch, lswitch, inp, az, outn)
+    nrow.add(CLAMP_N, MIN_LENGTH, outp, outp, outn)
+    nrow.pair(PAIR_FINGER, lpair, first, second, pattern)
+    nrow.add(EQUALISE_N, MIN_LENGTH, outp, "equalise", outn)
+    nrow.pair(PAIR_FINGER, lpair, second, first, pattern)
+    nrow.add(CLAMP_N, MIN_LENGTH, outn, outn, outp)
+    nrow.add(wswitch, lswitch, inn, az, outp)
+    nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails - tails // 2)
+
+    # Loads and injection mirrored about the equaliser
+    prow.add(wswitch, lswitch, inp, az_b, outn)
+    prow.add(INJECT_FINGER, INJECT_LENGTH, outp, "vbp", "vdd", injects)
+    prow.add(LOAD_FINGER, LOAD_LENGTH, outp, outp, "vdd", sizes["size"])
+    prow.add(EQUALISE_P, MIN_LENGTH, outp, "equalise_b", outn)
+    prow.add(LOAD_FINGER, LOAD_LENGTH, outn, outn, "vdd", sizes["size"])
+    prow.add(INJECT_FINGER, INJECT_LENGTH, outn, "vbp", "vdd", injects)
+    prow.add(wswitch, lswitch, inn, az_b, outp)
+
+
+def latch(nrow, prow):
+    net = {name: "latch_" + name for name in "tail nodep noden outp outn set reset setmid resetmid q qb qn".split()}
+    n, p = nrow, prow
+
+    # Decision pairs with dummies at the ends
+    n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["set"], "vss")
+    n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["q"], "vss")
+    n.add(LATCH_SENSE_N, MIN_LENGTH, net["set"], net["outn"], "vss")
+    n.pair(LATCH_CROSS_N / 2, MIN_LENGTH, (net["outn"], net["outp"], net["nodep"]), (net["outp"], net["outn"], net["noden"]), "abba")
+    n.pair(LATCH_PAIR / 2, MIN_LENGTH, (net["nodep"], "out2p", net["tail"]), (net["noden"], "out2n", net["tail"]), "abba")
+    n.add(LATCH_TAIL, MIN_LENGTH, net["tail"], "strobe", "vss")
+    n.add(LATCH_SENSE_N, MIN_LENGTH, net["reset"], net["outp"], "vss")
+    n.add(LATCH_NOR_N, MIN_LENGTH, net["q"], net["reset"], "vss")
+    n.add(LATCH_NOR_N, MIN_LENGTH, net["q"], net["qb"], "vss")
+    n.add(LATCH_BUFFER_A[1], MIN_LENGTH, net["qn"], net["q"], "vss")
+    n.add(LATCH_BUFFER_B[1], MIN_LENGTH, "dout", net["qn"], "vss")
+
+    p.add(LATCH_NOR_P, MIN_LENGTH, net["setmid"], net["set"], "vdd")
+    p.add(LATCH_NOR_P, MIN_LENGTH, net["qb"], net["q"], net["setmid"])
+    p.add(LATCH_SENSE_P, MIN_LENGTH, net["set"], net["outn"], "vdd")
+    p.add(LATCH_RESET, MIN_LENGTH, net["outp"], "strobe", "vdd")
+    p.add(LATCH_RESET, MIN_LENGTH, net["nodep"], "strobe", "vdd")
+    p.pair(LATCH_CROSS_P / 2, MIN_LENGTH, (net["outn"], net["outp"], "vdd"), (net["outp"], net["outn"], "vdd"), "abba")
+    p.add(LATCH_RESET, MIN_LENGTH, net["noden"], "strobe", "vdd")
+    p.add(LATCH_RESET, MIN_LENGTH, net["outn"], "strobe", "vdd")
+    p.add(LATCH_SENSE_P, MIN_LENGTH, net["reset"], net["outp"], "vdd")
+    p.add(LATCH_NOR_P, MIN_LENGTH, net["resetmid"], net["reset"], "vdd")
+    p.add(LATCH_NOR_P, MIN_LENGTH, net["q"], net["qb"], net["resetmid"])
+    p.add(LATCH_BUFFER_A[0], MIN_LENGTH, net["qn"], net["q"], "vdd")
+    p.add(LATCH_BUFFER_B[0], MIN_LENGTH, "dout", net["qn"], "vdd")
+
+
+class Mirrored:
+    """Collect one side's devices so the other side can take them in reverse order."""
+
+    def __init__(self):
+        self.items = []
+
+    def add(self, *args, **kwargs):
+        self.items.append((args, kwargs))
+
+
+def build(channel_tracks):
+    b = Builder()
+    nrow, prow = Row(b, "nmos"), Row(b, "pmos")
+
+    # Fill the rows, array P switches on the left and array N switches mirrored on the right
+    for row, kind in ((nrow, "nmos"), (prow, "pmos")):
+        array_switches(row, "p", kind)
+        for bit in ("preset2", "preset1", "preset0"):
+            rail = "vdd" if kind == "pmos" else "vss"
+            row.add(PRESET_P if kind == "pmos" else PRESET_N, MIN_LENGTH, bit + "_b", bit, rail)
+    preamp(nrow, prow, "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1)
+    preamp(nrow, prow, "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2)
+    latch(nrow, prow)
+    for row, kind in ((nrow, "nmos"), (prow, "pmos")):
+        side = Mirrored()
+        array_switches(side, "n", kind)
+        for args, kwargs in reversed(side.items):
+            row.add(*args, **kwargs)
+
+    # Place the rows about the slice axis with the channel between them
+    channel_bottom = 1.2
+    pmos_base = channel_bottom + channel_tracks * TRACK_PITCH + 1.0
+    nleft, nright = nrow.build(-nrow.width() / 2, 0.0, 0.6)
+    pleft, pright = prow.build(-prow.width() / 2, pmos_base, 0.8)
+    half = max(-nleft, nright, -pleft, pright) + 1.0
+
+    # Place the arrays and coupling capacitors outside the rows
+    span = (len(ARRAY_CORE[0]) + 1) * UNIT_PITCH + UNIT_SIDE + 4.0
+    array_bottom = pmos_base + 2.6
+    capacitor_array(b, "p", -half - span + 2.0, array_bottom, False)
+    capacitor_array(b, "n", half + 2.0, array_bottom, True)
+    coupling_capacitor(b, "second2p", "first1p", -half - span - 1.8 - COUPLE_SIDE, array_bottom, False)
+    coupling_capacitor(b, "second2n", "first1n", half + span + 1.8, array_bottom, True)
+
+    track, count = pack_tracks(b.drops)
+    draw_channel(b, track, channel_bottom)
+    return b, count
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", default="build/gds/comparator_slice.gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+
+    # Size the channel, then draw
+    print("comparator_slice: sizing the channel")
+    _, tracks = build(80)
+    builder, count = build(tracks)
+    assert count == tracks
+    os.makedirs(os.path.dirname(args.gds), exist_ok=True)
+    builder.layout.write(args.gds)
+    box = builder.top.dbbox()
+    print(f"comparator_slice: {tracks} tracks, {box.width():.2f} x {box.height():.2f} um, wrote {args.gds}")
+
+
+if __name__ == "__main__":
+    main()
