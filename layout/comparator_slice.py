@@ -115,9 +115,14 @@ class Row:
         self.kind = kind
         self.rail = "vdd" if kind == "pmos" else "vss"
         self.items = []
+        self.marks = {}
+        self.spans = {}
 
     def add(self, w, l, d, g, s, ng=1):
         self.items.append((w, l, ng, d, g, s))
+
+    def mark(self, name):
+        self.marks[len(self.items)] = name
 
     def dummy(self, w, l):
         self.add(w, l, self.rail, self.rail, self.rail)
@@ -154,7 +159,9 @@ class Row:
         x = x_start
 
         # Place fingers and their terminal straps
-        for item in self.items:
+        for number, item in enumerate(self.items):
+            if number in self.marks:
+                self.spans[self.marks[number]] = x
             w, l, ng, d, g, s = item
             cell, centres, gates = self.footprint(item)
 
@@ -200,6 +207,8 @@ class Row:
             b.drop(g, gx, gy, self.metal())
             x += column + 0.35
 
+        self.spans = {name: (start, x) for name, start in self.spans.items()}
+
         # Rail with body taps and its links to the channel
         left, right = x_start - 1.2, x + 0.9
         _, r0 = at(0, rail_y)
@@ -215,7 +224,7 @@ class Row:
         if self.kind == "pmos":
             b.box("NWell", left - 0.4, base - 0.8, right + 0.4, r1 + 0.6)
             b.box("pSD", x_start - 0.2, base - 0.3, x, base + height + 0.3)
-        return left, right
+        return left, right, max(r0, r1)
 
     def metal(self):
         return "Metal2" if self.kind == "pmos" else "Metal4"
@@ -319,9 +328,10 @@ def coupling_capacitor(b, top_net, bottom_net, left, bottom, flip):
     b.drop(top_net, vx, vy, "Metal4")
 
 
-def pack_tracks(drops):
+def pack_tracks(drops, skip=()):
     """Give each net one Metal3 track, sharing a track only where spans leave a gap."""
-    spans = sorted((min(x for x, _, _ in points), max(x for x, _, _ in points), net) for net, points in drops.items())
+    spans = sorted((min(x for x, _, _ in points), max(x for x, _, _ in points), net)
+                   for net, points in drops.items() if net not in skip)
     ends = []
     track = {}
     for left, right, net in spans:
@@ -334,6 +344,18 @@ def pack_tracks(drops):
             track[net] = len(ends)
             ends.append(right)
     return track, len(ends)
+
+
+def vertical_clash(b, track, bottom, points, net):
+    """True when a Metal4 drop from above would meet another net's Metal4 rising from below."""
+    for x, y, metal in points:
+        ty = bottom + track[net] * TRACK_PITCH
+        for other, others in b.drops.items():
+            oy = bottom + track[other] * TRACK_PITCH
+            for ox, start, ometal in others:
+                if ometal == "Metal4" and start < oy and abs(ox - x) < 0.45 and oy > ty - 0.6:
+                    return True
+    return False
 
 
 def draw_channel(b, track, bottom):
@@ -445,6 +467,22 @@ class Mirrored:
         self.items.append((args, kwargs))
 
 
+CAPACITOR_NETS = ["bottom4_p", "bottom2_p", "bottom1_p", "bottomt_p",
+                  "bottom4_n", "bottom2_n", "bottom1_n", "bottomt_n",
+                  "second2n", "second2p", "first1n", "first1p", "topn", "topp"]
+
+
+def capacitors(b, centre, bottom):
+    """Arrays either side of the two coupling capacitors, mirrored about the centre."""
+    span = (len(ARRAY_CORE[0]) + 1) * UNIT_PITCH + UNIT_SIDE
+    inner = 1.5
+    array_gap = inner + COUPLE_SIDE + 0.6 + 2.2
+    capacitor_array(b, "p", centre - array_gap - span - 2.0, bottom, False)
+    capacitor_array(b, "n", centre + array_gap + 2.0, bottom, True)
+    coupling_capacitor(b, "second2p", "first1p", centre - inner - COUPLE_SIDE, bottom, False)
+    coupling_capacitor(b, "second2n", "first1n", centre + inner, bottom, True)
+
+
 def build(channel_tracks):
     b = Builder()
     nrow, prow = Row(b, "nmos"), Row(b, "pmos")
@@ -455,7 +493,9 @@ def build(channel_tracks):
         for bit in ("preset2", "preset1", "preset0"):
             rail = "vdd" if kind == "pmos" else "vss"
             row.add(PRESET_P if kind == "pmos" else PRESET_N, MIN_LENGTH, bit + "_b", bit, rail)
+        row.mark("stage1")
     preamp(nrow, prow, "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1)
+    nrow.mark("stage2")
     preamp(nrow, prow, "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2)
     latch(nrow, prow)
     for row, kind in ((nrow, "nmos"), (prow, "pmos")):
@@ -467,21 +507,28 @@ def build(channel_tracks):
     # Place the rows about the slice axis with the channel between them
     channel_bottom = 1.2
     pmos_base = channel_bottom + channel_tracks * TRACK_PITCH + 1.0
-    nleft, nright = nrow.build(-nrow.width() / 2, 0.0, 0.6)
-    pleft, pright = prow.build(-prow.width() / 2, pmos_base, 0.8)
-    half = max(-nleft, nright, -pleft, pright) + 1.0
+    nrow.build(-nrow.width() / 2, 0.0, 0.6)
+    _, _, pmos_top = prow.build(-prow.width() / 2, pmos_base, 0.8)
+    lower, count = pack_tracks(b.drops, CAPACITOR_NETS)
+    track = dict(lower)
+    for index, net in enumerate(CAPACITOR_NETS):
+        track[net] = count + index
 
-    # Place the arrays and coupling capacitors outside the rows
-    span = (len(ARRAY_CORE[0]) + 1) * UNIT_PITCH + UNIT_SIDE + 4.0
-    array_bottom = pmos_base + 2.6
-    capacitor_array(b, "p", -half - span + 2.0, array_bottom, False)
-    capacitor_array(b, "n", half + 2.0, array_bottom, True)
-    coupling_capacitor(b, "second2p", "first1p", -half - span - 1.8 - COUPLE_SIDE, array_bottom, False)
-    coupling_capacitor(b, "second2n", "first1n", half + span + 1.8, array_bottom, True)
-
-    track, count = pack_tracks(b.drops)
+    # Centre the capacitors over stage 1, nudged off any rising drop
+    centre = sum(nrow.spans["stage1"]) / 2
+    bottom = pmos_top + 3.0
+    for step in range(40):
+        trial = Builder()
+        capacitors(trial, centre + 0.25 * step, bottom)
+        merged = Builder()
+        merged.drops = {net: b.drops.get(net, []) + trial.drops.get(net, []) for net in set(b.drops) | set(trial.drops)}
+        if not any(vertical_clash(merged, track, channel_bottom, points, net) for net, points in trial.drops.items()):
+            break
+    else:
+        raise SystemExit("comparator_slice: no clear column for the capacitor drops")
+    capacitors(b, centre + 0.25 * step, bottom)
     draw_channel(b, track, channel_bottom)
-    return b, count
+    return b, count + len(CAPACITOR_NETS)
 
 
 def main():
