@@ -546,6 +546,34 @@ def main():
     builder.layout.write(args.gds)
     box = builder.top.dbbox()
     print(f"comparator_slice: {tracks} tracks, {box.width():.2f} x {box.height():.2f} um, wrote {args.gds}")
+    if args.png:
+        snapshot(args.gds, args.png)
+
+
+def snapshot(gds, png):
+    import klayout.lay as lay
+
+    # Show the metals and devices, then write a small picture
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, True)
+    colours = {"Activ": 0x2e8b57, "GatPoly": 0xc0392b, "NWell": 0xd0d0d0, "Metal1": 0x2c3e90, "Metal2": 0x8e44ad,
+               "Metal3": 0x16a085, "Metal4": 0xd35400, "Metal5": 0x7f8c8d, "TopMetal1": 0xb8860b}
+    view.clear_layers()
+    for name, colour in colours.items():
+        layer, datatype = LAYERS[name]
+        node = lay.LayerProperties()
+        node.source = f"{layer}/{datatype}@1"
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = 1 if name in ("NWell", "Metal5", "TopMetal1") else 0
+        view.insert_layer(view.end_layers(), node)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1400, 460)
+    print(f"comparator_slice: wrote {png}")
 
 
 if __name__ == "__main__":
