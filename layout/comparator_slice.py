@@ -63,6 +63,7 @@ LAYERS = {
 }
 
 TRACK_PITCH = 0.42
+UNIT_OFFSETS = [0.9, 1.7, 0.45, 1.3, 2.1]
 WIRE = 0.2
 VIA = 0.19
 
@@ -78,6 +79,8 @@ class Builder:
         self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.pcells = {}
         self.drops = {}
+        self.labelled = set()
+        self.free = lambda net, x: True
 
     def box(self, layer, x0, y0, x1, y1, cell=None):
         (cell or self.top).shapes(self.layer[layer]).insert(
@@ -98,6 +101,15 @@ class Builder:
 
     def drop(self, net, x, y, metal):
         self.drops.setdefault(net, []).append((x, y, metal))
+
+    def choose(self, net, frame, candidates, y, taken=()):
+        """First local x whose drop to the channel meets no other Metal4."""
+        for local in candidates:
+            if all(abs(local - other) >= 0.45 for other in taken):
+                x, _ = frame(local, y)
+                if self.free(net, x):
+                    return local
+        raise SystemExit(f"comparator_slice: no clear column for {net}")
 
 
 def shapes_of(builder, cell, layer):
@@ -143,9 +155,9 @@ class Row:
         gates = sorted({(round(box.left, 3), round(box.right, 3)) for box in shapes_of(self.builder, cell, "GatPoly")})
         return cell, centres, gates
 
-    def width(self):
+    def width(self, stop=None):
         total = 0.0
-        for item in self.items:
+        for item in self.items[:stop]:
             _, centres, _ = self.footprint(item)
             total += centres[-1] + 0.8
         return total
@@ -207,7 +219,8 @@ class Row:
             b.drop(g, gx, gy, self.metal())
             x += column + 0.35
 
-        self.spans = {name: (start, x) for name, start in self.spans.items()}
+        starts = sorted(self.spans.items(), key=lambda item: item[1]) + [(None, x)]
+        self.spans = {name: (start, starts[index + 1][1]) for index, (name, start) in enumerate(starts[:-1])}
 
         # Rail with body taps and its links to the channel
         left, right = x_start - 1.2, x + 0.9
@@ -260,6 +273,7 @@ def capacitor_array(b, side, left, bottom, flip):
     unit = b.pcell("cmim", {"w": f"{UNIT_SIDE}u", "l": f"{UNIT_SIDE}u"})
 
     # Place the units, core in the middle
+    chosen = {}
     for row in range(rows):
         for column in range(columns):
             ux = column * UNIT_PITCH
@@ -270,7 +284,10 @@ def capacitor_array(b, side, left, bottom, flip):
             if not core:
                 continue
             group = ARRAY_CORE[row - 1][column - 1]
-            offset = 0.9 if row == 1 else 1.7
+            net = f"bottom{group}_{side}"
+            taken = [chosen[column]] if column in chosen else []
+            offset = b.choose(net, lambda x, y: frame(ux + x, y), UNIT_OFFSETS, uy - 0.3, taken)
+            chosen[column] = offset
             vx, vy = frame(ux + offset, uy - 0.3)
             b.square("Via4", vx, vy, 0.095)
             b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
@@ -294,7 +311,8 @@ def capacitor_array(b, side, left, bottom, flip):
     local_box(b, "TopMetal1", frame, span - 0.5, 0.0, outer[2], (rows - 1) * UNIT_PITCH + UNIT_SIDE)
 
     # Take the top plate down from the band
-    vx, vy = frame(span / 2, -1.2)
+    exit_x = b.choose(top_net, frame, [span + 1.2 - 0.25 * step for step in range(20)], -1.2)
+    vx, vy = frame(exit_x, -1.2)
     b.square("Via4", vx, vy, 0.095)
     b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
     b.drop(top_net, vx, vy, "Metal4")
@@ -312,17 +330,17 @@ def coupling_capacitor(b, top_net, bottom_net, left, bottom, flip):
     b.place(cell, gx, gy)
 
     # Bottom plate drop
-    vx, vy = frame(1.0, -0.3)
+    vx, vy = frame(b.choose(bottom_net, frame, [0.4 + 0.1 * step for step in range(32)], -0.3), -0.3)
     b.square("Via4", vx, vy, 0.095)
     b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
     b.drop(bottom_net, vx, vy, "Metal4")
 
     # Top plate over a separate Metal5 landing
     local_box(b, "TopMetal1", frame, side - 2.1, -2.42, side - 0.46, 1.0)
-    local_box(b, "Metal5", frame, side - 1.98, -2.3, side - 0.58, -0.9)
+    local_box(b, "Metal5", frame, side - 3.2, -2.3, side + 0.4, -0.9)
     vx, vy = frame(side - 1.28, -1.6)
     b.square("TopVia1", vx, vy, 0.21)
-    vx, vy = frame(side - 1.28, -2.1)
+    vx, vy = frame(b.choose(top_net, frame, [side - 1.28 + 0.05 * step for step in range(-30, 31)], -2.1), -2.1)
     b.square("Via4", vx, vy, 0.095)
     b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
     b.drop(top_net, vx, vy, "Metal4")
@@ -346,11 +364,11 @@ def pack_tracks(drops, skip=()):
     return track, len(ends)
 
 
-def vertical_clash(b, track, bottom, points, net):
-    """True when a Metal4 drop from above would meet another net's Metal4 rising from below."""
+def vertical_clash(drops, track, bottom, points, net):
+    """True when a Metal4 drop from above would meet a Metal4 rising from below."""
     for x, y, metal in points:
         ty = bottom + track[net] * TRACK_PITCH
-        for other, others in b.drops.items():
+        for other, others in drops.items():
             oy = bottom + track[other] * TRACK_PITCH
             for ox, start, ometal in others:
                 if ometal == "Metal4" and start < oy and abs(ox - x) < 0.45 and oy > ty - 0.6:
@@ -366,7 +384,8 @@ def draw_channel(b, track, bottom):
         for x, y, metal in points:
             b.box(metal, x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
             b.square("Via2" if metal == "Metal2" else "Via3", x, ty, 0.095)
-        if net in PORTS:
+        if net in PORTS and net not in b.labelled:
+            b.labelled.add(net)
             x = min(xs)
             b.box("Metal3.pin", x - 0.145, ty - 0.1, x + 0.855, ty + 0.1)
             b.top.shapes(b.layer["Metal3.pin"]).insert(db.DText(net, db.DTrans(db.DVector(x + 0.355, ty))))
@@ -467,68 +486,118 @@ class Mirrored:
         self.items.append((args, kwargs))
 
 
-CAPACITOR_NETS = ["bottom4_p", "bottom2_p", "bottom1_p", "bottomt_p",
-                  "bottom4_n", "bottom2_n", "bottom1_n", "bottomt_n",
-                  "second2n", "second2p", "first1n", "first1p", "topn", "topp"]
+BOTTOM_NETS = [f"bottom{group}_{side}" for side in "pn" for group in "421t"]
+CORE_CAPACITOR_NETS = ["topn", "topp", "second2n", "second2p", "first1n", "first1p"]
 
 
-def capacitors(b, centre, bottom):
-    """Arrays either side of the two coupling capacitors, mirrored about the centre."""
+def capacitors(b, centre, bottom, inner_edge):
+    """Arrays either side of the core, the coupling capacitors over stage 1."""
     span = (len(ARRAY_CORE[0]) + 1) * UNIT_PITCH + UNIT_SIDE
-    inner = 1.5
-    array_gap = inner + COUPLE_SIDE + 0.6 + 2.2
-    capacitor_array(b, "p", centre - array_gap - span - 2.0, bottom, False)
-    capacitor_array(b, "n", centre + array_gap + 2.0, bottom, True)
-    coupling_capacitor(b, "second2p", "first1p", centre - inner - COUPLE_SIDE, bottom, False)
-    coupling_capacitor(b, "second2n", "first1n", centre + inner, bottom, True)
+    capacitor_array(b, "p", -inner_edge - span - 2.0, bottom, False)
+    capacitor_array(b, "n", inner_edge + 2.0, bottom, True)
+    coupling_capacitor(b, "second2p", "first1p", centre - 1.5 - COUPLE_SIDE, bottom, False)
+    coupling_capacitor(b, "second2n", "first1n", centre + 1.5, bottom, True)
 
 
-def build(channel_tracks):
+def assign_tracks(drops, capacitor_nets):
+    track, count = pack_tracks(drops, capacitor_nets)
+    for net in capacitor_nets:
+        track[net] = count
+        count += 1
+    return track, count
+
+
+def centred(row, mark):
+    """Left end that puts the middle of one marked group on the slice axis."""
+    names = sorted(row.marks)
+    first = names.index(next(index for index, name in row.marks.items() if name == mark))
+    start = row.width(names[first])
+    stop = row.width(names[first + 1]) if first + 1 < len(names) else row.width()
+    return -(start + stop) / 2
+
+
+def link_rails(b, bands, x_positions):
+    """Tie the supply tracks of the two channels with Metal4 outside every row."""
+    (lower_drops, lower_track, lower_channel), (upper_drops, upper_track, upper_channel) = bands
+    for net, x in zip(("vdd", "vss"), x_positions):
+        lower_y = lower_channel + lower_track[net] * TRACK_PITCH
+        upper_y = upper_channel + upper_track[net] * TRACK_PITCH
+        lower_drops[net].append((x, upper_y, "Metal4"))
+        upper_drops[net].append((x, upper_y, "Metal4"))
+
+
+def build(switch_tracks, core_tracks):
     b = Builder()
-    nrow, prow = Row(b, "nmos"), Row(b, "pmos")
 
-    # Fill the rows, array P switches on the left and array N switches mirrored on the right
-    for row, kind in ((nrow, "nmos"), (prow, "pmos")):
+    # Fill the switch rows, array P on the left and array N mirrored on the right
+    switch_n, switch_p = Row(b, "nmos"), Row(b, "pmos")
+    for row, kind in ((switch_n, "nmos"), (switch_p, "pmos")):
         array_switches(row, "p", kind)
         for bit in ("preset2", "preset1", "preset0"):
             rail = "vdd" if kind == "pmos" else "vss"
             row.add(PRESET_P if kind == "pmos" else PRESET_N, MIN_LENGTH, bit + "_b", bit, rail)
-        row.mark("stage1")
-    preamp(nrow, prow, "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1)
-    nrow.mark("stage2")
-    preamp(nrow, prow, "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2)
-    latch(nrow, prow)
-    for row, kind in ((nrow, "nmos"), (prow, "pmos")):
         side = Mirrored()
         array_switches(side, "n", kind)
         for args, kwargs in reversed(side.items):
             row.add(*args, **kwargs)
 
-    # Place the rows about the slice axis with the channel between them
-    channel_bottom = 1.2
-    pmos_base = channel_bottom + channel_tracks * TRACK_PITCH + 1.0
-    nrow.build(-nrow.width() / 2, 0.0, 0.6)
-    _, _, pmos_top = prow.build(-prow.width() / 2, pmos_base, 0.8)
-    lower, count = pack_tracks(b.drops, CAPACITOR_NETS)
-    track = dict(lower)
-    for index, net in enumerate(CAPACITOR_NETS):
-        track[net] = count + index
+    # Fill the core rows
+    core_n, core_p = Row(b, "nmos"), Row(b, "pmos")
+    for row in (core_n, core_p):
+        row.mark("stage1")
+    preamp(core_n, core_p, "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1)
+    for row in (core_n, core_p):
+        row.mark("stage2")
+    preamp(core_n, core_p, "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2)
+    for row in (core_n, core_p):
+        row.mark("latch")
+    latch(core_n, core_p)
 
-    # Centre the capacitors over stage 1, nudged off any rising drop
-    centre = sum(nrow.spans["stage1"]) / 2
-    bottom = pmos_top + 3.0
-    for step in range(40):
-        trial = Builder()
-        capacitors(trial, centre + 0.25 * step, bottom)
-        merged = Builder()
-        merged.drops = {net: b.drops.get(net, []) + trial.drops.get(net, []) for net in set(b.drops) | set(trial.drops)}
-        if not any(vertical_clash(merged, track, channel_bottom, points, net) for net, points in trial.drops.items()):
-            break
-    else:
-        raise SystemExit("comparator_slice: no clear column for the capacitor drops")
-    capacitors(b, centre + 0.25 * step, bottom)
-    draw_channel(b, track, channel_bottom)
-    return b, count + len(CAPACITOR_NETS)
+    # Place the switch band at the bottom
+    switch_channel = 1.2
+    switch_left = []
+    switch_left.append(switch_n.build(-switch_n.width() / 2, 0.0, 0.6))
+    switch_left.append(switch_p.build(-switch_p.width() / 2, switch_channel + switch_tracks * TRACK_PITCH + 1.0, 0.8))
+    switch_top = switch_left[-1][2]
+    switch_drops, b.drops = b.drops, {}
+
+    # Place the core band above it with stage 1 on the axis
+    core_base = switch_top + 3.4 + max(w for w, *_ in core_n.items)
+    core_channel = core_base + 1.2
+    core_extent = [core_n.build(centred(core_n, "stage1"), core_base, 0.6)]
+    core_extent.append(core_p.build(centred(core_p, "stage1"), core_channel + core_tracks * TRACK_PITCH + 1.0, 0.8))
+    core_drops = b.drops
+    core_top = core_extent[-1][2]
+    inner_edge = max(max(-left, right) for left, right, _ in core_extent) + 1.5
+
+    # Give the capacitor nets the top tracks of each channel
+    switch_track, switch_count = assign_tracks(switch_drops, BOTTOM_NETS)
+    core_track, core_count = assign_tracks(core_drops, CORE_CAPACITOR_NETS)
+
+    # Place the capacitors over the core, each drop in a clear column
+    def free(net, x):
+        lower = net in BOTTOM_NETS
+        drops, track, channel = ((switch_drops, switch_track, switch_channel) if lower
+                                 else (core_drops, core_track, core_channel))
+        if any(abs(x - other) < 0.45 for points in b.drops.values() for other, _, _ in points):
+            return False
+        return not vertical_clash(drops, track, channel, [(x, 0.0, "Metal4")], net)
+
+    b.drops = {}
+    b.free = free
+    capacitors(b, sum(core_n.spans["stage2"]) / 2, core_top + 3.0, inner_edge)
+    for net, points in b.drops.items():
+        (switch_drops if net in BOTTOM_NETS else core_drops).setdefault(net, []).extend(points)
+
+    # Join the supplies of both bands beyond the arrays, then draw both channels
+    outer = min(left for left, _, _ in switch_left) - 2.0
+    outer = min(outer, b.top.dbbox().left - 1.0)
+    bands = ((switch_drops, switch_track, switch_channel), (core_drops, core_track, core_channel))
+    link_rails(b, bands, (outer, outer - 0.6))
+    for drops, track, channel in bands:
+        b.drops = drops
+        draw_channel(b, track, channel)
+    return b, (switch_count, core_count)
 
 
 def main():
@@ -537,15 +606,16 @@ def main():
     parser.add_argument("--png")
     args = parser.parse_args()
 
-    # Size the channel, then draw
-    print("comparator_slice: sizing the channel")
-    _, tracks = build(80)
-    builder, count = build(tracks)
-    assert count == tracks
+    # Size the channels, then draw
+    print("comparator_slice: sizing the channels")
+    _, tracks = build(80, 80)
+    builder, counts = build(*tracks)
+    assert counts == tracks
     os.makedirs(os.path.dirname(args.gds), exist_ok=True)
     builder.layout.write(args.gds)
     box = builder.top.dbbox()
-    print(f"comparator_slice: {tracks} tracks, {box.width():.2f} x {box.height():.2f} um, wrote {args.gds}")
+    print(f"comparator_slice: {tracks[0]} switch and {tracks[1]} core tracks, "
+          f"{box.width():.2f} x {box.height():.2f} um, wrote {args.gds}")
     if args.png:
         snapshot(args.gds, args.png)
 
