@@ -63,7 +63,7 @@ LAYERS = {
 }
 
 TRACK_PITCH = 0.42
-UNIT_OFFSETS = [0.9, 1.7, 0.45, 1.3, 2.1]
+UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
 WIRE = 0.2
 VIA = 0.19
 
@@ -81,6 +81,7 @@ class Builder:
         self.drops = {}
         self.labelled = set()
         self.free = lambda net, x: True
+        self.sources = {}
 
     def box(self, layer, x0, y0, x1, y1, cell=None):
         (cell or self.top).shapes(self.layer[layer]).insert(
@@ -101,6 +102,10 @@ class Builder:
 
     def drop(self, net, x, y, metal):
         self.drops.setdefault(net, []).append((x, y, metal))
+
+    def source(self, net, x, y):
+        self.square("Via4", x, y, 0.095)
+        self.sources[net] = (x, y)
 
     def choose(self, net, frame, candidates, y, taken=()):
         """First local x whose drop to the channel meets no other Metal4."""
@@ -129,12 +134,17 @@ class Row:
         self.items = []
         self.marks = {}
         self.spans = {}
+        self.reserved = {}
 
     def add(self, w, l, d, g, s, ng=1):
         self.items.append((w, l, ng, d, g, s))
 
     def mark(self, name):
         self.marks[len(self.items)] = name
+
+    def reserve(self, net):
+        # Keep a column clear of rising Metal4 for a drop from the capacitors above
+        self.items.append(("reserve", net))
 
     def dummy(self, w, l):
         self.add(w, l, self.rail, self.rail, self.rail)
@@ -158,15 +168,18 @@ class Row:
     def width(self, stop=None):
         total = 0.0
         for item in self.items[:stop]:
+            if item[0] == "reserve":
+                total += 1.0
+                continue
             _, centres, _ = self.footprint(item)
-            total += centres[-1] + 0.8
+            total += centres[-1] + 0.85
         return total
 
     def build(self, x_start, base, rail_gap):
         b = self.builder
         mirror = self.kind == "nmos"
         sign = -1.0 if mirror else 1.0
-        height = max(w for w, *_ in self.items)
+        height = self.height()
         rail_y = height + rail_gap
         x = x_start
 
@@ -174,6 +187,10 @@ class Row:
         for number, item in enumerate(self.items):
             if number in self.marks:
                 self.spans[self.marks[number]] = x
+            if item[0] == "reserve":
+                self.reserved[item[1]] = x + 0.5
+                x += 1.0
+                continue
             w, l, ng, d, g, s = item
             cell, centres, gates = self.footprint(item)
 
@@ -238,6 +255,9 @@ class Row:
             b.box("NWell", left - 0.4, base - 0.8, right + 0.4, r1 + 0.6)
             b.box("pSD", x_start - 0.2, base - 0.3, x, base + height + 0.3)
         return left, right, max(r0, r1)
+
+    def height(self):
+        return max(item[0] for item in self.items if item[0] != "reserve")
 
     def metal(self):
         return "Metal2" if self.kind == "pmos" else "Metal4"
@@ -310,13 +330,8 @@ def capacitor_array(b, side, left, bottom, flip):
     local_box(b, "TopMetal1", frame, outer[0], 0.0, 0.5, (rows - 1) * UNIT_PITCH + UNIT_SIDE)
     local_box(b, "TopMetal1", frame, span - 0.5, 0.0, outer[2], (rows - 1) * UNIT_PITCH + UNIT_SIDE)
 
-    # Take the top plate down from the band
-    exit_x = b.choose(top_net, frame, [span + 1.2 - 0.25 * step for step in range(20)], -1.2)
-    vx, vy = frame(exit_x, -1.2)
-    b.square("Via4", vx, vy, 0.095)
-    b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
-    b.drop(top_net, vx, vy, "Metal4")
-    return outer[2] - outer[0]
+    # Take the top plate down at the inner corner
+    b.source(top_net, *frame(span + 1.2, -1.2))
 
 
 def coupling_capacitor(b, top_net, bottom_net, left, bottom, flip):
@@ -329,21 +344,14 @@ def coupling_capacitor(b, top_net, bottom_net, left, bottom, flip):
     gx, gy = frame(side if flip else 0.0, 0.0)
     b.place(cell, gx, gy)
 
-    # Bottom plate drop
-    vx, vy = frame(b.choose(bottom_net, frame, [0.4 + 0.1 * step for step in range(32)], -0.3), -0.3)
-    b.square("Via4", vx, vy, 0.095)
-    b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
-    b.drop(bottom_net, vx, vy, "Metal4")
+    b.source(bottom_net, *frame(1.0, -0.3))
 
     # Top plate over a separate Metal5 landing
     local_box(b, "TopMetal1", frame, side - 2.1, -2.42, side - 0.46, 1.0)
     local_box(b, "Metal5", frame, side - 3.2, -2.3, side + 0.4, -0.9)
     vx, vy = frame(side - 1.28, -1.6)
     b.square("TopVia1", vx, vy, 0.21)
-    vx, vy = frame(b.choose(top_net, frame, [side - 1.28 + 0.05 * step for step in range(-30, 31)], -2.1), -2.1)
-    b.square("Via4", vx, vy, 0.095)
-    b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
-    b.drop(top_net, vx, vy, "Metal4")
+    b.source(top_net, *frame(side - 1.28, -2.1))
 
 
 def pack_tracks(drops, skip=()):
@@ -411,7 +419,7 @@ def array_switches(row, side, kind):
         row.add(2 * w / fingers, SWITCH_LENGTH, reference, low, "vr1" + side, fingers)
 
 
-def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
+def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes, left=(), right=()):
     tail = name + "_tail"
     tails = 5 * sizes["size"]
     injects = 2 * sizes["size"]
@@ -424,6 +432,8 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
     second = (outp, inn, tail)
 
     # Input pair in two interdigitated halves around the equaliser
+    for net in left:
+        nrow.reserve(net)
     nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails // 2)
     nrow.add(wswitch, lswitch, inp, az, outn)
     nrow.add(CLAMP_N, MIN_LENGTH, outp, outp, outn)
@@ -433,6 +443,8 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
     nrow.add(CLAMP_N, MIN_LENGTH, outn, outn, outp)
     nrow.add(wswitch, lswitch, inn, az, outp)
     nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails - tails // 2)
+    for net in right:
+        nrow.reserve(net)
 
     # Loads and injection mirrored about the equaliser
     prow.add(wswitch, lswitch, inp, az_b, outn)
@@ -487,117 +499,167 @@ class Mirrored:
 
 
 BOTTOM_NETS = [f"bottom{group}_{side}" for side in "pn" for group in "421t"]
-CORE_CAPACITOR_NETS = ["topn", "topp", "second2n", "second2p", "first1n", "first1p"]
+BUS_NETS = ["sample", "sample_b", "coarse", "coarse_b", "fine", "fine_b", "preset2", "preset2_b",
+            "preset1", "preset1_b", "preset0", "preset0_b", "vdd", "vss"]
+SENSITIVE_NETS = ["topp", "topn", "second2p", "second2n", "first1p", "first1n", "out2p", "out2n",
+                  "latch_outp", "latch_outn", "latch_nodep", "latch_noden"]
+ZONE_NETS = ["topp", "topn", "first1p", "first1n", "second2p", "second2n"]
 
 
-def capacitors(b, centre, bottom, inner_edge):
-    """Arrays either side of the core, the coupling capacitors over stage 1."""
-    span = (len(ARRAY_CORE[0]) + 1) * UNIT_PITCH + UNIT_SIDE
-    capacitor_array(b, "p", -inner_edge - span - 2.0, bottom, False)
-    capacitor_array(b, "n", inner_edge + 2.0, bottom, True)
-    coupling_capacitor(b, "second2p", "first1p", centre - 1.5 - COUPLE_SIDE, bottom, False)
-    coupling_capacitor(b, "second2n", "first1n", centre + 1.5, bottom, True)
-
-
-def assign_tracks(drops, capacitor_nets):
-    track, count = pack_tracks(drops, capacitor_nets)
-    for net in capacitor_nets:
+def assign_tracks(drops, top=(), bottom=()):
+    """Pack the sensitive nets first on every other track, then the rest, then fixed tracks on top."""
+    track, count = pack_tracks({net: drops[net] for net in bottom if net in drops})
+    track = {net: 2 * index for net, index in track.items()}
+    count *= 2
+    rest, extra = pack_tracks(drops, list(top) + list(bottom))
+    track.update({net: count + index for net, index in rest.items()})
+    count += extra
+    for net in top:
         track[net] = count
         count += 1
     return track, count
 
 
-def centred(row, mark):
-    """Left end that puts the middle of one marked group on the slice axis."""
-    names = sorted(row.marks)
-    first = names.index(next(index for index, name in row.marks.items() if name == mark))
-    start = row.width(names[first])
-    stop = row.width(names[first + 1]) if first + 1 < len(names) else row.width()
-    return -(start + stop) / 2
+def m4_segments(bands):
+    segments = []
+    for drops, track, channel in bands:
+        for net, points in drops.items():
+            ty = channel + track[net] * TRACK_PITCH
+            for x, y, metal in points:
+                if metal == "Metal4":
+                    segments.append((net, x, min(y, ty) - 0.145, max(y, ty) + 0.145))
+    return segments
 
 
-def link_rails(b, bands, x_positions):
-    """Tie the supply tracks of the two channels with Metal4 outside every row."""
-    (lower_drops, lower_track, lower_channel), (upper_drops, upper_track, upper_channel) = bands
-    for net, x in zip(("vdd", "vss"), x_positions):
-        lower_y = lower_channel + lower_track[net] * TRACK_PITCH
-        upper_y = upper_channel + upper_track[net] * TRACK_PITCH
-        lower_drops[net].append((x, upper_y, "Metal4"))
-        upper_drops[net].append((x, upper_y, "Metal4"))
+def check_m4(segments):
+    """Stop on two Metal4 verticals closer than the spacing rule."""
+    ordered = sorted(segments, key=lambda item: item[1])
+    for index, (net, x, low, high) in enumerate(ordered):
+        for other, ox, olow, ohigh in ordered[index + 1:]:
+            if ox - x >= 0.41:
+                break
+            same_column = other == net and abs(ox - x) < 1e-6
+            if not same_column and olow < high + 0.21 and low < ohigh + 0.21:
+                raise SystemExit(f"comparator_slice: Metal4 of {net} and {other} meet near x = {x:.2f}")
 
 
-def build(switch_tracks, core_tracks):
-    b = Builder()
-
-    # Fill the switch rows, array P on the left and array N mirrored on the right
-    switch_n, switch_p = Row(b, "nmos"), Row(b, "pmos")
-    for row, kind in ((switch_n, "nmos"), (switch_p, "pmos")):
+def switch_band(b, side, kind, row):
+    """Bottom-plate switches of one array; array P also holds the preset inverters."""
+    if side == "p":
         array_switches(row, "p", kind)
         for bit in ("preset2", "preset1", "preset0"):
             rail = "vdd" if kind == "pmos" else "vss"
             row.add(PRESET_P if kind == "pmos" else PRESET_N, MIN_LENGTH, bit + "_b", bit, rail)
-        side = Mirrored()
-        array_switches(side, "n", kind)
-        for args, kwargs in reversed(side.items):
+    else:
+        mirrored = Mirrored()
+        array_switches(mirrored, "n", kind)
+        for args, kwargs in reversed(mirrored.items):
             row.add(*args, **kwargs)
 
-    # Fill the core rows
-    core_n, core_p = Row(b, "nmos"), Row(b, "pmos")
-    for row in (core_n, core_p):
+
+def build(track_counts):
+    b = Builder()
+
+    # Fill the rows of the three bands
+    rows = {side: (Row(b, "nmos"), Row(b, "pmos")) for side in ("p", "core", "n")}
+    for side in ("p", "n"):
+        for row in rows[side]:
+            switch_band(b, side, row.kind, row)
+    core_n, core_p = rows["core"]
+    for row in rows["core"]:
         row.mark("stage1")
-    preamp(core_n, core_p, "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1)
-    for row in (core_n, core_p):
+    preamp(core_n, core_p, "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1,
+           ("first1p", "topp"), ("topn", "first1n"))
+    for row in rows["core"]:
         row.mark("stage2")
-    preamp(core_n, core_p, "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2)
-    for row in (core_n, core_p):
+    preamp(core_n, core_p, "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2,
+           ("second2p",), ("second2n",))
+    for row in rows["core"]:
         row.mark("latch")
     latch(core_n, core_p)
 
-    # Place the switch band at the bottom
-    switch_channel = 1.2
-    switch_left = []
-    switch_left.append(switch_n.build(-switch_n.width() / 2, 0.0, 0.6))
-    switch_left.append(switch_p.build(-switch_p.width() / 2, switch_channel + switch_tracks * TRACK_PITCH + 1.0, 0.8))
-    switch_top = switch_left[-1][2]
-    switch_drops, b.drops = b.drops, {}
+    # Work out the band positions, the core on the axis and the switch bands mirrored either side
+    core_half = max(core_n.width(), core_p.width()) / 2
+    gap = 3.6 + 0.5 * len(BUS_NETS) + 1.5
+    origin = {"core": {row.kind: -row.width() / 2 for row in rows["core"]}}
+    switch_width = max(row.width() for row in rows["p"])
+    origin["p"] = {row.kind: -core_half - gap - row.width() for row in rows["p"]}
+    origin["n"] = {row.kind: core_half + gap for row in rows["n"]}
+    bus_x = {"p": -core_half - gap + 1.5, "n": core_half + gap - 1.5, "core": -core_half - 2.0}
 
-    # Place the core band above it with stage 1 on the axis
-    core_base = switch_top + 3.4 + max(w for w, *_ in core_n.items)
-    core_channel = core_base + 1.2
-    core_extent = [core_n.build(centred(core_n, "stage1"), core_base, 0.6)]
-    core_extent.append(core_p.build(centred(core_p, "stage1"), core_channel + core_tracks * TRACK_PITCH + 1.0, 0.8))
-    core_drops = b.drops
-    core_top = core_extent[-1][2]
-    inner_edge = max(max(-left, right) for left, right, _ in core_extent) + 1.5
+    # Place each band, NMOS under its channel and PMOS over it
+    channel = 1.2
+    bands = {}
+    tops = []
+    for index, side in enumerate(("p", "core", "n")):
+        nrow, prow = rows[side]
+        b.drops = {}
+        nrow.build(origin[side]["nmos"], 0.0, 0.6)
+        _, _, top = prow.build(origin[side]["pmos"], channel + track_counts[index] * TRACK_PITCH + 1.0, 0.8)
+        tops.append(top)
+        bands[side] = b.drops
 
-    # Give the capacitor nets the top tracks of each channel
-    switch_track, switch_count = assign_tracks(switch_drops, BOTTOM_NETS)
-    core_track, core_count = assign_tracks(core_drops, CORE_CAPACITOR_NETS)
+    # Tie the shared nets of every band along a Metal5 bus under the NMOS rows
+    bus_top = -max(row.height() for row, _ in rows.values()) - 3.2
+    for index, net in enumerate(BUS_NETS):
+        y = bus_top - 0.6 * index
+        xs = []
+        for side, step in (("p", 0.5), ("n", -0.5), ("core", -0.5)):
+            if net not in bands[side]:
+                continue
+            x = bus_x[side] + step * (index if side != "core" else ["vdd", "vss"].index(net))
+            bands[side][net].append((x, y, "Metal4"))
+            b.square("Via4", x, y, 0.095)
+            xs.append(x)
+        b.box("Metal5", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
 
-    # Place the capacitors over the core, each drop in a clear column
-    def free(net, x):
-        lower = net in BOTTOM_NETS
-        drops, track, channel = ((switch_drops, switch_track, switch_channel) if lower
-                                 else (core_drops, core_track, core_channel))
-        if any(abs(x - other) < 0.45 for points in b.drops.values() for other, _, _ in points):
-            return False
-        return not vertical_clash(drops, track, channel, [(x, 0.0, "Metal4")], net)
+    # Claim the clear columns of the capacitor nets
+    zone = max(tops) + 1.5
+    for index, net in enumerate(ZONE_NETS):
+        bands["core"][net].append((core_n.reserved[net], zone + 1.0 * index, "Metal4"))
 
+    # Give each channel its tracks
+    tracks = {side: assign_tracks(bands[side], [net for net in BOTTOM_NETS if net in bands[side]]) for side in "pn"}
+    tracks.update({
+        "core": assign_tracks(bands["core"], bottom=SENSITIVE_NETS)})
+    core_drops, (core_track, _) = bands["core"], tracks["core"]
+
+    # Place the capacitors, arrays over their switches and coupling capacitors over the core
+    cap_bottom = zone + 1.0 * len(ZONE_NETS) + 3.0
     b.drops = {}
-    b.free = free
-    capacitors(b, sum(core_n.spans["stage2"]) / 2, core_top + 3.0, inner_edge)
-    for net, points in b.drops.items():
-        (switch_drops if net in BOTTOM_NETS else core_drops).setdefault(net, []).extend(points)
 
-    # Join the supplies of both bands beyond the arrays, then draw both channels
-    outer = min(left for left, _, _ in switch_left) - 2.0
-    outer = min(outer, b.top.dbbox().left - 1.0)
-    bands = ((switch_drops, switch_track, switch_channel), (core_drops, core_track, core_channel))
-    link_rails(b, bands, (outer, outer - 0.6))
-    for drops, track, channel in bands:
-        b.drops = drops
-        draw_channel(b, track, channel)
-    return b, (switch_count, core_count)
+    def free(net, x):
+        band = net[-1]
+        return not vertical_clash(bands[band], tracks[band][0], channel, [(x, 0.0, "Metal4")], net)
+
+    b.free = free
+    span = (len(ARRAY_CORE[0]) + 1) * UNIT_PITCH + UNIT_SIDE
+    capacitor_array(b, "p", -core_half - gap - switch_width / 2 - span / 2, cap_bottom, False)
+    capacitor_array(b, "n", core_half + gap + switch_width / 2 - span / 2, cap_bottom, True)
+    middle = sum(core_n.spans["stage2"]) / 2 if "stage2" in core_n.spans else 0.0
+    coupling_capacitor(b, "second2p", "first1p", middle - 8.0 - COUPLE_SIDE, cap_bottom, False)
+    coupling_capacitor(b, "second2n", "first1n", middle + 8.0, cap_bottom, True)
+    for net, points in b.drops.items():
+        bands[net[-1]].setdefault(net, []).extend(points)
+
+    # Bring each capacitor net along its own Metal5 line to its clear column
+    for index, net in enumerate(ZONE_NETS):
+        y = zone + 1.0 * index
+        sx, sy = b.sources[net]
+        column = core_n.reserved[net]
+        b.box("Metal4", sx - 0.1, y - 0.145, sx + 0.1, sy + 0.145)
+        b.square("Via4", sx, y, 0.095)
+        b.square("Via4", column, y, 0.095)
+        b.box("Metal5", min(sx, column) - 0.2, y - 0.2, max(sx, column) + 0.2, y + 0.2)
+
+    # Check the verticals, then draw the channels
+    segments = m4_segments((bands[side], tracks[side][0], channel) for side in bands)
+    segments += [(net, x, zone + 1.0 * ZONE_NETS.index(net) - 0.145, y + 0.145) for net, (x, y) in b.sources.items()]
+    check_m4(segments)
+    for side in ("core", "p", "n"):
+        b.drops = bands[side]
+        draw_channel(b, tracks[side][0], channel)
+    return b, tuple(tracks[side][1] for side in ("p", "core", "n"))
 
 
 def main():
@@ -608,14 +670,13 @@ def main():
 
     # Size the channels, then draw
     print("comparator_slice: sizing the channels")
-    _, tracks = build(80, 80)
-    builder, counts = build(*tracks)
+    _, tracks = build((60, 60, 60))
+    builder, counts = build(tracks)
     assert counts == tracks
     os.makedirs(os.path.dirname(args.gds), exist_ok=True)
     builder.layout.write(args.gds)
     box = builder.top.dbbox()
-    print(f"comparator_slice: {tracks[0]} switch and {tracks[1]} core tracks, "
-          f"{box.width():.2f} x {box.height():.2f} um, wrote {args.gds}")
+    print(f"comparator_slice: {tracks} tracks, {box.width():.2f} x {box.height():.2f} um, wrote {args.gds}")
     if args.png:
         snapshot(args.gds, args.png)
 
