@@ -59,13 +59,15 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal3.pin": (30, 2),
 }
 
-TRACK_PITCH = 0.42
+# Track pitch per band; the core tracks are spread to cut side coupling between its sensitive nets
+TRACK_PITCH = {"p": 0.42, "n": 0.42, "preamp": 0.84, "latch": 0.84}
+
+# Gate column offset per band; the latch takes a wider one to keep drain and gate drops of the cross pair apart
+SPREAD = {"p": 0.5, "n": 0.5, "preamp": 0.5, "latch": 1.0}
 UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
-WIRE = 0.2
-VIA = 0.19
 
 PORTS = ("vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b "
          "az2 az2_b equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd vss").split()
@@ -127,8 +129,9 @@ def shapes_of(builder, cell, layer):
 class Row:
     """Transistors side by side, actives on one baseline, the channel on the gate side."""
 
-    def __init__(self, builder, kind):
+    def __init__(self, builder, kind, spread=0.5):
         self.builder = builder
+        self.spread = spread
         self.kind = kind
         self.rail = "vdd" if kind == "pmos" else "vss"
         self.items = []
@@ -172,7 +175,7 @@ class Row:
                 total += 1.0
                 continue
             _, centres, _ = self.footprint(item)
-            total += centres[-1] + 0.85
+            total += centres[-1] + self.spread + 0.35
         return total
 
     def build(self, x_start, base, rail_gap):
@@ -197,6 +200,15 @@ class Row:
             def at(local_x, local_y):
                 return x + local_x, base + sign * local_y
 
+            # Strap the drains of a multi-finger device on a rail and take one drop from the middle
+            drains = centres[1::2]
+            strapped = ng > 1 and s == self.rail and d != self.rail
+            middle = drains[len(drains) // 2]
+            if strapped:
+                x0, y0 = at(drains[0] - 0.14, 0.005)
+                x1, y1 = at(drains[-1] + 0.14, 0.545)
+                b.box("Metal2", x0, y0, x1, y1)
+
             for index, centre in enumerate(centres):
                 net = s if index % 2 == 0 else d
                 if net == self.rail:
@@ -208,9 +220,12 @@ class Row:
                 x0, y0 = at(centre - 0.105, 0.005)
                 x1, y1 = at(centre + 0.105, 0.455)
                 b.box("Metal1", x0, y0, x1, y1)
-                self.stack(px, py, sign)
+                if strapped and centre != middle:
+                    b.square("Via1", px, py, 0.095)
+                else:
+                    self.stack(px, py, sign)
 
-            column = centres[-1] + 0.5
+            column = centres[-1] + self.spread
             gate_centre = (gates[-1][0] + gates[-1][1]) / 2
             for left, right in gates:
                 x0, y0 = at(left, 0.0)
@@ -231,7 +246,7 @@ class Row:
             b.place(cell, x, base, mirror)
             for index, centre in enumerate(centres):
                 net = s if index % 2 == 0 else d
-                if net != self.rail:
+                if net != self.rail and not (strapped and centre != middle):
                     b.drop(net, *at(centre, 0.15), self.metal())
             b.drop(g, gx, gy, self.metal())
             x += column + 0.35
@@ -354,39 +369,39 @@ def coupling_capacitor(b, top_net, bottom_net, left, bottom, flip):
     b.source(top_net, *frame(side - 1.28, -2.1))
 
 
-def pack_tracks(drops, skip=()):
-    """Give each net one Metal3 track, sharing a track only where spans leave a gap."""
-    spans = sorted((min(x for x, _, _ in points), max(x for x, _, _ in points), net)
-                   for net, points in drops.items() if net not in skip)
-    ends = []
+def pack_tracks(drops, nets, occupied, start=0):
+    """Put each net on the lowest free track from start, sharing a track only where spans leave a gap."""
     track = {}
-    for left, right, net in spans:
-        for index, end in enumerate(ends):
-            if left - end > 0.8:
-                ends[index] = right
-                track[net] = index
-                break
-        else:
-            track[net] = len(ends)
-            ends.append(right)
-    return track, len(ends)
+    for net in sorted(nets, key=lambda net: net_span(drops, net)[0]):
+        left, right = net_span(drops, net)
+        index = start
+        while any(left < end + 0.8 and begin < right + 0.8 for begin, end in occupied.get(index, [])):
+            index += 1
+        occupied.setdefault(index, []).append((left, right))
+        track[net] = index
+    return track
 
 
-def vertical_clash(drops, track, bottom, points, net):
+def net_span(drops, net):
+    xs = [x for x, _, _ in drops[net]]
+    return min(xs), max(xs)
+
+
+def vertical_clash(drops, track, bottom, points, net, pitch):
     """True when a Metal4 drop from above would meet a Metal4 rising from below."""
     for x, y, metal in points:
-        ty = bottom + track[net] * TRACK_PITCH
+        ty = bottom + track[net] * pitch
         for other, others in drops.items():
-            oy = bottom + track[other] * TRACK_PITCH
+            oy = bottom + track[other] * pitch
             for ox, start, ometal in others:
                 if ometal == "Metal4" and start < oy and abs(ox - x) < 0.45 and oy > ty - 0.6:
                     return True
     return False
 
 
-def draw_channel(b, track, bottom):
+def draw_channel(b, track, bottom, pitch):
     for net, points in b.drops.items():
-        ty = bottom + track[net] * TRACK_PITCH
+        ty = bottom + track[net] * pitch
         xs = [x for x, _, _ in points]
         b.box("Metal3", min(xs) - 0.145, ty - 0.1, max(xs) + 0.145, ty + 0.1)
         for x, y, metal in points:
@@ -423,8 +438,8 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes, left=(), rig
     tail = name + "_tail"
     tails = 5 * sizes["size"]
     injects = 2 * sizes["size"]
-    pair_fingers = int(round(sizes["wpair"] / PAIR_FINGER))
-    half = pair_fingers // 2
+    half = max(1, round(sizes["wpair"] / PAIR_FINGER / 2))
+    finger = sizes["wpair"] / (2 * half)
     pattern = "abba" * (half // 2) + "ab" * (half % 2)
     lpair = sizes["lpair"]
     wswitch, lswitch = sizes["wswitch"], sizes["lswitch"]
@@ -437,9 +452,9 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes, left=(), rig
     nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails // 2)
     nrow.add(wswitch, lswitch, inp, az, outn)
     nrow.add(CLAMP_N, MIN_LENGTH, outp, outp, outn)
-    nrow.pair(PAIR_FINGER, lpair, first, second, pattern)
+    nrow.pair(finger, lpair, first, second, pattern)
     nrow.add(EQUALISE_N, MIN_LENGTH, outp, "equalise", outn)
-    nrow.pair(PAIR_FINGER, lpair, second, first, pattern)
+    nrow.pair(finger, lpair, second, first, pattern)
     nrow.add(CLAMP_N, MIN_LENGTH, outn, outn, outp)
     nrow.add(wswitch, lswitch, inn, az, outp)
     nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails - tails // 2)
@@ -460,21 +475,12 @@ def latch(nrow, prow):
     net = {name: "latch_" + name for name in "tail nodep noden outp outn set reset setmid resetmid q qb qn".split()}
     n, p = nrow, prow
 
-    # Decision pairs with dummies at the ends
-    n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["set"], "vss")
-    n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["q"], "vss")
+    # Decision pairs with dummies at the ends, the sense inverters either side
     n.add(LATCH_SENSE_N, MIN_LENGTH, net["set"], net["outn"], "vss")
     n.pair(LATCH_CROSS_N / 2, MIN_LENGTH, (net["outn"], net["outp"], net["nodep"]), (net["outp"], net["outn"], net["noden"]), "abba")
     n.pair(LATCH_PAIR / 2, MIN_LENGTH, (net["nodep"], "out2p", net["tail"]), (net["noden"], "out2n", net["tail"]), "abba")
     n.add(LATCH_TAIL, MIN_LENGTH, net["tail"], "strobe", "vss")
     n.add(LATCH_SENSE_N, MIN_LENGTH, net["reset"], net["outp"], "vss")
-    n.add(LATCH_NOR_N, MIN_LENGTH, net["q"], net["reset"], "vss")
-    n.add(LATCH_NOR_N, MIN_LENGTH, net["q"], net["qb"], "vss")
-    n.add(LATCH_BUFFER_A[1], MIN_LENGTH, net["qn"], net["q"], "vss")
-    n.add(LATCH_BUFFER_B[1], MIN_LENGTH, "dout", net["qn"], "vss")
-
-    p.add(LATCH_NOR_P, MIN_LENGTH, net["setmid"], net["set"], "vdd")
-    p.add(LATCH_NOR_P, MIN_LENGTH, net["qb"], net["q"], net["setmid"])
     p.add(LATCH_SENSE_P, MIN_LENGTH, net["set"], net["outn"], "vdd")
     p.add(LATCH_RESET, MIN_LENGTH, net["outp"], "strobe", "vdd")
     p.add(LATCH_RESET, MIN_LENGTH, net["nodep"], "strobe", "vdd")
@@ -482,6 +488,16 @@ def latch(nrow, prow):
     p.add(LATCH_RESET, MIN_LENGTH, net["noden"], "strobe", "vdd")
     p.add(LATCH_RESET, MIN_LENGTH, net["outn"], "strobe", "vdd")
     p.add(LATCH_SENSE_P, MIN_LENGTH, net["reset"], net["outp"], "vdd")
+
+    # Hold and output buffer beside the decision devices
+    n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["set"], "vss")
+    n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["q"], "vss")
+    n.add(LATCH_NOR_N, MIN_LENGTH, net["q"], net["reset"], "vss")
+    n.add(LATCH_NOR_N, MIN_LENGTH, net["q"], net["qb"], "vss")
+    n.add(LATCH_BUFFER_A[1], MIN_LENGTH, net["qn"], net["q"], "vss")
+    n.add(LATCH_BUFFER_B[1], MIN_LENGTH, "dout", net["qn"], "vss")
+    p.add(LATCH_NOR_P, MIN_LENGTH, net["setmid"], net["set"], "vdd")
+    p.add(LATCH_NOR_P, MIN_LENGTH, net["qb"], net["q"], net["setmid"])
     p.add(LATCH_NOR_P, MIN_LENGTH, net["resetmid"], net["reset"], "vdd")
     p.add(LATCH_NOR_P, MIN_LENGTH, net["q"], net["qb"], net["resetmid"])
     p.add(LATCH_BUFFER_A[0], MIN_LENGTH, net["qn"], net["q"], "vdd")
@@ -501,19 +517,23 @@ class Mirrored:
 BOTTOM_NETS = [f"bottom{group}_{side}" for side in "pn" for group in "421t"]
 BUS_NETS = ["sample", "sample_b", "coarse", "coarse_b", "fine", "fine_b", "preset2", "preset2_b",
             "preset1", "preset1_b", "preset0", "preset0_b", "vdd", "vss"]
-SENSITIVE_NETS = ["topp", "topn", "second2p", "second2n", "first1p", "first1n", "out2p", "out2n",
-                  "latch_outp", "latch_outn", "latch_nodep", "latch_noden"]
+SENSITIVE_NETS = {"preamp": ["topp", "topn", "second2p", "second2n", "first1p", "first1n"],
+                  "latch": ["latch_outp", "latch_outn", "latch_nodep", "latch_noden"]}
+BRIDGED = {"out2p": 0, "out2n": 1}
 ZONE_NETS = ["topp", "topn", "first1p", "first1n", "second2p", "second2n"]
 
 
-def assign_tracks(drops, top=(), bottom=()):
-    """Pack the sensitive nets first on every other track, then the rest, then fixed tracks on top."""
-    track, count = pack_tracks({net: drops[net] for net in bottom if net in drops})
-    track = {net: 2 * index for net, index in track.items()}
-    count *= 2
-    rest, extra = pack_tracks(drops, list(top) + list(bottom))
-    track.update({net: count + index for net, index in rest.items()})
-    count += extra
+def assign_tracks(drops, top=(), sensitive=(), fixed=None):
+    """Fixed and sensitive nets on the lowest tracks, the rest above, capacitor nets on top."""
+    occupied, track = {}, {}
+    for net, index in (fixed or {}).items():
+        track[net] = index
+        occupied.setdefault(index, []).append(net_span(drops, net))
+    track.update(pack_tracks(drops, [net for net in sensitive if net in drops], occupied))
+    count = max(occupied) + 1 if occupied else 0
+    rest = [net for net in drops if net not in track and net not in top]
+    track.update(pack_tracks(drops, rest, occupied, count))
+    count = max(occupied) + 1 if occupied else 0
     for net in top:
         track[net] = count
         count += 1
@@ -522,9 +542,9 @@ def assign_tracks(drops, top=(), bottom=()):
 
 def m4_segments(bands):
     segments = []
-    for drops, track, channel in bands:
+    for drops, track, channel, pitch in bands:
         for net, points in drops.items():
-            ty = channel + track[net] * TRACK_PITCH
+            ty = channel + track[net] * pitch
             for x, y, metal in points:
                 if metal == "Metal4":
                     segments.append((net, x, min(y, ty) - 0.145, max(y, ty) + 0.145))
@@ -543,7 +563,7 @@ def check_m4(segments):
                 raise SystemExit(f"comparator_slice: Metal4 of {net} and {other} meet near x = {x:.2f}")
 
 
-def switch_band(b, side, kind, row):
+def switch_band(side, kind, row):
     """Bottom-plate switches of one array; array P also holds the preset inverters."""
     if side == "p":
         array_switches(row, "p", kind)
@@ -559,56 +579,60 @@ def switch_band(b, side, kind, row):
 
 def build(track_counts):
     b = Builder()
+    names = ("p", "preamp", "latch", "n")
 
-    # Fill the rows of the three bands
-    rows = {side: (Row(b, "nmos"), Row(b, "pmos")) for side in ("p", "core", "n")}
+    # Fill the rows of the four bands
+    rows = {name: (Row(b, "nmos", SPREAD[name]), Row(b, "pmos", SPREAD[name])) for name in names}
     for side in ("p", "n"):
         for row in rows[side]:
-            switch_band(b, side, row.kind, row)
-    core_n, core_p = rows["core"]
-    for row in rows["core"]:
+            switch_band(side, row.kind, row)
+    pre_n, pre_p = rows["preamp"]
+    for row in rows["preamp"]:
         row.mark("stage1")
-    preamp(core_n, core_p, "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1,
+    preamp(pre_n, pre_p, "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1,
            ("first1p", "topp"), ("topn", "first1n"))
-    for row in rows["core"]:
+    for row in rows["preamp"]:
         row.mark("stage2")
-    preamp(core_n, core_p, "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2,
+    preamp(pre_n, pre_p, "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2,
            ("second2p",), ("second2n",))
-    for row in rows["core"]:
-        row.mark("latch")
-    latch(core_n, core_p)
+    latch(*rows["latch"])
 
     # Work out the band positions, the core on the axis and the switch bands mirrored either side
-    core_half = max(core_n.width(), core_p.width()) / 2
+    width = {name: max(row.width() for row in rows[name]) for name in names}
+    inner_gap = 4.5
+    core_half = (width["preamp"] + inner_gap + width["latch"]) / 2
     gap = 3.6 + 0.5 * len(BUS_NETS) + 1.5
-    origin = {"core": {row.kind: -row.width() / 2 for row in rows["core"]}}
-    switch_width = max(row.width() for row in rows["p"])
-    origin["p"] = {row.kind: -core_half - gap - row.width() for row in rows["p"]}
-    origin["n"] = {row.kind: core_half + gap for row in rows["n"]}
-    bus_x = {"p": -core_half - gap + 1.5, "n": core_half + gap - 1.5, "core": -core_half - 2.0}
+    left = {"preamp": -core_half, "latch": -core_half + width["preamp"] + inner_gap,
+            "p": -core_half - gap - width["p"], "n": core_half + gap}
+    origin = {name: {row.kind: left[name] + (width[name] - row.width()) / 2 for row in rows[name]} for name in names}
+    origin["p"] = {row.kind: left["p"] + width["p"] - row.width() for row in rows["p"]}
+    origin["n"] = {row.kind: left["n"] for row in rows["n"]}
+    bus_x = {"p": (-core_half - gap + 1.5, 0.5), "n": (core_half + gap - 1.5, -0.5),
+             "preamp": (-core_half - 2.0, -0.5), "latch": (left["latch"] - inner_gap + 1.3, 0.5)}
 
     # Place each band, NMOS under its channel and PMOS over it
     channel = 1.2
     bands = {}
     tops = []
-    for index, side in enumerate(("p", "core", "n")):
-        nrow, prow = rows[side]
+    for index, name in enumerate(names):
+        nrow, prow = rows[name]
         b.drops = {}
-        nrow.build(origin[side]["nmos"], 0.0, 0.6)
-        _, _, top = prow.build(origin[side]["pmos"], channel + track_counts[index] * TRACK_PITCH + 1.0, 0.8)
+        nrow.build(origin[name]["nmos"], 0.0, 0.6)
+        _, _, top = prow.build(origin[name]["pmos"], channel + track_counts[index] * TRACK_PITCH[name] + 1.0, 0.8)
         tops.append(top)
-        bands[side] = b.drops
+        bands[name] = b.drops
 
     # Tie the shared nets of every band along a Metal5 bus under the NMOS rows
     bus_top = -max(row.height() for row, _ in rows.values()) - 3.2
     for index, net in enumerate(BUS_NETS):
         y = bus_top - 0.6 * index
         xs = []
-        for side, step in (("p", 0.5), ("n", -0.5), ("core", -0.5)):
-            if net not in bands[side]:
+        for name in names:
+            if net not in bands[name]:
                 continue
-            x = bus_x[side] + step * (index if side != "core" else ["vdd", "vss"].index(net))
-            bands[side][net].append((x, y, "Metal4"))
+            start, step = bus_x[name]
+            x = start + step * (index if name in "pn" else ["vdd", "vss"].index(net))
+            bands[name][net].append((x, y, "Metal4"))
             b.square("Via4", x, y, 0.095)
             xs.append(x)
         b.box("Metal5", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
@@ -616,27 +640,26 @@ def build(track_counts):
     # Claim the clear columns of the capacitor nets
     zone = max(tops) + 1.5
     for index, net in enumerate(ZONE_NETS):
-        bands["core"][net].append((core_n.reserved[net], zone + 1.0 * index, "Metal4"))
+        bands["preamp"][net].append((pre_n.reserved[net], zone + 1.0 * index, "Metal4"))
 
     # Give each channel its tracks
     tracks = {side: assign_tracks(bands[side], [net for net in BOTTOM_NETS if net in bands[side]]) for side in "pn"}
-    tracks.update({
-        "core": assign_tracks(bands["core"], bottom=SENSITIVE_NETS)})
-    core_drops, (core_track, _) = bands["core"], tracks["core"]
+    for name in ("preamp", "latch"):
+        tracks[name] = assign_tracks(bands[name], sensitive=SENSITIVE_NETS[name], fixed=BRIDGED)
 
-    # Place the capacitors, arrays over their switches and coupling capacitors over the core
+    # Place the capacitors, arrays over their switches and coupling capacitors over the preamplifiers
     cap_bottom = zone + 1.0 * len(ZONE_NETS) + 3.0
     b.drops = {}
 
     def free(net, x):
         band = net[-1]
-        return not vertical_clash(bands[band], tracks[band][0], channel, [(x, 0.0, "Metal4")], net)
+        return not vertical_clash(bands[band], tracks[band][0], channel, [(x, 0.0, "Metal4")], net, TRACK_PITCH[band])
 
     b.free = free
     span = (len(ARRAY_CORE[0]) + 1) * UNIT_PITCH + UNIT_SIDE
-    capacitor_array(b, "p", -core_half - gap - switch_width / 2 - span / 2, cap_bottom, False)
-    capacitor_array(b, "n", core_half + gap + switch_width / 2 - span / 2, cap_bottom, True)
-    middle = sum(core_n.spans["stage2"]) / 2 if "stage2" in core_n.spans else 0.0
+    capacitor_array(b, "p", left["p"] + width["p"] / 2 - span / 2, cap_bottom, False)
+    capacitor_array(b, "n", left["n"] + width["n"] / 2 - span / 2, cap_bottom, True)
+    middle = sum(pre_n.spans["stage2"]) / 2
     coupling_capacitor(b, "second2p", "first1p", middle - 8.0 - COUPLE_SIDE, cap_bottom, False)
     coupling_capacitor(b, "second2n", "first1n", middle + 8.0, cap_bottom, True)
     for net, points in b.drops.items():
@@ -646,20 +669,25 @@ def build(track_counts):
     for index, net in enumerate(ZONE_NETS):
         y = zone + 1.0 * index
         sx, sy = b.sources[net]
-        column = core_n.reserved[net]
+        column = pre_n.reserved[net]
         b.box("Metal4", sx - 0.1, y - 0.145, sx + 0.1, sy + 0.145)
         b.square("Via4", sx, y, 0.095)
         b.square("Via4", column, y, 0.095)
         b.box("Metal5", min(sx, column) - 0.2, y - 0.2, max(sx, column) + 0.2, y + 0.2)
 
+    # Join the stage 2 outputs to the latch straight across the gap
+    for net, index in BRIDGED.items():
+        y = channel + index * TRACK_PITCH["latch"]
+        b.box("Metal3", net_span(bands["preamp"], net)[1], y - 0.1, net_span(bands["latch"], net)[0], y + 0.1)
+
     # Check the verticals, then draw the channels
-    segments = m4_segments((bands[side], tracks[side][0], channel) for side in bands)
+    segments = m4_segments((bands[name], tracks[name][0], channel, TRACK_PITCH[name]) for name in names)
     segments += [(net, x, zone + 1.0 * ZONE_NETS.index(net) - 0.145, y + 0.145) for net, (x, y) in b.sources.items()]
     check_m4(segments)
-    for side in ("core", "p", "n"):
-        b.drops = bands[side]
-        draw_channel(b, tracks[side][0], channel)
-    return b, tuple(tracks[side][1] for side in ("p", "core", "n"))
+    for name in names:
+        b.drops = bands[name]
+        draw_channel(b, tracks[name][0], channel, TRACK_PITCH[name])
+    return b, tuple(tracks[name][1] for name in names)
 
 
 def main():
@@ -670,7 +698,7 @@ def main():
 
     # Size the channels, then draw
     print("comparator_slice: sizing the channels")
-    _, tracks = build((60, 60, 60))
+    _, tracks = build((60, 60, 60, 60))
     builder, counts = build(tracks)
     assert counts == tracks
     os.makedirs(os.path.dirname(args.gds), exist_ok=True)
