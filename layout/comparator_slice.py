@@ -7,6 +7,9 @@ import sys
 KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
 
+# Keep the kit's bytecode out of the kit, even when the script is run without make
+sys.pycache_prefix = sys.pycache_prefix or os.path.abspath("build/pycache")
+
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
@@ -200,7 +203,7 @@ class Row:
             def at(local_x, local_y):
                 return x + local_x, base + sign * local_y
 
-            # Strap the drains of a multi-finger device on a rail and take one drop from the middle
+            # Strap rail-sourced drains, one drop
             drains = centres[1::2]
             strapped = ng > 1 and s == self.rail and d != self.rail
             middle = drains[len(drains) // 2]
@@ -254,7 +257,7 @@ class Row:
         starts = sorted(self.spans.items(), key=lambda item: item[1]) + [(None, x)]
         self.spans = {name: (start, starts[index + 1][1]) for index, (name, start) in enumerate(starts[:-1])}
 
-        # Rail with body taps and its links to the channel
+        # Draw the rail, taps and links
         left, right = x_start - 1.2, x + 0.9
         _, r0 = at(0, rail_y)
         _, r1 = at(0, rail_y + 0.8)
@@ -328,14 +331,14 @@ def capacitor_array(b, side, left, bottom, flip):
             b.box("Metal4", vx - 0.1, vy - 0.145, vx + 0.1, vy + 0.145)
             b.drop(f"bottom{group}_{side}", vx, vy, "Metal4")
 
-    # Join the dummy bottom plates in an outer Metal5 band
+    # Join the dummy bottom plates
     outer = (-2.0, -2.0, span + 2.0, (rows - 1) * UNIT_PITCH + UNIT_SIDE + 2.0)
     local_box(b, "Metal5", frame, outer[0], outer[1], -0.4, outer[3])
     local_box(b, "Metal5", frame, span + 0.4, outer[1], outer[2], outer[3])
     local_box(b, "Metal5", frame, outer[0], outer[1], outer[2], -0.4)
     local_box(b, "Metal5", frame, outer[0], outer[3] - 1.6, outer[2], outer[3])
 
-    # Strap every top plate, dummies included, and tie it to the band
+    # Strap all top plates, dummies included
     for row in range(rows):
         centre = row * UNIT_PITCH + UNIT_SIDE / 2
         local_box(b, "TopMetal1", frame, outer[0], centre - 0.82, outer[2], centre + 0.82)
@@ -345,7 +348,7 @@ def capacitor_array(b, side, left, bottom, flip):
     local_box(b, "TopMetal1", frame, outer[0], 0.0, 0.5, (rows - 1) * UNIT_PITCH + UNIT_SIDE)
     local_box(b, "TopMetal1", frame, span - 0.5, 0.0, outer[2], (rows - 1) * UNIT_PITCH + UNIT_SIDE)
 
-    # Take the top plate down at the inner corner
+    # Take the top plate out
     b.source(top_net, *frame(span + 1.2, -1.2))
 
 
@@ -361,7 +364,7 @@ def coupling_capacitor(b, top_net, bottom_net, left, bottom, flip):
 
     b.source(bottom_net, *frame(1.0, -0.3))
 
-    # Top plate over a separate Metal5 landing
+    # Land the top plate on Metal5
     local_box(b, "TopMetal1", frame, side - 2.1, -2.42, side - 0.46, 1.0)
     local_box(b, "Metal5", frame, side - 3.2, -2.3, side + 0.4, -0.9)
     vx, vy = frame(side - 1.28, -1.6)
@@ -461,7 +464,7 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes, left=(), rig
     for net in right:
         nrow.reserve(net)
 
-    # Loads and injection mirrored about the equaliser
+    # Place loads and injection
     prow.add(wswitch, lswitch, inp, az_b, outn)
     prow.add(INJECT_FINGER, INJECT_LENGTH, outp, "vbp", "vdd", injects)
     prow.add(LOAD_FINGER, LOAD_LENGTH, outp, outp, "vdd", sizes["size"])
@@ -475,7 +478,7 @@ def latch(nrow, prow):
     net = {name: "latch_" + name for name in "tail nodep noden outp outn set reset setmid resetmid q qb qn".split()}
     n, p = nrow, prow
 
-    # Decision pairs with dummies at the ends, the sense inverters either side
+    # Place the decision devices
     n.add(LATCH_SENSE_N, MIN_LENGTH, net["set"], net["outn"], "vss")
     n.pair(LATCH_CROSS_N / 2, MIN_LENGTH, (net["outn"], net["outp"], net["nodep"]), (net["outp"], net["outn"], net["noden"]), "abba")
     n.pair(LATCH_PAIR / 2, MIN_LENGTH, (net["nodep"], "out2p", net["tail"]), (net["noden"], "out2n", net["tail"]), "abba")
@@ -489,7 +492,7 @@ def latch(nrow, prow):
     p.add(LATCH_RESET, MIN_LENGTH, net["outn"], "strobe", "vdd")
     p.add(LATCH_SENSE_P, MIN_LENGTH, net["reset"], net["outp"], "vdd")
 
-    # Hold and output buffer beside the decision devices
+    # Place the hold and buffer
     n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["set"], "vss")
     n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["q"], "vss")
     n.add(LATCH_NOR_N, MIN_LENGTH, net["q"], net["reset"], "vss")
@@ -597,7 +600,7 @@ def build(track_counts):
            ("second2p",), ("second2n",))
     latch(*rows["latch"])
 
-    # Work out the band positions, the core on the axis and the switch bands mirrored either side
+    # Position the bands about the axis
     width = {name: max(row.width() for row in rows[name]) for name in names}
     inner_gap = 4.5
     core_half = (width["preamp"] + inner_gap + width["latch"]) / 2
@@ -610,7 +613,7 @@ def build(track_counts):
     bus_x = {"p": (-core_half - gap + 1.5, 0.5), "n": (core_half + gap - 1.5, -0.5),
              "preamp": (-core_half - 2.0, -0.5), "latch": (left["latch"] - inner_gap + 1.3, 0.5)}
 
-    # Place each band, NMOS under its channel and PMOS over it
+    # Place each band
     channel = 1.2
     bands = {}
     tops = []
@@ -622,7 +625,7 @@ def build(track_counts):
         tops.append(top)
         bands[name] = b.drops
 
-    # Tie the shared nets of every band along a Metal5 bus under the NMOS rows
+    # Tie shared nets on a Metal5 bus
     bus_top = -max(row.height() for row, _ in rows.values()) - 3.2
     for index, net in enumerate(BUS_NETS):
         y = bus_top - 0.6 * index
@@ -637,7 +640,7 @@ def build(track_counts):
             xs.append(x)
         b.box("Metal5", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
 
-    # Claim the clear columns of the capacitor nets
+    # Claim the capacitor columns
     zone = max(tops) + 1.5
     for index, net in enumerate(ZONE_NETS):
         bands["preamp"][net].append((pre_n.reserved[net], zone + 1.0 * index, "Metal4"))
@@ -647,7 +650,7 @@ def build(track_counts):
     for name in ("preamp", "latch"):
         tracks[name] = assign_tracks(bands[name], sensitive=SENSITIVE_NETS[name], fixed=BRIDGED)
 
-    # Place the capacitors, arrays over their switches and coupling capacitors over the preamplifiers
+    # Place the capacitors
     cap_bottom = zone + 1.0 * len(ZONE_NETS) + 3.0
     b.drops = {}
 
@@ -665,7 +668,7 @@ def build(track_counts):
     for net, points in b.drops.items():
         bands[net[-1]].setdefault(net, []).extend(points)
 
-    # Bring each capacitor net along its own Metal5 line to its clear column
+    # Route capacitor nets on Metal5
     for index, net in enumerate(ZONE_NETS):
         y = zone + 1.0 * index
         sx, sy = b.sources[net]
@@ -675,12 +678,12 @@ def build(track_counts):
         b.square("Via4", column, y, 0.095)
         b.box("Metal5", min(sx, column) - 0.2, y - 0.2, max(sx, column) + 0.2, y + 0.2)
 
-    # Join the stage 2 outputs to the latch straight across the gap
+    # Bridge stage 2 to the latch
     for net, index in BRIDGED.items():
         y = channel + index * TRACK_PITCH["latch"]
         b.box("Metal3", net_span(bands["preamp"], net)[1], y - 0.1, net_span(bands["latch"], net)[0], y + 0.1)
 
-    # Check the verticals, then draw the channels
+    # Check Metal4, then draw channels
     segments = m4_segments((bands[name], tracks[name][0], channel, TRACK_PITCH[name]) for name in names)
     segments += [(net, x, zone + 1.0 * ZONE_NETS.index(net) - 0.145, y + 0.145) for net, (x, y) in b.sources.items()]
     check_m4(segments)
@@ -712,7 +715,7 @@ def main():
 def snapshot(gds, png):
     import klayout.lay as lay
 
-    # Show the metals and devices, then write a small picture
+    # Draw a small picture
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
