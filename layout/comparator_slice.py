@@ -66,10 +66,10 @@ LAYERS = {
 }
 
 # Track pitch per band; the core tracks are spread to cut side coupling between its sensitive nets
-TRACK_PITCH = {"p": 0.42, "n": 0.42, "preamp": 0.84, "latch": 0.84}
+TRACK_PITCH = {"p": 0.42, "n": 0.42, "stage1": 0.84, "stage2": 0.84, "latch": 0.84}
 
 # Gate column offset per band; the latch takes a wider one to keep drain and gate drops of the cross pair apart
-SPREAD = {"p": 0.5, "n": 0.5, "preamp": 0.5, "latch": 1.0}
+SPREAD = {"p": 0.5, "n": 0.5, "stage1": 0.5, "stage2": 0.5, "latch": 1.0}
 UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
 
 PORTS = ("vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b "
@@ -138,30 +138,42 @@ class Row:
         self.kind = kind
         self.rail = "vdd" if kind == "pmos" else "vss"
         self.items = []
-        self.marks = {}
-        self.spans = {}
-        self.reserved = {}
 
-    def add(self, w, l, d, g, s, ng=1):
-        self.items.append((w, l, ng, d, g, s))
+    def add(self, w, l, d, g, s, ng=1, flip=False):
+        self.items.append((w, l, ng, d, g, s, flip))
 
-    def mark(self, name):
-        self.marks[len(self.items)] = name
+    def dummy(self, w, l, flip=False):
+        self.add(w, l, self.rail, self.rail, self.rail, flip=flip)
 
-    def reserve(self, net):
-        # Keep a column clear of rising Metal4 for a drop from the capacitors above
-        self.items.append(("reserve", net))
-
-    def dummy(self, w, l):
-        self.add(w, l, self.rail, self.rail, self.rail)
-
-    def pair(self, w, l, first, second, pattern):
+    def pair(self, w, l, first, second, pattern, flip=False):
         # Interdigitate two devices finger by finger, with a dummy at each end
-        self.dummy(w, l)
+        self.dummy(w, l, flip)
         for letter in pattern:
             d, g, s = first if letter == "a" else second
-            self.add(w, l, d, g, s)
-        self.dummy(w, l)
+            self.add(w, l, d, g, s, flip=flip)
+        self.dummy(w, l, flip)
+
+    def gap(self, width, axis=False):
+        self.items.append(("gap", width, axis))
+
+    def advance(self, index):
+        """Width taken by one item, with room where a flipped device meets an upright one."""
+        item = self.items[index]
+        if item[0] == "gap":
+            return item[1]
+        _, centres, _ = self.footprint(item)
+        before = self.items[index - 1] if index > 0 else None
+        turn = before is not None and before[0] != "gap" and before[6] and not item[6]
+        return centres[-1] + self.spread + 0.35 + (0.6 if turn else 0.0)
+
+    def axis(self):
+        """Distance from the row's start to the middle of its axis gap."""
+        total = 0.0
+        for index, item in enumerate(self.items):
+            if item[0] == "gap" and item[2]:
+                return total + item[1] / 2
+            total += self.advance(index)
+        return self.width() / 2
 
     def footprint(self, item):
         w, l, ng, *_ = item
@@ -171,15 +183,8 @@ class Row:
         gates = sorted({(round(box.left, 3), round(box.right, 3)) for box in shapes_of(self.builder, cell, "GatPoly")})
         return cell, centres, gates
 
-    def width(self, stop=None):
-        total = 0.0
-        for item in self.items[:stop]:
-            if item[0] == "reserve":
-                total += 1.0
-                continue
-            _, centres, _ = self.footprint(item)
-            total += centres[-1] + self.spread + 0.35
-        return total
+    def width(self):
+        return sum(self.advance(index) for index in range(len(self.items)))
 
     def build(self, x_start, base, rail_gap):
         b = self.builder
@@ -191,17 +196,16 @@ class Row:
 
         # Place fingers and their terminal straps
         for number, item in enumerate(self.items):
-            if number in self.marks:
-                self.spans[self.marks[number]] = x
-            if item[0] == "reserve":
-                self.reserved[item[1]] = x + 0.5
-                x += 1.0
+            if item[0] == "gap":
+                x += item[1]
                 continue
-            w, l, ng, d, g, s = item
+            w, l, ng, d, g, s, flip = item
             cell, centres, gates = self.footprint(item)
+            extent = centres[-1] + self.spread + 0.35
+            x += self.advance(number) - extent
 
             def at(local_x, local_y):
-                return x + local_x, base + sign * local_y
+                return x + (extent - local_x if flip else local_x), base + sign * local_y
 
             # Strap rail-sourced drains, one drop
             drains = centres[1::2]
@@ -246,16 +250,16 @@ class Row:
             b.box("Metal1", x0, y0, x1, y1)
             gx, gy = at(column, -0.4)
             self.stack(gx, gy, -sign)
-            b.place(cell, x, base, mirror)
+            if flip:
+                b.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1.0, 180.0, not mirror, x + extent, base)))
+            else:
+                b.place(cell, x, base, mirror)
             for index, centre in enumerate(centres):
                 net = s if index % 2 == 0 else d
                 if net != self.rail and not (strapped and centre != middle):
                     b.drop(net, *at(centre, 0.15), self.metal())
             b.drop(g, gx, gy, self.metal())
-            x += column + 0.35
-
-        starts = sorted(self.spans.items(), key=lambda item: item[1]) + [(None, x)]
-        self.spans = {name: (start, starts[index + 1][1]) for index, (name, start) in enumerate(starts[:-1])}
+            x += extent
 
         # Draw the rail, taps and links
         left, right = x_start - 1.2, x + 0.9
@@ -275,7 +279,7 @@ class Row:
         return left, right, max(r0, r1)
 
     def height(self):
-        return max(item[0] for item in self.items if item[0] != "reserve")
+        return max(item[0] for item in self.items if item[0] != "gap")
 
     def metal(self):
         return "Metal2" if self.kind == "pmos" else "Metal4"
@@ -385,6 +389,12 @@ def pack_tracks(drops, nets, occupied, start=0):
     return track
 
 
+def track_index(track, net, x):
+    """Track of a net at x; a twisted pair holds one track left of the axis and another right of it."""
+    index = track[net]
+    return index if isinstance(index, int) else index[0 if x < 0 else 1]
+
+
 def net_span(drops, net):
     xs = [x for x, _, _ in drops[net]]
     return min(xs), max(xs)
@@ -393,10 +403,10 @@ def net_span(drops, net):
 def vertical_clash(drops, track, bottom, points, net, pitch):
     """True when a Metal4 drop from above would meet a Metal4 rising from below."""
     for x, y, metal in points:
-        ty = bottom + track[net] * pitch
+        ty = bottom + track_index(track, net, x) * pitch
         for other, others in drops.items():
-            oy = bottom + track[other] * pitch
             for ox, start, ometal in others:
+                oy = bottom + track_index(track, other, ox) * pitch
                 if ometal == "Metal4" and start < oy and abs(ox - x) < 0.45 and oy > ty - 0.6:
                     return True
     return False
@@ -404,40 +414,83 @@ def vertical_clash(drops, track, bottom, points, net, pitch):
 
 def draw_channel(b, track, bottom, pitch):
     for net, points in b.drops.items():
-        ty = bottom + track[net] * pitch
-        xs = [x for x, _, _ in points]
-        b.box("Metal3", min(xs) - 0.145, ty - 0.1, max(xs) + 0.145, ty + 0.1)
         for x, y, metal in points:
+            ty = bottom + track_index(track, net, x) * pitch
             b.box(metal, x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
             b.square("Via2" if metal == "Metal2" else "Via3", x, ty, 0.095)
+        left = [x for x, _, _ in points if x < 0]
+        right = [x for x, _, _ in points if x >= 0]
+        if isinstance(track[net], int) or not left or not right:
+            xs = left + right
+            ty = bottom + track_index(track, net, xs[0]) * pitch
+            b.box("Metal3", min(xs) - 0.145, ty - 0.1, max(xs) + 0.145, ty + 0.1)
+        else:
+            twist(b, track[net], bottom, pitch, min(left), max(right))
         if net in PORTS and net not in b.labelled:
             b.labelled.add(net)
-            x = min(xs)
+            x = min(x for x, _, _ in points)
+            ty = bottom + track_index(track, net, x) * pitch
             b.box("Metal3.pin", x - 0.145, ty - 0.1, x + 0.855, ty + 0.1)
             b.top.shapes(b.layer["Metal3.pin"]).insert(db.DText(net, db.DTrans(db.DVector(x + 0.355, ty))))
 
 
-def array_switches(row, side, kind):
-    """Bottom-plate switches of one array, group by group."""
-    flip = kind == "pmos"
-    scale = 2.0 if flip else 1.0
+def twist(b, tracks, bottom, pitch, start, stop):
+    """Swap one net of a pair to the other track at the axis; the lower-left net steps up on Metal4, the other hops over on Metal5."""
+    left_y, right_y = (bottom + index * pitch for index in tracks)
+    if left_y < right_y:
+        b.box("Metal3", start - 0.145, left_y - 0.1, -0.455, left_y + 0.1)
+        b.box("Metal3", -0.745, right_y - 0.1, stop + 0.145, right_y + 0.1)
+        b.box("Metal4", -0.7, left_y - 0.145, -0.5, right_y + 0.145)
+        b.square("Via3", -0.6, left_y, 0.095)
+        b.square("Via3", -0.6, right_y, 0.095)
+    else:
+        b.box("Metal3", start - 0.145, left_y - 0.1, -1.055, left_y + 0.1)
+        b.box("Metal3", 1.055, right_y - 0.1, stop + 0.145, right_y + 0.1)
+        b.square("Via3", -1.2, left_y, 0.095)
+        b.square("Metal4", -1.2, left_y, 0.19)
+        b.square("Via4", -1.2, left_y, 0.095)
+        b.box("Metal5", -1.4, left_y - 0.15, 1.4, left_y + 0.15)
+        b.square("Via4", 1.2, left_y, 0.095)
+        b.box("Metal4", 1.1, right_y - 0.145, 1.3, left_y + 0.145)
+        b.square("Via3", 1.2, right_y, 0.095)
+
+
+def array_switches(side, kind):
+    """Bottom-plate switches of one array, group by group, as (w, l, d, g, s, ng)."""
+    pmos = kind == "pmos"
+    scale = 2.0 if pmos else 1.0
+    items = []
     for group in ("4", "2", "1", "t"):
         bottom = f"bottom{group}_{side}"
         reference = f"reference{group}_{side}" if group != "t" else f"vr1{side}"
         w = SWITCH_WIDTH[group] * scale
-        row.add(w, SWITCH_LENGTH, bottom, "sample_b" if flip else "sample", "vin" + side)
-        row.add(w, SWITCH_LENGTH, bottom, "coarse_b" if flip else "coarse", "tap" + side)
-        row.add(w, SWITCH_LENGTH, bottom, "fine_b" if flip else "fine", reference)
+        items.append((w, SWITCH_LENGTH, bottom, "sample_b" if pmos else "sample", "vin" + side, 1))
+        items.append((w, SWITCH_LENGTH, bottom, "coarse_b" if pmos else "coarse", "tap" + side, 1))
+        items.append((w, SWITCH_LENGTH, bottom, "fine_b" if pmos else "fine", reference, 1))
         if group == "t":
             continue
         bit = {"4": "preset2", "2": "preset1", "1": "preset0"}[group]
         fingers = PRESET_FINGERS[group]
-        high, low = (bit + "_b", bit) if flip else (bit, bit + "_b")
-        row.add(2 * w / fingers, SWITCH_LENGTH, reference, high, "vr2" + side, fingers)
-        row.add(2 * w / fingers, SWITCH_LENGTH, reference, low, "vr1" + side, fingers)
+        high, low = (bit + "_b", bit) if pmos else (bit, bit + "_b")
+        items.append((2 * w / fingers, SWITCH_LENGTH, reference, high, "vr2" + side, fingers))
+        items.append((2 * w / fingers, SWITCH_LENGTH, reference, low, "vr1" + side, fingers))
+    return items
 
 
-def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes, left=(), right=()):
+def switch_band(side, row):
+    """Array P's switches with the preset inverters outside them; array N's drawn as their mirror image."""
+    rail = row.rail
+    if side == "p":
+        for bit in ("preset2", "preset1", "preset0"):
+            row.add(PRESET_P if row.kind == "pmos" else PRESET_N, MIN_LENGTH, bit + "_b", bit, rail)
+        for item in array_switches("p", row.kind):
+            row.add(*item)
+    else:
+        for item in reversed(array_switches("n", row.kind)):
+            row.add(*item, True)
+
+
+def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
     tail = name + "_tail"
     tails = 5 * sizes["size"]
     injects = 2 * sizes["size"]
@@ -449,90 +502,102 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes, left=(), rig
     first = (outn, inp, tail)
     second = (outp, inn, tail)
 
-    # Input pair in two interdigitated halves around the equaliser
-    for net in left:
-        nrow.reserve(net)
+    # Input pair in two interdigitated halves, the right half the mirror image of the left
     nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails // 2)
     nrow.add(wswitch, lswitch, inp, az, outn)
     nrow.add(CLAMP_N, MIN_LENGTH, outp, outp, outn)
     nrow.pair(finger, lpair, first, second, pattern)
-    nrow.add(EQUALISE_N, MIN_LENGTH, outp, "equalise", outn)
-    nrow.pair(finger, lpair, second, first, pattern)
-    nrow.add(CLAMP_N, MIN_LENGTH, outn, outn, outp)
-    nrow.add(wswitch, lswitch, inn, az, outp)
-    nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails - tails // 2)
-    for net in right:
-        nrow.reserve(net)
+    nrow.add(EQUALISE_N / 2, MIN_LENGTH, outp, "equalise", outn)
+    nrow.gap(TWIST_GAP, axis=True)
+    nrow.add(EQUALISE_N / 2, MIN_LENGTH, outn, "equalise", outp, flip=True)
+    nrow.pair(finger, lpair, second, first, pattern[::-1], True)
+    nrow.add(CLAMP_N, MIN_LENGTH, outn, outn, outp, flip=True)
+    nrow.add(wswitch, lswitch, inn, az, outp, flip=True)
+    nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails - tails // 2, True)
 
     # Place loads and injection
     prow.add(wswitch, lswitch, inp, az_b, outn)
     prow.add(INJECT_FINGER, INJECT_LENGTH, outp, "vbp", "vdd", injects)
     prow.add(LOAD_FINGER, LOAD_LENGTH, outp, outp, "vdd", sizes["size"])
-    prow.add(EQUALISE_P, MIN_LENGTH, outp, "equalise_b", outn)
-    prow.add(LOAD_FINGER, LOAD_LENGTH, outn, outn, "vdd", sizes["size"])
-    prow.add(INJECT_FINGER, INJECT_LENGTH, outn, "vbp", "vdd", injects)
-    prow.add(wswitch, lswitch, inn, az_b, outp)
+    prow.add(EQUALISE_P / 2, MIN_LENGTH, outp, "equalise_b", outn)
+    prow.gap(TWIST_GAP, axis=True)
+    prow.add(EQUALISE_P / 2, MIN_LENGTH, outn, "equalise_b", outp, flip=True)
+    prow.add(LOAD_FINGER, LOAD_LENGTH, outn, outn, "vdd", sizes["size"], True)
+    prow.add(INJECT_FINGER, INJECT_LENGTH, outn, "vbp", "vdd", injects, True)
+    prow.add(wswitch, lswitch, inn, az_b, outp, flip=True)
 
 
 def latch(nrow, prow):
     net = {name: "latch_" + name for name in "tail nodep noden outp outn set reset setmid resetmid q qb qn".split()}
     n, p = nrow, prow
+    cross_n = ((net["outn"], net["outp"], net["nodep"]), (net["outp"], net["outn"], net["noden"]))
+    cross_p = ((net["outn"], net["outp"], "vdd"), (net["outp"], net["outn"], "vdd"))
+    pair = ((net["nodep"], "out2p", net["tail"]), (net["noden"], "out2n", net["tail"]))
 
-    # Place the decision devices
-    n.add(LATCH_SENSE_N, MIN_LENGTH, net["set"], net["outn"], "vss")
-    n.pair(LATCH_CROSS_N / 2, MIN_LENGTH, (net["outn"], net["outp"], net["nodep"]), (net["outp"], net["outn"], net["noden"]), "abba")
-    n.pair(LATCH_PAIR / 2, MIN_LENGTH, (net["nodep"], "out2p", net["tail"]), (net["noden"], "out2n", net["tail"]), "abba")
-    n.add(LATCH_TAIL, MIN_LENGTH, net["tail"], "strobe", "vss")
-    n.add(LATCH_SENSE_N, MIN_LENGTH, net["reset"], net["outp"], "vss")
-    p.add(LATCH_SENSE_P, MIN_LENGTH, net["set"], net["outn"], "vdd")
-    p.add(LATCH_RESET, MIN_LENGTH, net["outp"], "strobe", "vdd")
-    p.add(LATCH_RESET, MIN_LENGTH, net["nodep"], "strobe", "vdd")
-    p.pair(LATCH_CROSS_P / 2, MIN_LENGTH, (net["outn"], net["outp"], "vdd"), (net["outp"], net["outn"], "vdd"), "abba")
-    p.add(LATCH_RESET, MIN_LENGTH, net["noden"], "strobe", "vdd")
-    p.add(LATCH_RESET, MIN_LENGTH, net["outn"], "strobe", "vdd")
-    p.add(LATCH_SENSE_P, MIN_LENGTH, net["reset"], net["outp"], "vdd")
+    # Place the set side, then its mirror image as the reset side
+    for flip in (False, True):
+        side = {key: net[value] for key, value in zip(
+            ("outside", "mid", "hold", "held", "out", "node"),
+            ("reset", "resetmid", "q", "qb", "outp", "noden") if flip else ("set", "setmid", "qb", "q", "outn", "nodep"))}
+        group_n = [
+            lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["outside"], "vss", flip=flip),
+            lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["held"], "vss", flip=flip),
+            lambda: n.add(LATCH_SENSE_N, MIN_LENGTH, side["outside"], side["out"], "vss", flip=flip),
+            lambda: n.pair(LATCH_CROSS_N / 2, MIN_LENGTH, cross_n[0], cross_n[1], "ab", flip),
+            lambda: n.pair(LATCH_PAIR / 2, MIN_LENGTH, pair[0], pair[1], "ab", flip),
+            lambda: n.add(LATCH_TAIL / 2, MIN_LENGTH, net["tail"], "strobe", "vss", flip=flip),
+        ]
+        group_p = [
+            lambda: p.add(LATCH_NOR_P, MIN_LENGTH, side["mid"], side["outside"], "vdd", flip=flip),
+            lambda: p.add(LATCH_NOR_P, MIN_LENGTH, side["hold"], side["held"], side["mid"], flip=flip),
+            lambda: p.add(LATCH_SENSE_P, MIN_LENGTH, side["outside"], side["out"], "vdd", flip=flip),
+            lambda: p.add(LATCH_RESET, MIN_LENGTH, side["out"], "strobe", "vdd", flip=flip),
+            lambda: p.add(LATCH_RESET, MIN_LENGTH, side["node"], "strobe", "vdd", flip=flip),
+            lambda: p.pair(LATCH_CROSS_P / 2, MIN_LENGTH, cross_p[0], cross_p[1], "ab", flip),
+        ]
+        if flip:
+            n.gap(TWIST_GAP, axis=True)
+            p.gap(TWIST_GAP, axis=True)
+        for place in (group_n[::-1] if flip else group_n) + (group_p[::-1] if flip else group_p):
+            place()
 
-    # Place the hold and buffer
-    n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["set"], "vss")
-    n.add(LATCH_NOR_N, MIN_LENGTH, net["qb"], net["q"], "vss")
-    n.add(LATCH_NOR_N, MIN_LENGTH, net["q"], net["reset"], "vss")
-    n.add(LATCH_NOR_N, MIN_LENGTH, net["q"], net["qb"], "vss")
-    n.add(LATCH_BUFFER_A[1], MIN_LENGTH, net["qn"], net["q"], "vss")
-    n.add(LATCH_BUFFER_B[1], MIN_LENGTH, "dout", net["qn"], "vss")
-    p.add(LATCH_NOR_P, MIN_LENGTH, net["setmid"], net["set"], "vdd")
-    p.add(LATCH_NOR_P, MIN_LENGTH, net["qb"], net["q"], net["setmid"])
-    p.add(LATCH_NOR_P, MIN_LENGTH, net["resetmid"], net["reset"], "vdd")
-    p.add(LATCH_NOR_P, MIN_LENGTH, net["q"], net["qb"], net["resetmid"])
-    p.add(LATCH_BUFFER_A[0], MIN_LENGTH, net["qn"], net["q"], "vdd")
-    p.add(LATCH_BUFFER_B[0], MIN_LENGTH, "dout", net["qn"], "vdd")
-
-
-class Mirrored:
-    """Collect one side's devices so the other side can take them in reverse order."""
-
-    def __init__(self):
-        self.items = []
-
-    def add(self, *args, **kwargs):
-        self.items.append((args, kwargs))
+    # Place the output buffer at the reset end
+    n.add(LATCH_BUFFER_A[1], MIN_LENGTH, net["qn"], net["q"], "vss", flip=True)
+    n.add(LATCH_BUFFER_B[1], MIN_LENGTH, "dout", net["qn"], "vss", flip=True)
+    p.add(LATCH_BUFFER_A[0], MIN_LENGTH, net["qn"], net["q"], "vdd", flip=True)
+    p.add(LATCH_BUFFER_B[0], MIN_LENGTH, "dout", net["qn"], "vdd", flip=True)
 
 
 BOTTOM_NETS = [f"bottom{group}_{side}" for side in "pn" for group in "421t"]
 BUS_NETS = ["sample", "sample_b", "coarse", "coarse_b", "fine", "fine_b", "preset2", "preset2_b",
             "preset1", "preset1_b", "preset0", "preset0_b", "vdd", "vss"]
-SENSITIVE_NETS = {"preamp": ["topp", "topn", "second2p", "second2n", "first1p", "first1n"],
-                  "latch": ["latch_outp", "latch_outn", "latch_nodep", "latch_noden"]}
-BRIDGED = {"out2p": 0, "out2n": 1}
-ZONE_NETS = ["topp", "topn", "first1p", "first1n", "second2p", "second2n"]
+SENSITIVE_PAIRS = {"stage1": [("topp", "topn"), ("first1p", "first1n")],
+                   "stage2": [("second2p", "second2n"), ("out2p", "out2n")],
+                   "latch": [("out2p", "out2n"), ("latch_outp", "latch_outn"), ("latch_nodep", "latch_noden")]}
+CORE_BANDS = ("stage1", "stage2", "latch")
+
+# Columns beside the core, counted outwards: mirrored pairs, the bias pair shielding them from the
+# equaliser clocks, which run on the left only
+COLUMN_PAIRS = [("out2p", "out2n"), ("second2p", "second2n"), ("first1p", "first1n"), ("topp", "topn"), ("vbn", "vbp")]
+COLUMN_SHARED = ["equalise", "equalise_b"]
+COLUMN_PITCH = 0.6
+
+# Room at the middle of every core row where each sensitive pair swaps tracks
+TWIST_GAP = 3.6
 
 
-def assign_tracks(drops, top=(), sensitive=(), fixed=None):
-    """Fixed and sensitive nets on the lowest tracks, the rest above, capacitor nets on top."""
+def assign_tracks(drops, top=(), pairs=()):
+    """Twisted sensitive pairs on the lowest tracks, the rest above, capacitor nets on top."""
     occupied, track = {}, {}
-    for net, index in (fixed or {}).items():
-        track[net] = index
-        occupied.setdefault(index, []).append(net_span(drops, net))
-    track.update(pack_tracks(drops, [net for net in sensitive if net in drops], occupied))
+    for first, second in pairs:
+        left = min(net_span(drops, first)[0], net_span(drops, second)[0])
+        right = max(net_span(drops, first)[1], net_span(drops, second)[1])
+        index = 0
+        while any(occupied.get(index + step) for step in (0, 1)):
+            index += 2
+        occupied[index] = occupied[index + 1] = [(left, right)]
+        track[first] = (index, index + 1)
+        track[second] = (index + 1, index)
     count = max(occupied) + 1 if occupied else 0
     rest = [net for net in drops if net not in track and net not in top]
     track.update(pack_tracks(drops, rest, occupied, count))
@@ -547,8 +612,8 @@ def m4_segments(bands):
     segments = []
     for drops, track, channel, pitch in bands:
         for net, points in drops.items():
-            ty = channel + track[net] * pitch
             for x, y, metal in points:
+                ty = channel + track_index(track, net, x) * pitch
                 if metal == "Metal4":
                     segments.append((net, x, min(y, ty) - 0.145, max(y, ty) + 0.145))
     return segments
@@ -566,66 +631,51 @@ def check_m4(segments):
                 raise SystemExit(f"comparator_slice: Metal4 of {net} and {other} meet near x = {x:.2f}")
 
 
-def switch_band(side, kind, row):
-    """Bottom-plate switches of one array; array P also holds the preset inverters."""
-    if side == "p":
-        array_switches(row, "p", kind)
-        for bit in ("preset2", "preset1", "preset0"):
-            rail = "vdd" if kind == "pmos" else "vss"
-            row.add(PRESET_P if kind == "pmos" else PRESET_N, MIN_LENGTH, bit + "_b", bit, rail)
-    else:
-        mirrored = Mirrored()
-        array_switches(mirrored, "n", kind)
-        for args, kwargs in reversed(mirrored.items):
-            row.add(*args, **kwargs)
-
-
 def build(track_counts):
     b = Builder()
-    names = ("p", "preamp", "latch", "n")
+    names = ("p", "n") + CORE_BANDS
 
-    # Fill the rows of the four bands
+    # Fill the rows of every band
     rows = {name: (Row(b, "nmos", SPREAD[name]), Row(b, "pmos", SPREAD[name])) for name in names}
     for side in ("p", "n"):
         for row in rows[side]:
-            switch_band(side, row.kind, row)
-    pre_n, pre_p = rows["preamp"]
-    for row in rows["preamp"]:
-        row.mark("stage1")
-    preamp(pre_n, pre_p, "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1,
-           ("first1p", "topp"), ("topn", "first1n"))
-    for row in rows["preamp"]:
-        row.mark("stage2")
-    preamp(pre_n, pre_p, "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2,
-           ("second2p",), ("second2n",))
+            switch_band(side, row)
+    preamp(*rows["stage1"], "stage1", "topn", "topp", "first1p", "first1n", "az1", "az1_b", STAGE1)
+    preamp(*rows["stage2"], "stage2", "second2p", "second2n", "out2p", "out2n", "az2", "az2_b", STAGE2)
     latch(*rows["latch"])
 
-    # Position the bands about the axis
-    width = {name: max(row.width() for row in rows[name]) for name in names}
-    inner_gap = 4.5
-    core_half = (width["preamp"] + inner_gap + width["latch"]) / 2
-    gap = 3.6 + 0.5 * len(BUS_NETS) + 1.5
-    left = {"preamp": -core_half, "latch": -core_half + width["preamp"] + inner_gap,
-            "p": -core_half - gap - width["p"], "n": core_half + gap}
-    origin = {name: {row.kind: left[name] + (width[name] - row.width()) / 2 for row in rows[name]} for name in names}
-    origin["p"] = {row.kind: left["p"] + width["p"] - row.width() for row in rows["p"]}
-    origin["n"] = {row.kind: left["n"] for row in rows["n"]}
-    bus_x = {"p": (-core_half - gap + 1.5, 0.5), "n": (core_half + gap - 1.5, -0.5),
-             "preamp": (-core_half - 2.0, -0.5), "latch": (left["latch"] - inner_gap + 1.3, 0.5)}
+    # Centre the core bands on the axis, columns beside them, switch bands outside
+    core_half = max(max(row.axis(), row.width() - row.axis()) for name in CORE_BANDS for row in rows[name]) + 1.5
+    columns = {}
+    for index, (left_net, right_net) in enumerate(COLUMN_PAIRS):
+        columns[left_net] = -core_half - COLUMN_PITCH * index
+        columns[right_net] = core_half + COLUMN_PITCH * index
+    for index, net in enumerate(COLUMN_SHARED):
+        columns[net] = -core_half - COLUMN_PITCH * (len(COLUMN_PAIRS) + index)
+    core_bus = -core_half - COLUMN_PITCH * (len(COLUMN_PAIRS) + len(COLUMN_SHARED))
+    edge = -core_bus + len(CORE_BANDS) * COLUMN_PITCH + 0.5 * len(BUS_NETS) + 2.0
+    origin = {name: {row.kind: -row.axis() for row in rows[name]} for name in CORE_BANDS}
+    origin["p"] = {row.kind: -edge - row.width() for row in rows["p"]}
+    origin["n"] = {row.kind: edge for row in rows["n"]}
+    bus_x = {"p": (-edge + 1.5, 0.5), "n": (edge - 1.5, -0.5)}
 
-    # Place each band
-    channel = 1.2
-    bands = {}
-    tops = []
+    # Place the switch bands and the stacked core bands
+    channel, bands, tops = {}, {}, {}
     for index, name in enumerate(names):
         nrow, prow = rows[name]
+        if name in ("p", "n") or name == CORE_BANDS[0]:
+            base = 0.0
+        else:
+            below = CORE_BANDS[CORE_BANDS.index(name) - 1]
+            base = tops[below] + 3.4 + nrow.height()
+        channel[name] = base + 1.2
         b.drops = {}
-        nrow.build(origin[name]["nmos"], 0.0, 0.6)
-        _, _, top = prow.build(origin[name]["pmos"], channel + track_counts[index] * TRACK_PITCH[name] + 1.0, 0.8)
-        tops.append(top)
+        nrow.build(origin[name]["nmos"], base, 0.6)
+        _, _, tops[name] = prow.build(origin[name]["pmos"],
+                                      channel[name] + track_counts[index] * TRACK_PITCH[name] + 1.0, 0.8)
         bands[name] = b.drops
 
-    # Tie shared nets on a Metal5 bus
+    # Tie the shared nets of every band along a Metal5 bus under the rows
     bus_top = -max(row.height() for row, _ in rows.values()) - 3.2
     for index, net in enumerate(BUS_NETS):
         y = bus_top - 0.6 * index
@@ -633,63 +683,85 @@ def build(track_counts):
         for name in names:
             if net not in bands[name]:
                 continue
-            start, step = bus_x[name]
-            x = start + step * (index if name in "pn" else ["vdd", "vss"].index(net))
+            if name in bus_x:
+                start, step = bus_x[name]
+                x = start + step * index
+            else:
+                x = (core_bus - COLUMN_PITCH * CORE_BANDS.index(name)) * (1 if net == "vdd" else -1)
             bands[name][net].append((x, y, "Metal4"))
             b.square("Via4", x, y, 0.095)
             xs.append(x)
         b.box("Metal5", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
 
-    # Claim the capacitor columns
-    zone = max(tops) + 1.5
-    for index, net in enumerate(ZONE_NETS):
-        bands["preamp"][net].append((pre_n.reserved[net], zone + 1.0 * index, "Metal4"))
+    # Claim the columns between core bands; their far ends are set once the tracks are known
+    links = []
+    for net, x in columns.items():
+        users = [name for name in CORE_BANDS if net in bands[name]]
+        for lower, upper in zip(users, users[1:]):
+            links.append((net, x, lower, upper))
+            bands[lower][net].append((x, 0.0, "Metal4"))
+            bands[upper][net].append((x, 0.0, "Metal4"))
+
+    # Claim the columns from the capacitors above
+    zone = tops[CORE_BANDS[-1]] + 1.5
+    switch_top = max(tops["p"], tops["n"])
+    array_bottom = switch_top + 5.0
+    zone_y = {"first1p": zone, "first1n": zone, "second2p": zone + 1.5, "second2n": zone + 1.5,
+              "topp": array_bottom - 3.2, "topn": array_bottom - 3.2}
+    target = {"first1p": "stage1", "first1n": "stage1", "topp": "stage1", "topn": "stage1",
+              "second2p": "stage2", "second2n": "stage2"}
+    for net, name in target.items():
+        bands[name][net].append((columns[net], zone_y[net], "Metal4"))
 
     # Give each channel its tracks
     tracks = {side: assign_tracks(bands[side], [net for net in BOTTOM_NETS if net in bands[side]]) for side in "pn"}
-    for name in ("preamp", "latch"):
-        tracks[name] = assign_tracks(bands[name], sensitive=SENSITIVE_NETS[name], fixed=BRIDGED)
+    for name in CORE_BANDS:
+        tracks[name] = assign_tracks(bands[name], pairs=SENSITIVE_PAIRS[name])
 
-    # Place the capacitors
-    cap_bottom = zone + 1.0 * len(ZONE_NETS) + 3.0
+    def track_y(name, net, x):
+        return channel[name] + track_index(tracks[name][0], net, x) * TRACK_PITCH[name]
+
+    # Set the far ends of the columns between core bands
+    for net, x, lower, upper in links:
+        for name, other in ((lower, upper), (upper, lower)):
+            points = bands[name][net]
+            points[points.index((x, 0.0, "Metal4"))] = (x, track_y(other, net, x), "Metal4")
+
+    # Place the arrays over their switches and the coupling capacitors over the core
     b.drops = {}
 
     def free(net, x):
         band = net[-1]
-        return not vertical_clash(bands[band], tracks[band][0], channel, [(x, 0.0, "Metal4")], net, TRACK_PITCH[band])
+        return not vertical_clash(bands[band], tracks[band][0], channel[band], [(x, 0.0, "Metal4")], net,
+                                  TRACK_PITCH[band])
 
     b.free = free
     span = (len(ARRAY_CORE[0]) + 1) * UNIT_PITCH + UNIT_SIDE
-    capacitor_array(b, "p", left["p"] + width["p"] / 2 - span / 2, cap_bottom, False)
-    capacitor_array(b, "n", left["n"] + width["n"] / 2 - span / 2, cap_bottom, True)
-    middle = sum(pre_n.spans["stage2"]) / 2
-    coupling_capacitor(b, "second2p", "first1p", middle - 8.0 - COUPLE_SIDE, cap_bottom, False)
-    coupling_capacitor(b, "second2n", "first1n", middle + 8.0, cap_bottom, True)
+    switch_width = max(row.width() for row in rows["p"])
+    capacitor_array(b, "p", -edge - switch_width / 2 - span / 2, array_bottom, False)
+    capacitor_array(b, "n", edge + switch_width / 2 - span / 2, array_bottom, True)
+    cap_bottom = zone + 1.5 + 4.0
+    coupling_capacitor(b, "second2p", "first1p", -1.5 - COUPLE_SIDE, cap_bottom, False)
+    coupling_capacitor(b, "second2n", "first1n", 1.5, cap_bottom, True)
     for net, points in b.drops.items():
         bands[net[-1]].setdefault(net, []).extend(points)
 
     # Route capacitor nets on Metal5
-    for index, net in enumerate(ZONE_NETS):
-        y = zone + 1.0 * index
+    for net, y in zone_y.items():
         sx, sy = b.sources[net]
-        column = pre_n.reserved[net]
+        column = columns[net]
         b.box("Metal4", sx - 0.1, y - 0.145, sx + 0.1, sy + 0.145)
         b.square("Via4", sx, y, 0.095)
         b.square("Via4", column, y, 0.095)
         b.box("Metal5", min(sx, column) - 0.2, y - 0.2, max(sx, column) + 0.2, y + 0.2)
 
-    # Bridge stage 2 to the latch
-    for net, index in BRIDGED.items():
-        y = channel + index * TRACK_PITCH["latch"]
-        b.box("Metal3", net_span(bands["preamp"], net)[1], y - 0.1, net_span(bands["latch"], net)[0], y + 0.1)
-
     # Check Metal4, then draw channels
-    segments = m4_segments((bands[name], tracks[name][0], channel, TRACK_PITCH[name]) for name in names)
-    segments += [(net, x, zone + 1.0 * ZONE_NETS.index(net) - 0.145, y + 0.145) for net, (x, y) in b.sources.items()]
+    segments = m4_segments((bands[name], tracks[name][0], channel[name], TRACK_PITCH[name]) for name in names)
+    segments += [(net, x, zone_y[net] - 0.145, y + 0.145) for net, (x, y) in b.sources.items()]
     check_m4(segments)
     for name in names:
         b.drops = bands[name]
-        draw_channel(b, tracks[name][0], channel, TRACK_PITCH[name])
+        draw_channel(b, tracks[name][0], channel[name], TRACK_PITCH[name])
     return b, tuple(tracks[name][1] for name in names)
 
 
@@ -701,7 +773,7 @@ def main():
 
     # Size the channels, then draw
     print("comparator_slice: sizing the channels")
-    _, tracks = build((60, 60, 60, 60))
+    _, tracks = build((60,) * 5)
     builder, counts = build(tracks)
     assert counts == tracks
     os.makedirs(os.path.dirname(args.gds), exist_ok=True)
