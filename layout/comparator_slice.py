@@ -19,6 +19,7 @@ COUPLE_SIDE = 4.08
 UNIT_PITCH = 4.2
 ARRAY_CORE = [["t", "4", "4", "2"],
               ["2", "4", "4", "1"]]
+UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
 
 # Array switches, width of the n device per group (the p device is twice as wide)
 SWITCH_WIDTH = {"4": 4.0, "2": 2.0, "1": 1.0, "t": 1.0}
@@ -70,7 +71,6 @@ TRACK_PITCH = {"p": 0.42, "n": 0.42, "stage1": 0.84, "stage2": 0.84, "latch": 0.
 
 # Gate column offset per band; the latch takes a wider one to keep drain and gate drops of the cross pair apart
 SPREAD = {"p": 0.5, "n": 0.5, "stage1": 0.5, "stage2": 0.5, "latch": 1.0}
-UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
 
 PORTS = ("vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b "
          "az2 az2_b equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd vss").split()
@@ -101,8 +101,11 @@ class Builder:
             self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
         return self.pcells[key]
 
-    def place(self, cell, x, y, mirror=False):
-        trans = db.DCplxTrans(1.0, 0.0, mirror, x, y)
+    def place(self, cell, x, y, mirror=False, flipped_width=None):
+        if flipped_width is None:
+            trans = db.DCplxTrans(1.0, 0.0, mirror, x, y)
+        else:
+            trans = db.DCplxTrans(1.0, 180.0, not mirror, x + flipped_width, y)
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def drop(self, net, x, y, metal):
@@ -250,10 +253,7 @@ class Row:
             b.box("Metal1", x0, y0, x1, y1)
             gx, gy = at(column, -0.4)
             self.stack(gx, gy, -sign)
-            if flip:
-                b.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1.0, 180.0, not mirror, x + extent, base)))
-            else:
-                b.place(cell, x, base, mirror)
+            b.place(cell, x, base, mirror, extent if flip else None)
             for index, centre in enumerate(centres):
                 net = s if index % 2 == 0 else d
                 if net != self.rail and not (strapped and centre != middle):
@@ -421,9 +421,10 @@ def draw_channel(b, track, bottom, pitch):
         left = [x for x, _, _ in points if x < 0]
         right = [x for x, _, _ in points if x >= 0]
         if isinstance(track[net], int) or not left or not right:
+            # Keep every track at least a pin long
             xs = left + right
             ty = bottom + track_index(track, net, xs[0]) * pitch
-            b.box("Metal3", min(xs) - 0.145, ty - 0.1, max(xs) + 0.145, ty + 0.1)
+            b.box("Metal3", min(xs) - 0.145, ty - 0.1, max(max(xs), min(xs) + 0.71) + 0.145, ty + 0.1)
         else:
             twist(b, track[net], bottom, pitch, min(left), max(right))
         if net in PORTS and net not in b.labelled:
@@ -435,7 +436,7 @@ def draw_channel(b, track, bottom, pitch):
 
 
 def twist(b, tracks, bottom, pitch, start, stop):
-    """Swap one net of a pair to the other track at the axis; the lower-left net steps up on Metal4, the other hops over on Metal5."""
+    """Swap a pair's tracks at the axis: the lower-left net steps up on Metal4, the other hops over on Metal5."""
     left_y, right_y = (bottom + index * pitch for index in tracks)
     if left_y < right_y:
         b.box("Metal3", start - 0.145, left_y - 0.1, -0.455, left_y + 0.1)
@@ -536,9 +537,9 @@ def latch(nrow, prow):
 
     # Place the set side, then its mirror image as the reset side
     for flip in (False, True):
-        side = {key: net[value] for key, value in zip(
-            ("outside", "mid", "hold", "held", "out", "node"),
-            ("reset", "resetmid", "q", "qb", "outp", "noden") if flip else ("set", "setmid", "qb", "q", "outn", "nodep"))}
+        names = (("reset", "resetmid", "q", "qb", "outp", "noden") if flip
+                 else ("set", "setmid", "qb", "q", "outn", "nodep"))
+        side = {key: net[name] for key, name in zip(("outside", "mid", "hold", "held", "out", "node"), names)}
         group_n = [
             lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["outside"], "vss", flip=flip),
             lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["held"], "vss", flip=flip),
