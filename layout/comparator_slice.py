@@ -807,7 +807,8 @@ def snapshot(gds, png):
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1400, 460)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.save_image(png, 1200, int(1200 * box.height() / box.width()))
     print(f"comparator_slice: wrote {png}")
 
 
