@@ -9,7 +9,7 @@ CONTROL_LIBRARY := $(CONTROL_DIR)/espsub_control_cosim.so
 # miscompiles the model under -march=native on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
 
-.PHONY: all control lint sim test crossings clean
+.PHONY: all control layout lint sim test crossings clean
 
 CONFIG := signoff/espsub.toml
 SINE_RUN := build/signoff/espsub.sim.sine/spec/sine/tt
@@ -32,6 +32,10 @@ $(CONTROL_LIBRARY): $(CONTROL_SOURCES) $(VLNGGEN_SCRIPT)
 	@if grep -q -- '-march=native' $(CONTROL_DIR)/vlnggen.log; then \
 		echo "error: -march=native in the control build"; rm -f $@; exit 1; fi
 
+# Draw the comparator slice
+layout:
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/comparator_slice.py --gds build/gds/comparator_slice.gds
+
 # Lint the control
 lint:
 	verilator --lint-only -Wall rtl/espsub_control.sv
@@ -43,11 +47,14 @@ sim: control
 	signoff sim $(CONFIG) sine --corner tt
 	python3 -m espsub.plot $(SINE_RUN)/sine.txt doc/sine_tt.png
 
-# Run the tests, then the whole sign-off, and show what is still open
-test: control
+# Run the tests, then the whole sign-off of every configuration, and show what is still open
+test: control layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; \
-		echo "== signoff/pending"; cat signoff/pending; exit $$status
+	status=0; \
+	for config in signoff/espsub.toml signoff/comparator_slice.toml; do \
+		echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Run each block's shortest bench at the crossing corners, outside CI
 crossings:

@@ -59,7 +59,7 @@ The plot shows the sine bench at tt on the schematic (`make sim` writes it).
 |---|---|---|
 | vinp, vinn | input | analog input, 1.0 Vpp differential around 0.6 V, from a 200 ohm source |
 | vrefp, vrefn | input | string ends, 0.85 V and 0.35 V |
-| clk | input | 100 MHz clock |
+| clk | input | 100 MHz clock, duty cycle 45% to 55% |
 | rst_n | input | active-low reset, asserted asynchronously; it must be released synchronously to clk, meeting the setup and hold of the control's registers, so that the I and Q macros leave reset on the same edge |
 | code[5:0] | output | output code, offset binary, held from one valid to the next |
 | valid | output | data-valid strobe, high for one clock in four |
@@ -67,17 +67,26 @@ The plot shows the sine bench at tt on the schematic (`make sim` writes it).
 
 ## Conversion frame
 
-A conversion takes four clocks. The control advances its state on each rising edge of clk, and the
-phase driver times every edge inside a state from the control's own state outputs. The selects
-leave the same register bank as those outputs, so a slower control shifts the whole frame and the
-vr connect still follows the tap select.
+A conversion takes four clocks (40 ns). Every settling interval starts and ends on a clock edge, so
+it is the same at every corner to within the duty cycle. The phase driver forms the strobe and
+equalise windows by gating its buffered clock with the control's registered enables, each held in
+a latch while the clock could pass it. Tracking runs through a flip-flop on the falling edge, and a
+flip-flop on the rising edge moves the arrays from their taps to the references. Gate delays only
+order the switches inside a window. Times run from the rising edge that starts state 1.
 
-| State | Arrays | Preamplifiers | Latch |
-|---|---|---|---|
-| 3 and 0 | track the input | autozero | reset |
-| 1 | az1 opens, az2 2 ns later (the sampling instant), then the arrays go to their taps | amplify, then equalised from 1 ns after the coarse strobe | coarse strobe 3 ns after the tap connect |
-| 2 | the tap mux moves, then the arrays go to vr1 and vr2 by preset | equalised until 1 ns after the vr connect | fine strobe 5.5 ns after the vr connect |
-| 3 | track again | autozero | reset; code = 8c + f and valid are output |
+| Time | Edge | Event |
+|---|---|---|
+| -5 ns | fall, state 0 | tracking ends: az1 opens, az2 opens a gate chain later (the sampling instant), then sample opens and the arrays go to their taps |
+| 5 ns | fall, state 1 | coarse strobe rises |
+| 10 ns | rise, state 2 | coarse strobe falls and the SR latch holds dout; the control registers the coarse thermometer and moves sel; the arrays go to vr1 and vr2 by preset; equalise closes |
+| 15 ns | fall, state 2 | equalise opens |
+| 20 ns | rise, state 3 | fine strobe rises |
+| 25 ns | fall, state 3 | fine strobe falls; the arrays go back to the input and both stages autozero |
+| 30 ns | rise, state 0 | the control registers the fine thermometer; code = 8c + f and valid are output |
+
+The control's clock-to-output delay only has to settle an enable within half a clock. The tap
+select moves at that delay after 10 ns, so the routed control must keep it under 2 ns at its slow
+corner to leave the vr buses 8 ns before the fine strobe.
 
 ## Views
 
