@@ -4,6 +4,7 @@ VLNGGEN_SCRIPT := /usr/local/share/ngspice/scripts/vlnggen
 CONTROL_SOURCES := rtl/espsub_control.sv rtl/espsub_control_cosim.sv
 CONTROL_DIR := build/control
 CONTROL_LIBRARY := $(CONTROL_DIR)/espsub_control_cosim.so
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # Keep the caller's compiler flags out of Verilator's make, because gcc 12
 # miscompiles the model under -march=native on some hosts.
