@@ -45,6 +45,7 @@ cdout dout 0 20f
 .tran 20p {3*period} 0 0.2n
 
 .control
+set num_threads=1
 save dout vdd strobe coarse fine xdut.xlatch.outp xdut.xlatch.outn
 
 * time from the tap connect to a 90% latch split, both signs

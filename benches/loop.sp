@@ -5,6 +5,13 @@
 * defaults for a hand run; signoff sets its own
 .param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8
 
+* stage sizes as in the slice
+.param first_wpair=8u first_lpair=0.3u first_tails=27 first_injects=12 first_loads=3 first_wload=4u first_lload=0.5u
+.param first_wswitch=0.3u first_lswitch=0.5u
+.param second_wpair=8u second_lpair=0.5u second_tails=11 second_injects=5 second_loads=1 second_wload=4u second_lload=0.5u
+.param second_wswitch=1u second_lswitch=0.13u
+.param couple_side=6u
+
 * supplies, bias and the phase levels of autozero
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
@@ -22,22 +29,32 @@ xarrayp first_inn input input input input on off off on off on
 + off on off on off on vdd 0 cap_array
 xarrayn first_inp input input input input on off off on off on
 + off on off on off on vdd 0 cap_array
-xfirst first_inp first_inn first_outp first_outn off on off on vbn vbp vdd 0 preamp wpair=8u lpair=0.15u size=3
-xcouplep first_secondp first_outp cap_cmim w=4.08u l=4.08u
-xcouplen first_secondn first_outn cap_cmim w=4.08u l=4.08u
-xfirstload first_secondp first_secondn first_loadp first_loadn on off off on vbn vbp vdd 0 preamp wpair=4u lpair=0.15u wswitch=1u lswitch=0.13u
+xfirst first_inp first_inn first_outp first_outn off on off on vbn vbp vdd 0 preamp
++ wpair={first_wpair} lpair={first_lpair} tails={first_tails} injects={first_injects} loads={first_loads}
++ wload={first_wload} lload={first_lload} wswitch={first_wswitch} lswitch={first_lswitch}
+xcouplep first_secondp first_outp cap_cmim w={couple_side} l={couple_side}
+xcouplen first_secondn first_outn cap_cmim w={couple_side} l={couple_side}
+xfirstload first_secondp first_secondn first_loadp first_loadn on off off on vbn vbp vdd 0 preamp
++ wpair={second_wpair} lpair={second_lpair} tails={second_tails} injects={second_injects} loads={second_loads}
++ wload={second_wload} lload={second_lload} wswitch={second_wswitch} lswitch={second_lswitch}
 
 * stage 1 feedback copies and the input copies they see
-xfirstfbpn first_retp on first_outn 0 sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfirstfbpp first_retp off first_outn vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfirstfbnn first_retn on first_outp 0 sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfirstfbnp first_retn off first_outp vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfirstfbpn first_retp on first_outn 0 sg13_lv_nmos w={first_wswitch} l={first_lswitch}
++ as={first_wswitch*0.34u} ad={first_wswitch*0.34u} ps={2*(first_wswitch+0.34u)} pd={2*(first_wswitch+0.34u)}
+xfirstfbpp first_retp off first_outn vdd sg13_lv_pmos w={first_wswitch} l={first_lswitch}
++ as={first_wswitch*0.34u} ad={first_wswitch*0.34u} ps={2*(first_wswitch+0.34u)} pd={2*(first_wswitch+0.34u)}
+xfirstfbnn first_retn on first_outp 0 sg13_lv_nmos w={first_wswitch} l={first_lswitch}
++ as={first_wswitch*0.34u} ad={first_wswitch*0.34u} ps={2*(first_wswitch+0.34u)} pd={2*(first_wswitch+0.34u)}
+xfirstfbnp first_retn off first_outp vdd sg13_lv_pmos w={first_wswitch} l={first_lswitch}
++ as={first_wswitch*0.34u} ad={first_wswitch*0.34u} ps={2*(first_wswitch+0.34u)} pd={2*(first_wswitch+0.34u)}
 xcopyarrayp first_retn input input input input on off off on off on
 + off on off on off on vdd 0 cap_array
 xcopyarrayn first_retp input input input input on off off on off on
 + off on off on off on vdd 0 cap_array
-xcopygatep first_copytail first_retp first_copytail 0 sg13_lv_nmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcopygaten first_copytail first_retn first_copytail 0 sg13_lv_nmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcopygatep first_copytail first_retp first_copytail 0 sg13_lv_nmos w={first_wpair} l={first_lpair}
++ as={first_wpair*0.34u} ad={first_wpair*0.34u} ps={2*(first_wpair+0.34u)} pd={2*(first_wpair+0.34u)}
+xcopygaten first_copytail first_retn first_copytail 0 sg13_lv_nmos w={first_wpair} l={first_lpair}
++ as={first_wpair*0.34u} ad={first_wpair*0.34u} ps={2*(first_wpair+0.34u)} pd={2*(first_wpair+0.34u)}
 vcopytail first_copytail 0 0.3
 
 * stage 1 break
@@ -49,22 +66,32 @@ vfirstp first_stimp 0 dc 0 ac 0.5
 vfirstn first_stimn 0 dc 0 ac 0.5 180
 
 * stage 2, driven through its coupling capacitors from a stage 1 in autozero, into the latch
-xdrive drive_inp drive_inn drive_outp drive_outn on off off on vbn vbp vdd 0 preamp wpair=8u lpair=0.15u size=3
-xcouple2p second_inp drive_outp cap_cmim w=4.08u l=4.08u
-xcouple2n second_inn drive_outn cap_cmim w=4.08u l=4.08u
-xsecond second_inp second_inn second_outp second_outn off on off on vbn vbp vdd 0 preamp wpair=4u lpair=0.15u wswitch=1u lswitch=0.13u
+xdrive drive_inp drive_inn drive_outp drive_outn on off off on vbn vbp vdd 0 preamp
++ wpair={first_wpair} lpair={first_lpair} tails={first_tails} injects={first_injects} loads={first_loads}
++ wload={first_wload} lload={first_lload} wswitch={first_wswitch} lswitch={first_lswitch}
+xcouple2p second_inp drive_outp cap_cmim w={couple_side} l={couple_side}
+xcouple2n second_inn drive_outn cap_cmim w={couple_side} l={couple_side}
+xsecond second_inp second_inn second_outp second_outn off on off on vbn vbp vdd 0 preamp
++ wpair={second_wpair} lpair={second_lpair} tails={second_tails} injects={second_injects} loads={second_loads}
++ wload={second_wload} lload={second_lload} wswitch={second_wswitch} lswitch={second_lswitch}
 xlatch second_outp second_outn off second_dout vdd 0 latch
 csecondout second_dout 0 20f
 
 * stage 2 feedback copies and the input copies they see
-xsecondfbpn second_retp on second_outn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsecondfbpp second_retp off second_outn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsecondfbnn second_retn on second_outp 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsecondfbnp second_retn off second_outp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcopycouplep second_retp drive_outp cap_cmim w=4.08u l=4.08u
-xcopycouplen second_retn drive_outn cap_cmim w=4.08u l=4.08u
-xcopygate2p second_copytail second_retp second_copytail 0 sg13_lv_nmos w=4u l=0.15u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcopygate2n second_copytail second_retn second_copytail 0 sg13_lv_nmos w=4u l=0.15u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsecondfbpn second_retp on second_outn 0 sg13_lv_nmos w={second_wswitch} l={second_lswitch}
++ as={second_wswitch*0.34u} ad={second_wswitch*0.34u} ps={2*(second_wswitch+0.34u)} pd={2*(second_wswitch+0.34u)}
+xsecondfbpp second_retp off second_outn vdd sg13_lv_pmos w={second_wswitch} l={second_lswitch}
++ as={second_wswitch*0.34u} ad={second_wswitch*0.34u} ps={2*(second_wswitch+0.34u)} pd={2*(second_wswitch+0.34u)}
+xsecondfbnn second_retn on second_outp 0 sg13_lv_nmos w={second_wswitch} l={second_lswitch}
++ as={second_wswitch*0.34u} ad={second_wswitch*0.34u} ps={2*(second_wswitch+0.34u)} pd={2*(second_wswitch+0.34u)}
+xsecondfbnp second_retn off second_outp vdd sg13_lv_pmos w={second_wswitch} l={second_lswitch}
++ as={second_wswitch*0.34u} ad={second_wswitch*0.34u} ps={2*(second_wswitch+0.34u)} pd={2*(second_wswitch+0.34u)}
+xcopycouplep second_retp drive_outp cap_cmim w={couple_side} l={couple_side}
+xcopycouplen second_retn drive_outn cap_cmim w={couple_side} l={couple_side}
+xcopygate2p second_copytail second_retp second_copytail 0 sg13_lv_nmos w={second_wpair} l={second_lpair}
++ as={second_wpair*0.34u} ad={second_wpair*0.34u} ps={2*(second_wpair+0.34u)} pd={2*(second_wpair+0.34u)}
+xcopygate2n second_copytail second_retn second_copytail 0 sg13_lv_nmos w={second_wpair} l={second_lpair}
++ as={second_wpair*0.34u} ad={second_wpair*0.34u} ps={2*(second_wpair+0.34u)} pd={2*(second_wpair+0.34u)}
 vcopytail2 second_copytail 0 0.3
 
 * stage 2 break
@@ -75,18 +102,40 @@ csecondn second_stimn second_inn 1
 vsecondp second_stimp 0 dc 0 ac 0.5
 vsecondn second_stimn 0 dc 0 ac 0.5 180
 
+* lone array and coupling capacitor, for the dividers
+xarrayprobe probe_top probe_bottom probe_bottom probe_bottom probe_bottom on off off on off on
++ off on off on off on vdd 0 cap_array
+vprobetop probe_top 0 dc {vcm} ac 1
+vprobebottom probe_bottom 0 {vcm}
+xcoupleprobe probe_couple 0 cap_cmim w={couple_side} l={couple_side}
+vprobecouple probe_couple 0 dc 0 ac 1
+
 .control
+set num_threads=1
+echo loop: operating point
 op
+
+* print conductances, common modes and headroom
 let gm1_us = @n.xfirst.xpairp.nsg13_lv_nmos[gm] * 1e6
 let gds1_us = @n.xfirst.xpairp.nsg13_lv_nmos[gds] * 1e6
 let gload1_us = @n.xfirst.xloadp.nsg13_lv_pmos[gm] * 1e6
+let gdsinject1_us = @n.xfirst.xinjectp.nsg13_lv_pmos[gds] * 1e6
 let gm2_us = @n.xsecond.xpairp.nsg13_lv_nmos[gm] * 1e6
 let gds2_us = @n.xsecond.xpairp.nsg13_lv_nmos[gds] * 1e6
 let gload2_us = @n.xsecond.xloadp.nsg13_lv_pmos[gm] * 1e6
+let gdsinject2_us = @n.xsecond.xinjectp.nsg13_lv_pmos[gds] * 1e6
 let cm1 = v(first_outp)
 let cm2 = v(second_outp)
-print gm1_us gds1_us gload1_us gm2_us gds2_us gload2_us cm1 cm2
+let tail1_margin = @n.xfirst.xtail.nsg13_lv_nmos[vds] - @n.xfirst.xtail.nsg13_lv_nmos[vdss]
+let tail2_margin = @n.xsecond.xtail.nsg13_lv_nmos[vds] - @n.xsecond.xtail.nsg13_lv_nmos[vdss]
+let load1_share = @n.xfirst.xloadp.nsg13_lv_pmos[ids] / @n.xfirst.xpairp.nsg13_lv_nmos[ids]
+let load2_share = @n.xsecond.xloadp.nsg13_lv_pmos[ids] / @n.xsecond.xpairp.nsg13_lv_nmos[ids]
+let tail1_ua = @n.xfirst.xtail.nsg13_lv_nmos[ids] * 1e6
+let tail2_ua = @n.xsecond.xtail.nsg13_lv_nmos[ids] * 1e6
+print gm1_us gds1_us gload1_us gdsinject1_us gm2_us gds2_us gload2_us gdsinject2_us
+print cm1 cm2 tail1_margin tail2_margin load1_share load2_share tail1_ua tail2_ua
 
+echo loop: ac sweep
 ac dec 40 1e5 1e11
 let first_loop = -(v(first_retp) - v(first_retn)) / (v(first_inp) - v(first_inn))
 let second_loop = -(v(second_retp) - v(second_retn)) / (v(second_inp) - v(second_inn))
@@ -107,6 +156,31 @@ let second_margin = 180 + second_at_unity
 let first_unity_mhz = first_unity / 1e6
 let second_unity_mhz = second_unity / 1e6
 print a1 a2 first_unity_mhz second_unity_mhz first_margin second_margin
+
+* estimate the dividers from the input node capacitances at 1 MHz
+* The sweep has 40 points a decade from 100 kHz, so point 40 is 1 MHz.
+let array_ff = abs(imag(vprobetop#branch[40])) / (2 * pi * 1e6) * 1e15
+let couple_ff = abs(imag(vprobecouple#branch[40])) / (2 * pi * 1e6) * 1e15
+let first_input_ff = abs(imag(vfirstp#branch[40])) / (2 * pi * 1e6 * 0.5) * 1e15 - array_ff
+let second_input_ff = abs(imag(vsecondp#branch[40])) / (2 * pi * 1e6 * 0.5) * 1e15 - couple_ff
+let alpha_estimate = array_ff / (array_ff + first_input_ff)
+let beta2_estimate = couple_ff / (couple_ff + second_input_ff)
+let gain_estimate = alpha_estimate * a1 * beta2_estimate * a2
+print array_ff couple_ff first_input_ff second_input_ff alpha_estimate beta2_estimate gain_estimate
+
+* take the stage time constants from the corner of each stage's own gain
+let first_stage = (v(first_outp) - v(first_outn)) / (v(first_inp) - v(first_inn))
+let second_stage = (v(second_outp) - v(second_outn)) / (v(second_inp) - v(second_inn))
+let first_stage_db = db(first_stage)
+let second_stage_db = db(second_stage)
+let first_corner_db = first_stage_db[0] - 3.0103
+let second_corner_db = second_stage_db[0] - 3.0103
+meas ac first_corner when first_stage_db=first_corner_db fall=1
+meas ac second_corner when second_stage_db=second_corner_db fall=1
+let tau1_ns = 1e9 / (2 * pi * first_corner)
+let tau2_ns = 1e9 / (2 * pi * second_corner)
+print tau1_ns tau2_ns
+
 let phase_margin_deg = first_margin
 if second_margin < first_margin
   let phase_margin_deg = second_margin

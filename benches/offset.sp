@@ -23,13 +23,19 @@ cdout dout 0 20f
 .tran 20p {2*period} 0 0.2n
 
 .control
+set num_threads=1
 save dout vdd strobe xdut.topp xdut.topn xdut.first1p xdut.first1n xdut.second2p xdut.second2n xdut.out2p xdut.out2n
 
 * bisect the input that flips the coarse decision
+* The window is about five sigma of the budget either side, and eight halvings leave 39 uV.
 * Loop state is kept in variables, because each run opens a new plot.
-set low = -0.02
-set high = 0.02
-repeat 11
+set low = -0.005
+set high = 0.005
+set step = 0
+repeat 8
+  let count = $step + 1
+  set step = "$&count"
+  echo offset: bisection step $step of 8
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam vdiff = $middle
@@ -48,9 +54,16 @@ repeat 11
 end
 let offset_mv = ($low + $high) / 2 * 1000
 print offset_mv
+if $high ge 0.005
+  echo offset: threshold at the top of the window
+end
+if $low le -0.005
+  echo offset: threshold at the bottom of the window
+end
 
-* gains from two runs 1 mV either side of the threshold, just before the strobe
-foreach shift -0.001 0.001
+* take the gains from two runs 0.5 mV either side of the threshold, just before the strobe
+echo offset: gains at the threshold
+foreach shift -0.0005 0.0005
   let applied = ($low + $high) / 2 + $shift
   set applied = "$&applied"
   alterparam vdiff = $applied
@@ -79,11 +92,12 @@ foreach shift -0.001 0.001
     set output_above = "$&output_value"
   end
 end
-let alpha = ($top_above - $top_below) / 0.002
+let alpha = ($top_above - $top_below) / 0.001
 let a1 = ($first_above - $first_below) / ($top_above - $top_below)
 let beta2 = ($second_above - $second_below) / ($first_above - $first_below)
 let a2 = ($output_above - $output_below) / ($second_above - $second_below)
-print alpha a1 beta2 a2
+let gain = alpha * a1 * beta2 * a2
+print alpha a1 beta2 a2 gain
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

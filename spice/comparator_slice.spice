@@ -26,19 +26,22 @@ ctopp topp vss 3f
 ctopn topn vss 3f
 
 * first stage, crossed so that a positive input difference raises first1p
-* A pair of 8u x 0.15u keeps the gate near 20 fF, so the attenuation stays near 0.7.
-* Three times the current of stage 2 keeps the output pole fast with the coupling capacitors as load,
-* so that the input taken at the az2 edge lags by about 0.7 ns, not 1.4 ns.
-xstage1 topn topp first1p first1n az1 az1_b equalise equalise_b vbn vbp vdd vss preamp wpair=8u lpair=0.15u size=3
+* The 8u x 0.3u pair keeps the gate, with its Miller part, near 45 fF, so alpha stays above 0.6. Its
+* length lowers the threshold by 0.1 V against 0.15u, which the tail needs at ss_cold.
+* 27 tail fingers against 12 injection fingers a side leave the loads about 11%, for a stage gain near
+* 4 and a time constant of 0.8 ns or less at ss_cold with the coupling capacitors as load.
+xstage1 topn topp first1p first1n az1 az1_b equalise equalise_b vbn vbp vdd vss preamp
++ wpair=8u lpair=0.3u tails=27 injects=12 loads=3 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u
 
-* coupling, 25 fF, about three times the second stage input
-xcouplep second2p first1p cap_cmim w=4.08u l=4.08u
-xcouplen second2n first1n cap_cmim w=4.08u l=4.08u
+* coupling, about 55 fF, so beta2 stays near 0.45 with the larger stage-2 pair
+xcouplep second2p first1p cap_cmim w=6u l=6u
+xcouplen second2n first1n cap_cmim w=6u l=6u
 
-* second stage, small input for the coupling divider
+* second stage, long pair of 4 um2 for about 2.8 mV of residual offset
 * Its feedback switches are wide and short, so its autozero loop follows stage 1 between the az1 and az2
-* edges and keeps 60 degrees of margin at ss_cold with the 25 fF coupling.
-xstage2 second2p second2n out2p out2n az2 az2_b equalise equalise_b vbn vbp vdd vss preamp wpair=4u lpair=0.15u wswitch=1u lswitch=0.13u
+* edges.
+xstage2 second2p second2n out2p out2n az2 az2_b equalise equalise_b vbn vbp vdd vss preamp
++ wpair=8u lpair=0.5u tails=11 injects=5 loads=1 wload=4u lload=0.5u wswitch=1u lswitch=0.13u
 
 * latch
 xlatch out2p out2n strobe dout vdd vss latch

@@ -1,40 +1,40 @@
 * Offset-storing preamplifier stage
 
 .subckt preamp inp inn outp outn az az_b equalise equalise_b vbn vbp vdd vss
-+ wpair=8u lpair=0.15u size=1 wswitch=0.3u lswitch=0.5u
++ wpair=8u lpair=0.15u tails=5 injects=2 loads=1 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u
 
-* Keep size odd: the junction expressions of the tail and loads below are the kit's odd-finger ones.
+* junction areas of multi-finger devices, any finger count
+* The drain takes the odd outer diffusion and half of the inner ones, each inner one 0.38 um long.
+.param tailodd={tails-2*floor(tails/2)} tailhalf={floor(tails/2)}
+.param injectodd={injects-2*floor(injects/2)} injecthalf={floor(injects/2)}
+.param loadodd={loads-2*floor(loads/2)} loadhalf={floor(loads/2)}
 
 * input pair
 xpairp outn inp tail vss sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 xpairn outp inn tail vss sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 
-* tail, five fingers of the reference for each 50 uA of size
-.param tails={5*size}
+* tail, fingers of the 2u/1u reference
 xtail tail vbn vss vss sg13_lv_nmos w={2u*tails} l=1u ng={tails}
-+ as={2u*(0.34u+(tails-1)/2*0.38u)} ad={2u*(0.34u+(tails-1)/2*0.38u)}
-+ ps={2*(2u*((tails-1)/2+1)+0.34u+(tails-1)/2*0.38u)} pd={2*(2u*((tails-1)/2+1)+0.34u+(tails-1)/2*0.38u)}
++ ad={2u*(tailodd*0.34u+tailhalf*0.38u)} as={2u*((2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
++ pd={2*(2u*(tailodd+tailhalf)+tailodd*0.34u+tailhalf*0.38u)} ps={2*(2u*(tailhalf+1)+(2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
 
-* injection, two fingers of the reference a side for each size, so each load keeps 20%
-.param injects={2*size}
+* injection, fingers of the 4u/1u reference
 xinjectp outp vbp vdd vdd sg13_lv_pmos w={4u*injects} l=1u ng={injects}
-+ as={4u*(0.68u+(injects-2)/2*0.38u)} ad={4u*0.19u*injects}
-+ ps={2*(4u*(2+(injects-2)/2)+0.68u+(injects-2)/2*0.38u)} pd={4.38u*injects}
++ ad={4u*(injectodd*0.34u+injecthalf*0.38u)} as={4u*((2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
++ pd={2*(4u*(injectodd+injecthalf)+injectodd*0.34u+injecthalf*0.38u)} ps={2*(4u*(injecthalf+1)+(2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
 xinjectn outn vbp vdd vdd sg13_lv_pmos w={4u*injects} l=1u ng={injects}
-+ as={4u*(0.68u+(injects-2)/2*0.38u)} ad={4u*0.19u*injects}
-+ ps={2*(4u*(2+(injects-2)/2)+0.68u+(injects-2)/2*0.38u)} pd={4.38u*injects}
++ ad={4u*(injectodd*0.34u+injecthalf*0.38u)} as={4u*((2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
++ pd={2*(4u*(injectodd+injecthalf)+injectodd*0.34u+injecthalf*0.38u)} ps={2*(4u*(injecthalf+1)+(2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
 
-* diode loads, 5 uA a finger at about 0.6 uA a square
-* The output common mode then runs from 0.6 V (ss_cold) to 0.9 V (ff_hot).
-xloadp outp outp vdd vdd sg13_lv_pmos w={4u*size} l=0.5u ng={size}
-+ as={4u*(0.34u+(size-1)/2*0.38u)} ad={4u*(0.34u+(size-1)/2*0.38u)}
-+ ps={2*(4u*((size-1)/2+1)+0.34u+(size-1)/2*0.38u)} pd={2*(4u*((size-1)/2+1)+0.34u+(size-1)/2*0.38u)}
-xloadn outn outn vdd vdd sg13_lv_pmos w={4u*size} l=0.5u ng={size}
-+ as={4u*(0.34u+(size-1)/2*0.38u)} ad={4u*(0.34u+(size-1)/2*0.38u)}
-+ ps={2*(4u*((size-1)/2+1)+0.34u+(size-1)/2*0.38u)} pd={2*(4u*((size-1)/2+1)+0.34u+(size-1)/2*0.38u)}
+* diode loads
+xloadp outp outp vdd vdd sg13_lv_pmos w={wload*loads} l={lload} ng={loads}
++ ad={wload*(loadodd*0.34u+loadhalf*0.38u)} as={wload*((2-loadodd)*0.34u+(loadhalf-1+loadodd)*0.38u)}
++ pd={2*(wload*(loadodd+loadhalf)+loadodd*0.34u+loadhalf*0.38u)} ps={2*(wload*(loadhalf+1)+(2-loadodd)*0.34u+(loadhalf-1+loadodd)*0.38u)}
+xloadn outn outn vdd vdd sg13_lv_pmos w={wload*loads} l={lload} ng={loads}
++ ad={wload*(loadodd*0.34u+loadhalf*0.38u)} as={wload*((2-loadodd)*0.34u+(loadhalf-1+loadodd)*0.38u)}
++ pd={2*(wload*(loadodd+loadhalf)+loadodd*0.34u+loadhalf*0.38u)} ps={2*(wload*(loadhalf+1)+(2-loadodd)*0.34u+(loadhalf-1+loadodd)*0.38u)}
 
 * autozero feedback, each gate to its own drain
-* Narrow and long by default, to keep off-state leakage into the floating input under 0.1 LSB a conversion.
 xfbpn inp az outn vss sg13_lv_nmos w={wswitch} l={lswitch} as={wswitch*0.34u} ad={wswitch*0.34u} ps={2*(wswitch+0.34u)} pd={2*(wswitch+0.34u)}
 xfbpp inp az_b outn vdd sg13_lv_pmos w={wswitch} l={lswitch} as={wswitch*0.34u} ad={wswitch*0.34u} ps={2*(wswitch+0.34u)} pd={2*(wswitch+0.34u)}
 xfbnn inn az outp vss sg13_lv_nmos w={wswitch} l={lswitch} as={wswitch*0.34u} ad={wswitch*0.34u} ps={2*(wswitch+0.34u)} pd={2*(wswitch+0.34u)}
