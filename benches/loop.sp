@@ -6,9 +6,9 @@
 .param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8
 
 * stage sizes as in the slice
-.param first_wpair=8u first_lpair=0.3u first_tails=27 first_injects=12 first_loads=3 first_wload=4u first_lload=0.5u
+.param first_wpair=8u first_lpair=0.3u first_tails=31 first_injects=14 first_loads=3 first_wload=4u first_lload=0.5u
 .param first_wswitch=0.3u first_lswitch=0.5u
-.param second_wpair=8u second_lpair=0.5u second_tails=11 second_injects=5 second_loads=1 second_wload=4u second_lload=0.5u
+.param second_wpair=8u second_lpair=0.5u second_tails=13 second_injects=6 second_loads=1 second_wload=4u second_lload=0.5u
 .param second_wswitch=1u second_lswitch=0.13u
 .param couple_side=6u
 
