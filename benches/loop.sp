@@ -6,11 +6,11 @@
 .param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8
 
 * stage sizes as in the slice
-.param first_wpair=8u first_lpair=0.3u first_tails=31 first_injects=14 first_loads=3 first_wload=4u first_lload=0.5u
+.param first_wpair=10u first_lpair=0.3u first_tails=39 first_injects=17 first_loads=4 first_wload=4u first_lload=0.5u
 .param first_wswitch=0.3u first_lswitch=0.5u
-.param second_wpair=8u second_lpair=0.5u second_tails=13 second_injects=6 second_loads=1 second_wload=4u second_lload=0.5u
+.param second_wpair=8u second_lpair=0.5u second_tails=17 second_injects=8 second_loads=1 second_wload=4u second_lload=0.5u
 .param second_wswitch=1u second_lswitch=0.13u
-.param couple_side=6u
+.param couple_side=6u tail_width=8u
 
 * supplies, bias and the phase levels of autozero
 vsupply supply 0 {vdd}
@@ -31,12 +31,12 @@ xarrayn first_inp input input input input on off off on off on
 + off on off on off on vdd 0 cap_array
 xfirst first_inp first_inn first_outp first_outn off on off on vbn vbp vdd 0 preamp
 + wpair={first_wpair} lpair={first_lpair} tails={first_tails} injects={first_injects} loads={first_loads}
-+ wload={first_wload} lload={first_lload} wswitch={first_wswitch} lswitch={first_lswitch}
++ wload={first_wload} lload={first_lload} wswitch={first_wswitch} lswitch={first_lswitch} wtail={tail_width}
 xcouplep first_secondp first_outp cap_cmim w={couple_side} l={couple_side}
 xcouplen first_secondn first_outn cap_cmim w={couple_side} l={couple_side}
 xfirstload first_secondp first_secondn first_loadp first_loadn on off off on vbn vbp vdd 0 preamp
 + wpair={second_wpair} lpair={second_lpair} tails={second_tails} injects={second_injects} loads={second_loads}
-+ wload={second_wload} lload={second_lload} wswitch={second_wswitch} lswitch={second_lswitch}
++ wload={second_wload} lload={second_lload} wswitch={second_wswitch} lswitch={second_lswitch} wtail={tail_width}
 
 * stage 1 feedback copies and the input copies they see
 xfirstfbpn first_retp on first_outn 0 sg13_lv_nmos w={first_wswitch} l={first_lswitch}
@@ -68,12 +68,12 @@ vfirstn first_stimn 0 dc 0 ac 0.5 180
 * stage 2, driven through its coupling capacitors from a stage 1 in autozero, into the latch
 xdrive drive_inp drive_inn drive_outp drive_outn on off off on vbn vbp vdd 0 preamp
 + wpair={first_wpair} lpair={first_lpair} tails={first_tails} injects={first_injects} loads={first_loads}
-+ wload={first_wload} lload={first_lload} wswitch={first_wswitch} lswitch={first_lswitch}
++ wload={first_wload} lload={first_lload} wswitch={first_wswitch} lswitch={first_lswitch} wtail={tail_width}
 xcouple2p second_inp drive_outp cap_cmim w={couple_side} l={couple_side}
 xcouple2n second_inn drive_outn cap_cmim w={couple_side} l={couple_side}
 xsecond second_inp second_inn second_outp second_outn off on off on vbn vbp vdd 0 preamp
 + wpair={second_wpair} lpair={second_lpair} tails={second_tails} injects={second_injects} loads={second_loads}
-+ wload={second_wload} lload={second_lload} wswitch={second_wswitch} lswitch={second_lswitch}
++ wload={second_wload} lload={second_lload} wswitch={second_wswitch} lswitch={second_lswitch} wtail={tail_width}
 xlatch second_outp second_outn off second_dout vdd 0 latch
 csecondout second_dout 0 20f
 

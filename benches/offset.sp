@@ -7,11 +7,17 @@
 
 * defaults for a hand run; signoff sets its own
 .param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8
-.param vdiff=0
+
+* frame times and levels for the control section
+.csparam first_frame_time={first_frame}
+.csparam frame_time={frame}
+.csparam period_time={period}
+.csparam duty_value={duty}
+.csparam vcm_value={vcm}
 
 * input through 200 ohm, about the middle slice's threshold
-vsourcep sourcep 0 {vcm+vdiff/2}
-vsourcen sourcen 0 {vcm-vdiff/2}
+vsourcep sourcep 0 dc {vcm}
+vsourcen sourcen 0 dc {vcm}
 rsourcep sourcep vinp 200
 rsourcen sourcen vinn 200
 
@@ -20,39 +26,48 @@ xdut vinp vinn tap4 tap4 tap4 tap5 tap4 tap3 sample sample_b coarse coarse_b fin
 + az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 0 vbn vbp dout vdd 0 comparator_slice
 cdout dout 0 20f
 
-.tran 20p {2*period} 0 0.2n
+.tran 20p {first_frame+10*frame} 0 0.2n uic
 
 .control
 set num_threads=1
 save dout vdd strobe xdut.topp xdut.topn xdut.first1p xdut.first1n xdut.second2p xdut.second2n xdut.out2p xdut.out2n
 
-* bisect the input that flips the coarse decision
+* bisect the input that flips the coarse decision, one frame a step
+* One transient carries the whole search. It stops after each coarse decision, and the input moves
+* while the arrays sit on their references, so the next tracking window takes it as the converter would.
 * The window is about five sigma of the budget either side, and eight halvings leave 39 uV.
-* Loop state is kept in variables, because each run opens a new plot.
 set low = -0.005
 set high = 0.005
-set step = 0
-repeat 8
-  let count = $step + 1
-  set step = "$&count"
-  echo offset: bisection step $step of 8
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam vdiff = $middle
-  reset
-  run
-  let strobe_half = v(strobe) - v(vdd) / 2
-  meas tran strobe_time when strobe_half=0 rise=1
-  let readout = strobe_time + 2.5e-9
-  meas tran decision find v(dout) at=$&readout
-  meas tran supply find v(vdd) at=$&readout
+set middle = 0
+set index = 0
+while $index lt 8
+  let shown = $index + 1
+  echo offset: bisection frame $&shown of 8 at $middle V
+  let stop_time = first_frame_time + $index * frame_time + period_time + 2e-9
+  delete all
+  stop when time > $&stop_time
+  if $index eq 0
+    run
+  else
+    resume
+  end
+  let last = length(v(dout)) - 1
+  let decision = v(dout)[last]
+  let supply = v(vdd)[last]
   if decision gt supply / 2
     set high = $middle
   else
     set low = $middle
   end
+  let centre = ($low + $high) / 2
+  set middle = "$&centre"
+  let plus = vcm_value + $middle / 2
+  let minus = vcm_value - $middle / 2
+  alter vsourcep dc = $&plus
+  alter vsourcen dc = $&minus
+  set index = "$&shown"
 end
-let offset_mv = ($low + $high) / 2 * 1000
+let offset_mv = $middle * 1000
 print offset_mv
 if $high ge 0.005
   echo offset: threshold at the top of the window
@@ -61,41 +76,43 @@ if $low le -0.005
   echo offset: threshold at the bottom of the window
 end
 
-* take the gains from two runs 0.5 mV either side of the threshold, just before the strobe
+* take the gains from two frames 0.5 mV either side of the threshold, at the strobe's clock edge
 echo offset: gains at the threshold
-foreach shift -0.0005 0.0005
-  let applied = ($low + $high) / 2 + $shift
-  set applied = "$&applied"
-  alterparam vdiff = $applied
-  reset
-  run
-  let strobe_half = v(strobe) - v(vdd) / 2
-  meas tran strobe_time when strobe_half=0 rise=1
-  let before = strobe_time - 0.1e-9
-  let top = v(xdut.topn) - v(xdut.topp)
-  let first = v(xdut.first1p) - v(xdut.first1n)
-  let second = v(xdut.second2p) - v(xdut.second2n)
-  let output = v(xdut.out2p) - v(xdut.out2n)
-  meas tran top_value find top at=$&before
-  meas tran first_value find first at=$&before
-  meas tran second_value find second at=$&before
-  meas tran output_value find output at=$&before
-  if $shift lt 0
-    set top_below = "$&top_value"
-    set first_below = "$&first_value"
-    set second_below = "$&second_value"
-    set output_below = "$&output_value"
-  else
-    set top_above = "$&top_value"
-    set first_above = "$&first_value"
-    set second_above = "$&second_value"
-    set output_above = "$&output_value"
-  end
-end
-let alpha = ($top_above - $top_below) / 0.001
-let a1 = ($first_above - $first_below) / ($top_above - $top_below)
-let beta2 = ($second_above - $second_below) / ($first_above - $first_below)
-let a2 = ($output_above - $output_below) / ($second_above - $second_below)
+let below = $middle - 0.0005
+let plus = vcm_value + below / 2
+let minus = vcm_value - below / 2
+alter vsourcep dc = $&plus
+alter vsourcen dc = $&minus
+let stop_time = first_frame_time + 8 * frame_time + period_time + 2e-9
+delete all
+stop when time > $&stop_time
+resume
+let above = $middle + 0.0005
+let plus = vcm_value + above / 2
+let minus = vcm_value - above / 2
+alter vsourcep dc = $&plus
+alter vsourcen dc = $&minus
+delete all
+resume
+
+let edge_below = first_frame_time + 8 * frame_time + duty_value * period_time
+let edge_above = first_frame_time + 9 * frame_time + duty_value * period_time
+let top = v(xdut.topn) - v(xdut.topp)
+let first = v(xdut.first1p) - v(xdut.first1n)
+let second = v(xdut.second2p) - v(xdut.second2n)
+let output = v(xdut.out2p) - v(xdut.out2n)
+meas tran top_below find top at=$&edge_below
+meas tran top_above find top at=$&edge_above
+meas tran first_below find first at=$&edge_below
+meas tran first_above find first at=$&edge_above
+meas tran second_below find second at=$&edge_below
+meas tran second_above find second at=$&edge_above
+meas tran output_below find output at=$&edge_below
+meas tran output_above find output at=$&edge_above
+let alpha = (top_above - top_below) / 0.001
+let a1 = (first_above - first_below) / (top_above - top_below)
+let beta2 = (second_above - second_below) / (first_above - first_below)
+let a2 = (output_above - output_below) / (second_above - second_below)
 let gain = alpha * a1 * beta2 * a2
 print alpha a1 beta2 a2 gain
 shell sh $ROOT/benches/cpu_time.sh

@@ -31,7 +31,7 @@ ctopn topn vss 3f
 * 31 tail fingers against 14 injection fingers a side leave the loads about 12%, for a stage gain near
 * 4 and a time constant of 0.8 ns or less at ss_cold with the coupling capacitors as load.
 xstage1 topn topp first1p first1n az1 az1_b equalise equalise_b vbn vbp vdd vss preamp
-+ wpair=8u lpair=0.3u tails=31 injects=14 loads=3 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u
++ wpair=10u lpair=0.3u tails=39 injects=17 loads=4 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u
 
 * coupling, about 55 fF, so beta2 stays near 0.45 with the larger stage-2 pair
 xcouplep second2p first1p cap_cmim w=6u l=6u
@@ -41,7 +41,7 @@ xcouplen second2n first1n cap_cmim w=6u l=6u
 * Its feedback switches are wide and short, so its autozero loop follows stage 1 between the az1 and az2
 * edges.
 xstage2 second2p second2n out2p out2n az2 az2_b equalise equalise_b vbn vbp vdd vss preamp
-+ wpair=8u lpair=0.5u tails=13 injects=6 loads=1 wload=4u lload=0.5u wswitch=1u lswitch=0.13u
++ wpair=8u lpair=0.5u tails=17 injects=8 loads=1 wload=4u lload=0.5u wswitch=1u lswitch=0.13u
 
 * latch
 xlatch out2p out2n strobe dout vdd vss latch

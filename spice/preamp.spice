@@ -1,7 +1,7 @@
 * Offset-storing preamplifier stage
 
 .subckt preamp inp inn outp outn az az_b equalise equalise_b vbn vbp vdd vss
-+ wpair=8u lpair=0.15u tails=5 injects=2 loads=1 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u
++ wpair=8u lpair=0.15u tails=5 injects=2 loads=1 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u wtail=8u
 
 * junction areas of multi-finger devices, any finger count
 * The drain takes the odd outer diffusion and half of the inner ones, each inner one 0.38 um long.
@@ -13,10 +13,10 @@
 xpairp outn inp tail vss sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 xpairn outp inn tail vss sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 
-* tail, fingers of the 2u/1u reference
-xtail tail vbn vss vss sg13_lv_nmos w={2u*tails} l=1u ng={tails}
-+ ad={2u*(tailodd*0.34u+tailhalf*0.38u)} as={2u*((2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
-+ pd={2*(2u*(tailodd+tailhalf)+tailodd*0.34u+tailhalf*0.38u)} ps={2*(2u*(tailhalf+1)+(2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
+* tail, fingers of the reference, wtail by 1u each
+xtail tail vbn vss vss sg13_lv_nmos w={wtail*tails} l=1u ng={tails}
++ ad={wtail*(tailodd*0.34u+tailhalf*0.38u)} as={wtail*((2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
++ pd={2*(wtail*(tailodd+tailhalf)+tailodd*0.34u+tailhalf*0.38u)} ps={2*(wtail*(tailhalf+1)+(2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
 
 * injection, fingers of the 4u/1u reference
 xinjectp outp vbp vdd vdd sg13_lv_pmos w={4u*injects} l=1u ng={injects}
