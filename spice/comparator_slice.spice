@@ -26,10 +26,10 @@ ctopp topp vss 3f
 ctopn topn vss 3f
 
 * first stage, crossed so that a positive input difference raises first1p
-* The 8u x 0.3u pair keeps the gate, with its Miller part, near 45 fF, so alpha stays above 0.6. Its
-* length lowers the threshold by 0.1 V against 0.15u, which the tail needs at ss_cold.
-* 31 tail fingers against 14 injection fingers a side leave the loads about 12%, for a stage gain near
-* 4 and a time constant of 0.8 ns or less at ss_cold with the coupling capacitors as load.
+* A 0.3u channel lowers the pair's threshold by about 0.1 V against 0.13u, which the tail needs at
+* ss_cold. Its gate and Miller part keep alpha near 0.6.
+* 39 tail fingers against 17 injection fingers a side leave the loads about 14%, for a gain near 4
+* and a time constant near 0.7 ns at ss_cold with the coupling capacitors as load.
 xstage1 topn topp first1p first1n az1 az1_b equalise equalise_b vbn vbp vdd vss preamp
 + wpair=10u lpair=0.3u tails=39 injects=17 loads=4 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u
 
@@ -38,8 +38,9 @@ xcouplep second2p first1p cap_cmim w=6u l=6u
 xcouplen second2n first1n cap_cmim w=6u l=6u
 
 * second stage, long pair of 4 um2 for about 2.8 mV of residual offset
-* Its feedback switches are wide and short, so its autozero loop follows stage 1 between the az1 and az2
-* edges.
+* 17 tail fingers against 8 injection fingers a side leave the loads about 10%, for a gain near 6.
+* Its feedback switches are wide and short, so its autozero loop follows stage 1 between the az1 and
+* az2 edges.
 xstage2 second2p second2n out2p out2n az2 az2_b equalise equalise_b vbn vbp vdd vss preamp
 + wpair=8u lpair=0.5u tails=17 injects=8 loads=1 wload=4u lload=0.5u wswitch=1u lswitch=0.13u
 

@@ -2,14 +2,14 @@
 
 .subckt latch inp inn strobe dout vdd vss
 
-* clocked tail, two fingers of 6u
-xtail tail strobe vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+* clocked tail, two fingers of 8u
+xtail tail strobe vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
-* input pair, 6 um2 a device, four fingers of 6u
-* It sets most of the latch offset (3.2 mV sigma alone at tt), and its long channel costs little speed
-* because the stage-2 signal at the strobe is tens of millivolts.
-xinp nodep inp tail vss sg13_lv_nmos w=24u l=0.25u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
-xinn noden inn tail vss sg13_lv_nmos w=24u l=0.25u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+* input pair, 12 um2 a device, eight fingers of 6u
+* At ff_hot the input common mode is near 0.87 V, so the pair is in strong inversion and its offset
+* follows its width more than its length (4.2 mV sigma alone at 24u, 3.1 mV at 48u).
+xinp nodep inp tail vss sg13_lv_nmos w=48u l=0.25u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
+xinn noden inn tail vss sg13_lv_nmos w=48u l=0.25u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 
 * cross-coupled pairs, 2 um2 a device, two fingers of 4u
 xcrossnp outn outp nodep vss sg13_lv_nmos w=8u l=0.25u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u

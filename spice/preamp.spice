@@ -13,12 +13,13 @@
 xpairp outn inp tail vss sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 xpairn outp inn tail vss sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 
-* tail, fingers of the reference, wtail by 1u each
+* tail, fingers of the bias reference
+* wtail must stay equal to the reference finger in the bias, because the injection copies it.
 xtail tail vbn vss vss sg13_lv_nmos w={wtail*tails} l=1u ng={tails}
 + ad={wtail*(tailodd*0.34u+tailhalf*0.38u)} as={wtail*((2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
 + pd={2*(wtail*(tailodd+tailhalf)+tailodd*0.34u+tailhalf*0.38u)} ps={2*(wtail*(tailhalf+1)+(2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
 
-* injection, fingers of the 4u/1u reference
+* injection, fingers of the 4u x 1u replica load in the bias
 xinjectp outp vbp vdd vdd sg13_lv_pmos w={4u*injects} l=1u ng={injects}
 + ad={4u*(injectodd*0.34u+injecthalf*0.38u)} as={4u*((2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
 + pd={2*(4u*(injectodd+injecthalf)+injectodd*0.34u+injecthalf*0.38u)} ps={2*(4u*(injecthalf+1)+(2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
