@@ -45,18 +45,22 @@ save dout vdd az2 az2_b
 * The window of 80 mV spans 5.8 ns of the ramp around its middle, and eight halvings leave 0.31 mV,
 * which is 23 ps of lag.
 set slope_set = "$&slope_value"
-foreach case ramp still
-  if $case eq still
+* Case 1 is the ramp and case 2 the still input.
+foreach case 1 2
+  if $case eq 2
     alterparam slope = 0
     reset
   end
+  let level = vcm_value
+  alter vsourcep dc = $&level
+  alter vsourcen dc = $&level
   set low = -0.04
   set high = 0.04
   set middle = 0
   set index = 0
   while $index lt 8
     let shown = $index + 1
-    echo sampling_ramp: $case frame $&shown of 8 at $middle V
+    echo sampling_ramp: case $case frame $&shown of 8 at $middle V
     let stop_time = first_frame_time + $index * frame_time + period_time + 2e-9
     delete all
     stop when time > $&stop_time
@@ -82,7 +86,7 @@ foreach case ramp still
     set index = "$&shown"
   end
   delete all
-  if $case eq ramp
+  if $case eq 1
     set moving = $middle
 
     * measure the az2 edge of the last frame, where az2_b rises as the switch opens
@@ -91,16 +95,20 @@ foreach case ramp still
     let frame_start = first_frame_time + 7 * frame_time
     let search_from = frame_start - period_time
     meas tran az2_edge when az2_level=0 rise=1 td=$&search_from
-    let az2_edge_ns = (az2_edge - frame_start) * 1e9
+    let edge_ns = (az2_edge - frame_start) * 1e9
+    set az2_edge_set = "$&edge_ns"
   else
     set still = $middle
   end
 end
 
-* the ramp crosses its middle at ramp_middle from the frame start, where its own offset is zero
+* find the instant at which the ramp equals the still threshold
+* The ramp crosses its middle at ramp_middle from the frame start. The lag is positive when the input
+* is taken before the az2 edge, as the autozero loops' own delay makes it.
 let ramp_zero_ns = ramp_middle * 1e9
 let sampled_ns = ramp_zero_ns + ($still - $moving) / $slope_set * 1e9
-let sampling_lag_ns = sampled_ns - az2_edge_ns
+let az2_edge_ns = $az2_edge_set
+let sampling_lag_ns = az2_edge_ns - sampled_ns
 let moving_mv = $moving * 1000
 let still_mv = $still * 1000
 print moving_mv still_mv az2_edge_ns sampled_ns sampling_lag_ns
