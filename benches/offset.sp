@@ -26,7 +26,7 @@ xdut vinp vinn tap4 tap4 tap4 tap5 tap4 tap3 sample sample_b coarse coarse_b fin
 + az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 0 vbn vbp dout vdd 0 comparator_slice
 cdout dout 0 20f
 
-.tran 20p {first_frame+10*frame} 0 0.2n uic
+.tran 20p {first_frame+12*frame} 0 0.2n uic
 
 .control
 set num_threads=1
@@ -35,7 +35,13 @@ save dout vdd strobe xdut.topp xdut.topn xdut.first1p xdut.first1n xdut.second2p
 * bisect the input that flips the coarse decision, one frame a step
 * One transient carries the whole search. It stops after each coarse decision, and the input moves
 * while the arrays sit on their references, so the next tracking window takes it as the converter would.
+* The first two frames after reset are left out, because their decisions still carry the start-up of
+* the bias and both autozero loops (a third of the seeds then stopped at 2.52 mV either side).
 * The window is about five sigma of the budget either side, and eight halvings leave 39 uV.
+echo offset: two frames after reset
+let stop_time = first_frame_time + frame_time + period_time + 2e-9
+stop when time > $&stop_time
+run
 set low = -0.005
 set high = 0.005
 set middle = 0
@@ -43,14 +49,10 @@ set index = 0
 while $index lt 8
   let shown = $index + 1
   echo offset: bisection frame $&shown of 8 at $middle V
-  let stop_time = first_frame_time + $index * frame_time + period_time + 2e-9
+  let stop_time = first_frame_time + ($index + 2) * frame_time + period_time + 2e-9
   delete all
   stop when time > $&stop_time
-  if $index eq 0
-    run
-  else
-    resume
-  end
+  resume
   let last = length(v(dout)) - 1
   let decision = v(dout)[last]
   let supply = v(vdd)[last]
@@ -83,7 +85,7 @@ let plus = vcm_value + below / 2
 let minus = vcm_value - below / 2
 alter vsourcep dc = $&plus
 alter vsourcen dc = $&minus
-let stop_time = first_frame_time + 8 * frame_time + period_time + 2e-9
+let stop_time = first_frame_time + 10 * frame_time + period_time + 2e-9
 delete all
 stop when time > $&stop_time
 resume
@@ -95,8 +97,8 @@ alter vsourcen dc = $&minus
 delete all
 resume
 
-let edge_below = first_frame_time + 8 * frame_time + duty_value * period_time
-let edge_above = first_frame_time + 9 * frame_time + duty_value * period_time
+let edge_below = first_frame_time + 10 * frame_time + duty_value * period_time
+let edge_above = first_frame_time + 11 * frame_time + duty_value * period_time
 let top = v(xdut.topn) - v(xdut.topp)
 let first = v(xdut.first1p) - v(xdut.first1n)
 let second = v(xdut.second2p) - v(xdut.second2n)
