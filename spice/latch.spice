@@ -2,24 +2,26 @@
 
 .subckt latch inp inn strobe dout vdd vss
 
-* clocked tail
-xtail tail strobe vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clocked tail, two fingers of 8u
+xtail tail strobe vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
-* input pair, four times minimum area for about 6 mV sigma
-xinp nodep inp tail vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xinn noden inn tail vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* input pair, 12 um2 a device, eight fingers of 6u
+* At ff_hot the input common mode is near 0.87 V, so the pair is in strong inversion and its offset
+* follows its width more than its length (4.2 mV sigma alone at 24u, 3.1 mV at 48u).
+xinp nodep inp tail vss sg13_lv_nmos w=48u l=0.25u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
+xinn noden inn tail vss sg13_lv_nmos w=48u l=0.25u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 
-* cross-coupled pair
-xcrossnp outn outp nodep vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcrossnn outp outn noden vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcrosspp outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcrosspn outp outn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cross-coupled pairs, 2 um2 a device, two fingers of 4u
+xcrossnp outn outp nodep vss sg13_lv_nmos w=8u l=0.25u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xcrossnn outp outn noden vss sg13_lv_nmos w=8u l=0.25u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xcrosspp outn outp vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xcrosspn outp outn vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* reset to vdd while strobe is low
-xresetoutp outp strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xresetoutn outn strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xresetnodep nodep strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xresetnoden noden strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* reset to vdd while strobe is low, sized for the larger pairs
+xresetoutp outp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xresetoutn outn strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xresetnodep nodep strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xresetnoden noden strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output inverters
 * Equal, state-independent loads on both latch outputs, so the SR state cannot skew the decision.
