@@ -21,10 +21,6 @@ xarrayp topp vinp tapp vr1p vr2p sample sample_b coarse coarse_b fine fine_b
 xarrayn topn vinn tapn vr1n vr2n sample sample_b coarse coarse_b fine fine_b
 + preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd vss cap_array
 
-* top-plate wiring, estimated
-ctopp topp vss 3f
-ctopn topn vss 3f
-
 * first stage, crossed so that a positive input difference raises first1p
 * A 0.3u channel lowers the pair's threshold by about 0.1 V against 0.13u, which the tail needs at
 * ss_cold. Its gate and Miller part keep alpha near 0.6.
