@@ -15,7 +15,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 # Capacitor arrays
 UNIT_SIDE = 2.58
-COUPLE_SIDE = 4.08
+COUPLE_SIDE = 6.0
 UNIT_PITCH = 4.2
 ARRAY_CORE = [["t", "4", "4", "2"],
               ["2", "4", "4", "1"]]
@@ -31,25 +31,27 @@ PRESET_N = 0.3
 PRESET_P = 0.3
 
 # Preamplifier stages
-STAGE1 = {"wpair": 8.0, "lpair": 0.15, "size": 3, "wswitch": 0.3, "lswitch": 0.5}
-STAGE2 = {"wpair": 4.0, "lpair": 0.15, "size": 1, "wswitch": 1.0, "lswitch": 0.13}
+STAGE1 = {"wpair": 10.0, "lpair": 0.3, "tails": 39, "injects": 17, "loads": 4, "wload": 4.0, "lload": 0.5,
+          "wswitch": 0.3, "lswitch": 0.5}
+STAGE2 = {"wpair": 8.0, "lpair": 0.5, "tails": 17, "injects": 8, "loads": 1, "wload": 4.0, "lload": 0.5,
+          "wswitch": 1.0, "lswitch": 0.13}
 PAIR_FINGER = 2.0
-TAIL_FINGER = 2.0
+TAIL_FINGER = 8.0
 TAIL_LENGTH = 1.0
 INJECT_FINGER = 4.0
 INJECT_LENGTH = 1.0
-LOAD_FINGER = 4.0
-LOAD_LENGTH = 0.5
 EQUALISE_N = 1.0
 EQUALISE_P = 2.0
 CLAMP_N = 4.0
 
 # Latch
-LATCH_TAIL = 2.0
-LATCH_PAIR = 0.6
-LATCH_CROSS_N = 1.0
-LATCH_CROSS_P = 1.0
-LATCH_RESET = 0.5
+LATCH_TAIL = 16.0
+LATCH_PAIR_FINGER = 6.0
+LATCH_PAIR_PATTERN = "abbaabba"
+LATCH_CROSS_N = 8.0
+LATCH_CROSS_P = 8.0
+LATCH_LENGTH = 0.25
+LATCH_RESET = 1.0
 LATCH_SENSE_P = 0.5
 LATCH_SENSE_N = 0.3
 LATCH_NOR_P = 1.0
@@ -493,8 +495,8 @@ def switch_band(side, row):
 
 def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
     tail = name + "_tail"
-    tails = 5 * sizes["size"]
-    injects = 2 * sizes["size"]
+    tails, injects, loads = sizes["tails"], sizes["injects"], sizes["loads"]
+    wload, lload = sizes["wload"], sizes["lload"]
     half = max(1, round(sizes["wpair"] / PAIR_FINGER / 2))
     finger = sizes["wpair"] / (2 * half)
     pattern = "abba" * (half // 2) + "ab" * (half % 2)
@@ -519,11 +521,11 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
     # Place loads and injection
     prow.add(wswitch, lswitch, inp, az_b, outn)
     prow.add(INJECT_FINGER, INJECT_LENGTH, outp, "vbp", "vdd", injects)
-    prow.add(LOAD_FINGER, LOAD_LENGTH, outp, outp, "vdd", sizes["size"])
+    prow.add(wload, lload, outp, outp, "vdd", loads)
     prow.add(EQUALISE_P / 2, MIN_LENGTH, outp, "equalise_b", outn)
     prow.gap(TWIST_GAP, axis=True)
     prow.add(EQUALISE_P / 2, MIN_LENGTH, outn, "equalise_b", outp, flip=True)
-    prow.add(LOAD_FINGER, LOAD_LENGTH, outn, outn, "vdd", sizes["size"], True)
+    prow.add(wload, lload, outn, outn, "vdd", loads, True)
     prow.add(INJECT_FINGER, INJECT_LENGTH, outn, "vbp", "vdd", injects, True)
     prow.add(wswitch, lswitch, inn, az_b, outp, flip=True)
 
@@ -536,6 +538,7 @@ def latch(nrow, prow):
     pair = ((net["nodep"], "out2p", net["tail"]), (net["noden"], "out2n", net["tail"]))
 
     # Place the set side, then its mirror image as the reset side
+    # The cross pairs, sense inverters and output resets sit at the axis, so the latch outputs stay short.
     for flip in (False, True):
         names = (("reset", "resetmid", "q", "qb", "outp", "noden") if flip
                  else ("set", "setmid", "qb", "q", "outn", "nodep"))
@@ -543,18 +546,18 @@ def latch(nrow, prow):
         group_n = [
             lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["outside"], "vss", flip=flip),
             lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["held"], "vss", flip=flip),
-            lambda: n.add(LATCH_SENSE_N, MIN_LENGTH, side["outside"], side["out"], "vss", flip=flip),
-            lambda: n.pair(LATCH_CROSS_N / 2, MIN_LENGTH, cross_n[0], cross_n[1], "ab", flip),
-            lambda: n.pair(LATCH_PAIR / 2, MIN_LENGTH, pair[0], pair[1], "ab", flip),
             lambda: n.add(LATCH_TAIL / 2, MIN_LENGTH, net["tail"], "strobe", "vss", flip=flip),
+            lambda: n.pair(LATCH_PAIR_FINGER, LATCH_LENGTH, pair[0], pair[1], LATCH_PAIR_PATTERN, flip),
+            lambda: n.add(LATCH_SENSE_N, MIN_LENGTH, side["outside"], side["out"], "vss", flip=flip),
+            lambda: n.pair(LATCH_CROSS_N / 2, LATCH_LENGTH, cross_n[0], cross_n[1], "ab", flip),
         ]
         group_p = [
             lambda: p.add(LATCH_NOR_P, MIN_LENGTH, side["mid"], side["outside"], "vdd", flip=flip),
             lambda: p.add(LATCH_NOR_P, MIN_LENGTH, side["hold"], side["held"], side["mid"], flip=flip),
+            lambda: p.add(LATCH_RESET, MIN_LENGTH, side["node"], "strobe", "vdd", flip=flip),
             lambda: p.add(LATCH_SENSE_P, MIN_LENGTH, side["outside"], side["out"], "vdd", flip=flip),
             lambda: p.add(LATCH_RESET, MIN_LENGTH, side["out"], "strobe", "vdd", flip=flip),
-            lambda: p.add(LATCH_RESET, MIN_LENGTH, side["node"], "strobe", "vdd", flip=flip),
-            lambda: p.pair(LATCH_CROSS_P / 2, MIN_LENGTH, cross_p[0], cross_p[1], "ab", flip),
+            lambda: p.pair(LATCH_CROSS_P / 2, LATCH_LENGTH, cross_p[0], cross_p[1], "ab", flip),
         ]
         if flip:
             n.gap(TWIST_GAP, axis=True)
