@@ -10,78 +10,24 @@ vsense vdd vdd_bias 0
 xbias vbn vbp vdd_bias 0 bias
 
 * Preamplifier tails
-xtail1 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail2 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail3 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail4 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail5 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail6 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail7 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail8 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail9 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail10 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail11 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail12 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail13 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtail14 0 vbn 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-
-* Phase driver NMOS
-xstarven1 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven2 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven3 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven4 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven5 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven6 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven7 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven8 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven9 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven10 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven11 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstarven12 0 vbn 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each slice holds 39 tail fingers in stage 1 and 17 in stage 2, each 2 um by 1 um.
+xtail1 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
+xtail2 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
+xtail3 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
+xtail4 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
+xtail5 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
+xtail6 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
+xtail7 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
 
 * Injection sources
-xinject1 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject2 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject3 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject4 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject5 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject6 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject7 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject8 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject9 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject10 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject11 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject12 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject13 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject14 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject15 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject16 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject17 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject18 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject19 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject20 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject21 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject22 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject23 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject24 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject25 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject26 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject27 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xinject28 vdd vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-
-* Phase driver PMOS
-xstarvep1 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep2 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep3 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep4 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep5 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep6 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep7 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep8 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep9 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep10 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep11 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstarvep12 vdd vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Each slice holds 17 injection fingers a side in stage 1 and 8 in stage 2, each 4 um by 1 um.
+xinject1 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
+xinject2 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
+xinject3 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
+xinject4 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
+xinject5 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
+xinject6 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
+xinject7 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
 
 * Replica of rdeg
 * The degeneration resistor is measured at the corner by this copy, so the branch
