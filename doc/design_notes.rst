@@ -192,3 +192,117 @@ ngspice control language
    In a .control block, each run opens a new plot, so vectors made before it are gone after it,
    and '>' in a let is taken as output redirection. Loop state is kept in variables (set) and
    comparisons use gt, lt and ne.
+
+Second delivery
+---------------
+
+Figures in this section come from `signoff sim` runs of single benches at one corner. No whole
+CI run has been made of this state, so no wall time of one is recorded yet.
+
+Load share lost at ss_cold
+   The tail fingers at 0.1 V to 0.2 V of drain voltage carried 12% less than the reference at
+   ss_cold and 4% more at ff_hot, while the injection copies held their current, so the diode
+   loads took 2% of the current at ss_cold and 22% at ff_hot. vbp now comes from a replica of one
+   preamplifier half, and the load shares stay at 13% to 15% in stage 1 and 9% to 10% in stage 2
+   (loop, all corners).
+
+Tail out of saturation at ss_cold
+   With a 2u/1u reference the stage-1 tail had 0.10 V against a 0.13 V saturation voltage at
+   ss_cold. The reference finger is now 8u/1u and the stage-1 pair has a 0.3u channel, which gives
+   +0.012 V of margin at ss_cold (loop, ss_cold). With passives at bcs the margin is -0.010 V
+   (loop, ss_passive_bcs), which is listed as open.
+
+Latch offset
+   The first latch alone measured 23 mV of sigma (hand deck, 10 seeds, tt). Its input pair is now
+   48u by 0.25u in eight fingers and its cross-coupled pairs 8u by 0.25u, for 2.6 mV (tt) and
+   3.1 mV (ff_hot) of sigma alone (hand deck, 30 seeds).
+
+G limited by the input nodes
+   Over about 250 sizes in the loop bench, alpha A1 stayed near 2.5 and beta2 A2 near 2.4 at
+   ff_hot, because a pair sized for more gain adds gate and Miller capacitance to its own input
+   node. G is 5.1 at ff_hot and 6.9 at tt, against 12 and 18 in the budget. The offset row closes
+   at ff_hot on the measured latch sigma instead (2.93 mV, offset, ff_hot, 30 seeds).
+
+Offset seeds after reset
+   With the first two frames after reset in the bisection, about a third of the seeds stopped at
+   exactly 2.52 mV. Leaving both frames out brought this to 2 of 30 at ff_hot. At tt 3 of 30 seeds
+   still stop with 'timestep too small' at a strobe.
+
+Sampling lag of the resized slice
+   The sine bench at tt gave 2 LSB of worst error in part 0 with the resized slice, against 1 LSB
+   with the first-delivery slice. Fitting a delay to its conversions places the effective sampling
+   instant 1.2 ns to 1.45 ns before the az2 edge, against 0.55 ns to 0.95 ns before. The slice
+   alone lags 0.77 ns at tt (sampling_ramp). Doubling stage 1's or stage 2's current, three times
+   wider stage-2 switches and a shorter az2 gap each moved it by 0.07 ns or less. A 20 ohm source
+   took the sine's worst distance from 1.55 LSB to 1.24 LSB, and a longer reset changed nothing,
+   so the source resistance with seven slices' arrays adds part of the lag. This is open.
+
+Estimated top-plate loads in a drawn slice
+   LVS failed on the committed schematic because its estimated top-plate wire capacitors are ideal
+   elements. They were removed once the slice was drawn, and the extracted netlist carries about
+   40 fF on each top plate.
+
+Layout offset from an asymmetric floorplan
+   The first floorplan placed stage 1, stage 2 and the latch side by side, and the extracted slice
+   had about +8 mV of offset, from unequal wiring on second2p and second2n and unequal coupling
+   from az1 and az2. The blocks are now stacked on the slice axis, each right half is the mirror
+   of the left, and each sensitive pair swaps tracks at the axis.
+
+Latch output wiring
+   With the cross pairs outside the input pair, each latch output carried 24 fF of wiring. The
+   cross pairs, sense inverters and resets now sit at the axis, for 18.3 fF a side and 3.36 ns of
+   decision time at ss_cold on the extracted slice (decision, ss_cold, extracted).
+
+Crossing runs
+-------------
+
+`make crossings` ran each block's shortest bench once at the three crossing corners (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 85 C, 1.08 V
+     - ss, -40 C, 1.08 V, passives bcs
+     - ff, 85 C, 1.32 V, passives wcs
+   * - loop, worse margin
+     - 74.3 deg
+     - 72.7 deg, stage 1 tail -0.010 V from saturation
+     - 82.1 deg
+   * - startup
+     - 1.05 us
+     - 1.07 us
+     - 1.01 us
+   * - decision
+     - 0.80 ns
+     - 2.91 ns
+     - 0.52 ns
+   * - vrsettle
+     - 1.26 ns
+     - 3.09 ns
+     - 1.24 ns
+
+CPU time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU of one run
+   * - codes, one part
+     - 366 s to 384 s (schematic slice), 596 s (ss_cold, extracted slice)
+   * - sine, one part
+     - 370 s to 396 s (tt)
+   * - offset, one sample
+     - 60 s to 86 s
+   * - decision
+     - 42 s (ss_cold, schematic), 147 s to 164 s (ss_cold, extracted)
+   * - held_charge
+     - 75 s to 104 s (ff_hot)
+   * - sampling_ramp
+     - 95 s to 100 s
+   * - phase
+     - 19 s to 24 s
+   * - loop, startup, control
+     - 1 s to 4 s
