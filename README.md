@@ -30,28 +30,26 @@ of its arrays. The control's fine state (phase2) then connects the groups to tho
 
 ## Results
 
-Every figure below is from the transistor schematic; no layout is drawn yet. The run that made
-each figure is named beside it, and all come from one whole `signoff run` of the present design,
-but for the decision and recovery figures, which come from `signoff sim` of the decision bench.
+Each figure names the bench, corner and view that made it. They come from `signoff sim` runs of
+single benches; no whole sign-off run of this state has been made yet.
 
 | Figure | Specification | Result | Run |
 |---|---|---|---|
-| Codes at code centres, 64 conversions | every code in order | 0 wrong codes at tt and ff_hot; ss_cold does not run | codes, schematic |
-| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | 1 LSB | sine, tt, schematic |
-| Power, supply and string | 5 mW or less | 1.96 mW | sine, tt, schematic |
-| Tap select delay from the clock edge | | 0.33 ns | sine, tt, schematic |
-| Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 3.52 ns at tt; not measured at ss_cold | decision, tt and ss_cold, schematic |
-| Recovery from full-scale overdrive | right fine decision | both signs right at tt | decision, tt, schematic |
-| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | 13 mV at tt | offset, tt, schematic, 30 seeds |
-| Autozero loop phase margin, worse stage | 60 deg or more | 63.4 deg (ss_cold), 85.8 deg (tt), 89.9 deg (ff_hot) | loop, schematic |
-| Bias start-up | 2 us or less | 1.13 us (tt), 1.04 us (ss_cold), 1.15 us (ff_hot) | startup, schematic |
+| Codes at code centres, eight parts of eight | every code in order | 0 wrong in the parts run on the schematic slice (tt part 1, ss_cold parts 0 and 4, ff_hot parts 3 and 7); 3 wrong in part 0 at ss_cold on the extracted slice | codes |
+| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | 2 LSB in part 0 | sine, tt, schematic |
+| Power, supply and string | 5 mW or less | 1.09 mW | sine, tt, part 0, schematic |
+| Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 3.36 ns extracted, 2.82 ns schematic | decision, ss_cold |
+| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | 2.93 mV at ff_hot; tt and ss_cold not measured | offset, schematic |
+| Autozero loop phase margin, worse stage | 60 deg or more | 70.0 (ss_cold), 71.7 (tt), 79.5 (ff_hot) deg | loop, schematic |
+| Bias start-up | 2 us or less | 0.97 to 1.08 us | startup, schematic |
+| Held charge over a conversion | 0.1 LSB or less | 0.0075 LSB | held_charge, ff_hot, schematic |
+| Sampling lag behind the az2 edge | 0.57 ns or less | 0.77 (tt), 2.38 (ss_cold), 0.48 (ff_hot) ns | sampling_ramp, schematic |
+| Slice layout | zero DRC errors, LVS match | both, 158.9 by 135 um | signoff run signoff/comparator_slice.toml |
 
-The binding rows that are not met yet, and every part of the specification that is not built yet,
-are listed with their reasons in `signoff/pending`. CI prints that list after each run.
+The rows that are not met yet, and every part of the specification that is not built yet, are
+listed with their reasons in `signoff/pending`. CI prints that list after each run.
 
-![Sine bench at tt: input and codes](doc/sine_tt.png)
-
-The plot shows the sine bench at tt on the schematic (`make sim` writes it).
+![Comparator slice layout](doc/comparator_slice_layout.png)
 
 ## Ports
 
