@@ -13,7 +13,7 @@ unexport CFLAGS CXXFLAGS CPPFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
 .PHONY: all control layout lint sim test crossings clean
 
 CONFIG := signoff/espsub.toml
-SINE_RUN := build/signoff/espsub.sim.sine/spec/sine/tt
+SINE_RUN := build/signoff/espsub.sim.sine/spec/sine/tt_part_0.0
 
 all: control
 
@@ -43,10 +43,12 @@ lint:
 	verilator --lint-only -Wall --timescale 1ns/1ps \
 		--top-module espsub_control_cosim $(CONTROL_SOURCES)
 
-# Run the sine at typical and plot it
-sim: control
-	signoff sim $(CONFIG) sine --corner tt
-	python3 -m espsub.plot $(SINE_RUN)/sine.txt doc/sine_tt.png
+# Run part 0 of the sine at typical, with the extracted slice, and plot it
+# signoff sim exits non-zero while the row is missed; the plot is drawn either way, and fails if the
+# run left no table.
+sim: control layout
+	-signoff sim $(CONFIG) sine --corner tt --at part=0
+	python3 -m espsub.plot $(SINE_RUN)/sine.txt doc/sine_tt.png "sine bench, tt, part 0, extracted slice"
 
 # Run the tests, then the whole sign-off of every configuration, and show what is still open
 test: control layout

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each failure met while the converter was built is kept here with its cause and its fix. Figures
-name the bench, corner and view that gave them. Every view so far is the schematic.
+name the bench, corner and view that gave them. Up to the first delivery every view is the
+schematic; from the second delivery on, every bench that holds a comparator slice simulates the
+drawn slice extracted (capacitance only) and the other blocks from their schematics.
 
 Comparator slice
 ----------------
@@ -196,8 +198,10 @@ ngspice control language
 Second delivery
 ---------------
 
-Figures in this section come from `signoff sim` runs of single benches at one corner. No whole
-CI run has been made of this state, so no wall time of one is recorded yet.
+Figures in this section come from `signoff sim` runs of single benches at one corner, from hand
+runs of a deck that signoff wrote, or from the whole run of 2026-12-22
+(`signoff run signoff/espsub.toml`, 3,735 s of wall time for its spec group on 8 cores), as each
+one says. The wall time of the last whole CI run is at the end of these notes.
 
 Load share lost at ss_cold
    The tail fingers at 0.1 V to 0.2 V of drain voltage carried 12% less than the reference at
@@ -235,7 +239,11 @@ Sampling lag of the resized slice
    alone lags 0.77 ns at tt (sampling_ramp). Doubling stage 1's or stage 2's current, three times
    wider stage-2 switches and a shorter az2 gap each moved it by 0.07 ns or less. A 20 ohm source
    took the sine's worst distance from 1.55 LSB to 1.24 LSB, and a longer reset changed nothing,
-   so the source resistance with seven slices' arrays adds part of the lag. This is open.
+   so the source resistance with seven slices' arrays adds part of the lag. With the slice drawn,
+   the whole run of 2026-12-22 gave 1.42 ns at tt, 2.73 ns at ss_cold and 0.73 ns at ff_hot
+   (sampling_ramp, extracted slice), and the sine at tt 2 LSB in seven of eight parts with a worst
+   distance of 1.45 to 1.99 LSB. The three attempts above are the ones recorded for the
+   sampling_lag row, which stays open with its best figures.
 
 Estimated top-plate loads in a drawn slice
    LVS failed on the committed schematic because its estimated top-plate wire capacitors are ideal
@@ -252,6 +260,42 @@ Latch output wiring
    With the cross pairs outside the input pair, each latch output carried 24 fF of wiring. The
    cross pairs, sense inverters and resets now sit at the axis, for 18.3 fF a side and 3.36 ns of
    decision time at ss_cold on the extracted slice (decision, ss_cold, extracted).
+
+Fine step unsettled at ss_cold on the extracted slice
+   The whole run of 2026-12-22 gave every code right at tt and ff_hot, and 2 to 6 wrong codes in
+   every part at ss_cold (codes, extracted slice). Each wrong code is one or two LSB off in the fine
+   step, towards the sign that the slice had in the coarse step. Part 6 at ss_cold, run by hand
+   from the deck that signoff wrote (about 600 s of CPU each), gave 6 wrong codes extracted and
+   none with the schematic slice. Saving the slice nodes showed why: the top plates still move
+   by about 1 mV/ns at the fine strobe, because the vr buses and bottom plates settle with a time
+   constant of about 2.8 ns after the arrays reach the references (1.5 ns to 2 ns on the
+   schematic); stage 1 follows, and stage 2, whose output pole is slow at ss_cold, integrates a
+   stage-2 input that keeps the coarse sign for most of the 5 ns between the equaliser opening and
+   the fine strobe. The equaliser does not hold stage 2's output at zero either: with 11 mV on
+   stage 2's input it leaves 50 mV across the output. Attempts on part 6 at ss_cold, each a copy
+   of the extracted netlist changed by hand:
+
+   - equalisers four times wider in both stages: 5 wrong (stage 2's output 19 mV at the
+     equaliser's opening, against 53 mV);
+   - every tap-mux gate twice as wide: 4 wrong;
+   - the wiring capacitance on the vr buses and bottom plates left out: 5 wrong;
+   - the wiring capacitance on stage 1's outputs left out: 4 wrong; on stage 2's outputs: 2 wrong;
+     the coupling inside each twisted output pair alone: 4 wrong; stage 1's output-to-input
+     coupling alone: 5 wrong;
+   - the wiring capacitance on both stages' outputs and stage 2's inputs left out: every code
+     right, with 0.2 mV on stage 2's output at the strobe, so no margin.
+
+   So no single part of the wiring is the cause: the fine step has too little settling margin at
+   ss_cold once the slice is drawn. The fix still to be made is a faster stage 2 (a larger load
+   share, which costs gain and so offset margin), shorter output wiring in the slice, and a
+   stronger equaliser for stage 2, each checked with the offset and sampling-lag rows. It is open
+   (codes_every_corner in signoff/pending).
+
+Offset at ss_cold on the extracted slice
+   The whole run gave 5.56 mV at ss_cold (|mean| 0.77 mV, sigma 1.60 mV over 30 seeds), against
+   3.03 mV at tt and 2.83 mV at ff_hot, although G is 12.4 at ss_cold against 6.1 and 4.4. The
+   larger sigma at ss_cold is not explained yet. The bench bisects the coarse decision, so the
+   unsettled fine step above does not enter it. It is open.
 
 Crossing runs
 -------------
@@ -285,24 +329,49 @@ Crossing runs
 CPU time
 --------
 
+CPU of one run as the bench printed it (cpu_s). "Whole run" is the whole run of 2026-12-22, in which
+signoff ran eight benches side by side on 8 cores, so a run there costs about 10% more CPU than the
+same run alone. Every bench that holds a slice simulates the extracted slice there.
+
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - CPU of one run
+     - Target (plan)
    * - codes, one part
-     - 366 s to 384 s (schematic slice), 596 s (ss_cold, extracted slice)
+     - 663 s to 686 s (tt), 598 s to 639 s (ss_cold), 628 s to 655 s (ff_hot), whole run; 366 s to
+       384 s with the schematic slice (signoff sim)
+     - 7 min, missed (converter_cpu in signoff/pending)
    * - sine, one part
-     - 370 s to 396 s (tt)
+     - 562 s to 587 s (tt, whole run)
+     - 7 min, missed
    * - offset, one sample
-     - 60 s to 86 s
+     - 83 s to 111 s (whole run)
+     - 60 s, missed (offset_cpu)
    * - decision
-     - 42 s (ss_cold, schematic), 147 s to 164 s (ss_cold, extracted)
+     - 84 s (ss_cold, whole run); 42 s with the schematic slice
+     - 60 s, missed (decision_cpu)
    * - held_charge
-     - 75 s to 104 s (ff_hot)
+     - 132 s (ff_hot, whole run)
+     - none in the plan; a row of the project
    * - sampling_ramp
-     - 95 s to 100 s
+     - 129 s to 140 s (whole run)
+     - none in the plan; a row of the project
+   * - loop
+     - 0.8 s to 1.3 s (whole run)
+     - 10 s
+   * - startup
+     - 0.8 s to 1.0 s (whole run)
+     - 20 s
    * - phase
-     - 19 s to 24 s
-   * - loop, startup, control
-     - 1 s to 4 s
+     - 19 s to 24 s (signoff sim)
+     - design bench
+   * - control
+     - under 1 s (signoff sim)
+     - design bench
+
+Whole CI run
+------------
+
+WALLTIME_PLACEHOLDER

@@ -5,6 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 the plan. They worked concrete cases by hand and reported the faults below, each with its failing
 case. The plan was changed for every one of them. A second reading of the plan added D1 and D2.
 The last column names the run that covers each case, and says which runs are not built yet.
+"Whole run" is the whole sign-off run of 2026-12-22, with the comparator slice extracted.
 
 .. list-table::
    :header-rows: 1
@@ -24,17 +25,19 @@ The last column names the run that covers each case, and says which runs are not
        after the vr connect, a clamp across the outputs, the tap mux 0.5 ns ahead of the vr
        connect, and the fine strobe 5.5 ns after it.
      - The recovery case of the decision bench (full-scale overdrive, then 3.9 mV of the other
-       sign) runs with the decision row at ss_cold. At tt it gives the right fine decision for
-       both signs (decision, tt, schematic). The codes bench covers codes 1, 7, 39 and 56 with the
-       rest. ss_cold waits for the phase driver fix.
+       sign) runs with the decision row at ss_cold on the extracted slice. The codes bench covers
+       codes 1, 7, 39 and 56 with the rest, at every corner; at ss_cold on the extracted slice it
+       misses (see S4 and the design notes), so R1 is open in the converter.
    * - R2
      - Code 0 centre at ff_hot. Stage 1 outputs rail to vdd, and the PMOS of the off feedback gate
        leaks about 0.16 nA a square into the floating top plate, 1.1 LSB over 9 ns.
      - high
      - The clamp keeps every output 0.25 V inside vdd, the loads hold the output common mode
        between 0.5 V and 0.9 V, and the feedback switches are 0.3 um wide and 0.5 um long.
-     - The codes bench at ff_hot, once it passes. The slice case that holds a full-scale coarse
-       overdrive for a whole conversion and the ff, 85 C, 1.08 V crossing are not built yet.
+     - The held_charge bench holds a full-scale coarse overdrive through a whole conversion at
+       ff_hot, a row of the project's configuration (0.0075 LSB against 0.1 LSB, held_charge,
+       ff_hot, schematic), and the codes bench at ff_hot. The ff, 85 C, 1.08 V crossing ran the
+       short benches (make crossings).
    * - R3
      - The offset budget used A/(A-1) for the stored offset and left out the coupling divider, so
        its 30-seed statistic failed 4 mV in about 65% of draws.
@@ -66,8 +69,8 @@ The last column names the run that covers each case, and says which runs are not
        instant at the az2 edge that it measures.
      - The sine bench measures the az2 edge. It found the input taken 1.4 ns early, because
        stage 1 and stage 2's autozero loop were slow, and the stages were changed (design notes).
-       The ramp-against-bisection case was run by hand on one slice (0.66 ns after the change),
-       and is not a bench yet.
+       The sampling_ramp bench is the ramp-against-DC case on one slice, with the sampling_lag
+       row of the project's configuration. The lag is over its limit (signoff/pending).
    * - R7
      - The CPU plan left out the model's mismatch runs, the model fault's reruns and the
        bisection count, so CI would run past its time.
@@ -126,21 +129,28 @@ the landed netlists for sizes, added S4 to S6.
      - Every settling interval is bounded by clock edges. The phase driver gates its buffered
        clock with the control's registered state through latched enables, and static gates only
        order the switches.
-     - COVER_S1
+     - The phase bench prints every window edge against its clock edge at the three corners and with
+       45% and 55% duty (0.23 ns to 0.59 ns after its edge, signoff sim). The codes bench frames
+       every conversion at ss_cold from these edges (whole run of 2026-12-22), where the codes still
+       miss for the reason under S4.
    * - S2
      - tt, 30 seeds. The offset row gives 13 mV, because the latch's 0.6 um by 0.13 um input pair
        alone has 20 mV of sigma, its cross-coupled pairs add as much again, and G is 6.1.
      - high
      - The offset budget counts every latch pair with the kit's mismatch coefficients and is held
        at the corner with the lowest G.
-     - COVER_S2
+     - The offset bench prints G, alpha, A1, beta2 and A2 and runs 30 seeds at every corner (whole
+       run: 3.03 mV at tt, 5.56 mV at ss_cold, 2.83 mV at ff_hot, extracted slice). A latch-alone run
+       is in the design notes (2.6 mV sigma at tt). ss_cold misses and is in signoff/pending.
    * - S3
      - One 64-conversion run of the converter costs about 57 CPU minutes, so a whole CI run took an
        hour before any layout, model or logic.
      - high
      - The codes and sine rows run in eight parts of eight conversions, side by side, at reltol
        1e-3, and every bench has a CPU target.
-     - COVER_S3
+     - The codes and sine rows run in eight parts at reltol 1e-3 and every bench prints cpu_s.
+       One part costs 560 s to 690 s with the extracted slice (whole run), over the 7-minute target
+       (converter_cpu in signoff/pending).
    * - S4
      - ss_cold, 45% duty. A sampling sequence started at the rising edge ends about 3.8 ns later and
        leaves 1.2 ns before the coarse strobe, and stage 1's tail is out of saturation, so its time
@@ -149,16 +159,24 @@ the landed netlists for sizes, added S4 to S6.
      - The sampling sequence starts at the falling edge in state 0, the az1 to az2 gap is at least
        three stage-1 time constants and at most 2.5 ns at ss_cold, stage 1's tail stays saturated,
        and tracking lasts 10 ns.
-     - COVER_S4
+     - The decision bench's tracking case (full scale of the other sign before) prints
+       tracking_recovery_ns at ss_cold (2.48 ns, no wrong decision, whole run, extracted slice); the
+       phase bench prints the az1 to az2 gap (2.23 ns at ss_cold, signoff sim) and the loop bench the stage-1
+       tail margin (+0.012 V at ss_cold) and tau1 (0.69 ns at ss_cold, so the gap is 3.2 time
+       constants; loop, whole run, schematic preamplifiers). The converter's fine step at ss_cold on the extracted
+       slice still misses (codes, whole run); the cause is in the design notes.
    * - S5
      - ff_hot. With G of 12 at tt, ff_hot has 8.3, and the latch's three pairs and stage 2 give
        9.4 mV, so 3 sigma at the input is 3.8 mV before any mean.
      - high
      - G of 12 or more at ff_hot, with beta2 taken on the real stage-2 input.
-     - COVER_S5
+     - The offset bench prints G at ff_hot: 4.4 against 12 (whole run, extracted slice). The offset
+       row is met there (2.83 mV) on the latch's own sigma; G is listed as offset_gain in
+       signoff/pending.
    * - S6
      - The converter rows carried no part split, and the CPU targets were two to three times below
        the measured costs, so a whole run would take 60 to 65 minutes on 8 cores.
      - medium
      - The part split is in the locked rows, and the targets follow the measured costs.
-     - COVER_S6
+     - The part split is in the locked rows and signoff runs the parts side by side. The CPU table
+       and the wall time of the last whole CI run are in the design notes.

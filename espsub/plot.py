@@ -5,7 +5,7 @@ import sys
 from .waveform import BITS, MeasurementError, conversions, read_table
 
 
-def plot(source, target, vdd=1.2):
+def plot(source, target, title, vdd=1.2):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -22,16 +22,16 @@ def plot(source, target, vdd=1.2):
     axes.set_ylabel("code")
     axes.set_ylim(-2, 2 ** BITS + 1)
     axes.legend(loc="upper right")
-    axes.set_title("sine bench, tt, schematic")
+    axes.set_title(title)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m espsub.plot SINE_TABLE PNG")
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 -m espsub.plot SINE_TABLE PNG TITLE")
     try:
-        plot(sys.argv[1], sys.argv[2])
+        plot(sys.argv[1], sys.argv[2], sys.argv[3])
     except MeasurementError as error:
         sys.exit(f"error: {error}")

@@ -10,46 +10,61 @@ P. R. Gray and D. A. Hodges, "A 10-bit 5-Msample/s CMOS Two-step Flash ADC", IEE
 Solid-State Circuits, April 1989, sections IV to VI, scaled to a 3+3 split.
 
 ```
- vinp, vinn ──────────────┬──────────────────────────────┐
-                          │                              │
- vrefp ──┐          ┌─────┴──────┐   ┌──────────────┐    │
-         │  taps    │ slice 1    │   │              │    │
-      ladder ──────►│  ...       ├──►│ control      ├──► code[5:0], valid
-         │ tap 1-7  │ slice 7    │dout (d_cosim)    │
- vrefn ──┘    │     └─────▲──────┘   └──┬───┬───────┘
-              │           │ vr1, vr2    │   │ track, phase1, phase2
-              └──► tap_mux┘◄── sel[7:0] ┘   ▼
-                                         phase_driver ◄── clk       bias ──► vbn, vbp
+ vinp, vinn ──────────────────────┐
+                                  ▼
+ vrefp ─┬── ladder ── tap 1-7 ──► ┌─────────────┐  dout 1-7   ┌─────────────┐
+        │      │                  │ slice 1..7  ├────────────►│  control    ├──► code[5:0], valid
+ vrefn ─┘      │                  └──▲───────▲──┘             │  (d_cosim)  │◄── rst_n
+               │       vr1, vr2      │       │                └──┬─────┬──▲─┘
+               └──► tap_mux ─────────┘       │         sel[7:0]  │     │  │ clk_buf
+                       ▲                     │                   │     │  │
+                       └─────────────────────┼───────────────────┘     │  │
+                 sample, coarse, fine, az1,  │  enable_track, _coarse, │  │
+                 az2, equalise, strobe       │  _fine, _reference      ▼  │
+                                             │               ┌────────────┴─────┐
+                                             └───────────────┤ phase_driver     │◄── clk
+                                                             └──────────────────┘
+                                                     bias ──► vbn, vbp (every slice)
 ```
 
 Each slice holds two arrays (4C, 2C, C and a terminating C of 10 fF units), two capacitively
 coupled preamplifiers with diode loads and PMOS current injection, a regenerative latch and an SR
 hold. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k, wired
 at its preset pins and decoded inside the slice into a static choice of vr1 or vr2 for each group
-of its arrays. The control's fine state (phase2) then connects the groups to those references.
+of its arrays. The phase driver's fine line then connects the groups to those references.
 
 ## Results
 
-Each figure names the bench, corner and view that made it. They come from `signoff sim` runs of
-single benches; no whole sign-off run of this state has been made yet.
+Each figure names the bench, corner and view that made it. "Whole run" is the whole sign-off run of
+2026-12-22 (`signoff run signoff/espsub.toml` and `signoff run signoff/comparator_slice.toml`), in
+which every bench that holds a comparator slice simulates the drawn slice extracted (capacitance
+only) and the other blocks from their schematics; signoff's own table labels such results
+"schematic", because part of the circuit is. "signoff sim" is a run of one bench at one corner.
 
-| Figure | Specification | Result | Run |
+| Figure | Specification | Result | Run and view |
 |---|---|---|---|
-| Codes at code centres, eight parts of eight | every code in order | 0 wrong in the parts run on the schematic slice (tt part 1, ss_cold parts 0 and 4, ff_hot parts 3 and 7); 3 wrong in part 0 at ss_cold on the extracted slice | codes |
-| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | 2 LSB in part 0 | sine, tt, schematic |
-| Power, supply and string | 5 mW or less | 1.09 mW | sine, tt, part 0, schematic |
-| Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 3.36 ns extracted, 2.82 ns schematic | decision, ss_cold |
-| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | 2.93 mV at ff_hot; tt and ss_cold not measured | offset, schematic |
-| Autozero loop phase margin, worse stage | 60 deg or more | 70.0 (ss_cold), 71.7 (tt), 79.5 (ff_hot) deg | loop, schematic |
-| Bias start-up | 2 us or less | 0.97 to 1.08 us | startup, schematic |
-| Held charge over a conversion | 0.1 LSB or less | 0.0075 LSB | held_charge, ff_hot, schematic |
-| Sampling lag behind the az2 edge | 0.57 ns or less | 0.77 (tt), 2.38 (ss_cold), 0.48 (ff_hot) ns | sampling_ramp, schematic |
-| Slice layout | zero DRC errors, LVS match | both, 158.9 by 135 um | signoff run signoff/comparator_slice.toml |
+| Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt and ff_hot; 2 to 6 wrong in every part at ss_cold (not met) | codes, whole run, extracted slice |
+| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | 2 LSB in seven parts, 1 LSB in part 3; worst distance from the code centre 1.45 to 1.99 LSB (not met) | sine, tt, whole run, extracted slice |
+| Power, supply and string | 5 mW or less | 1.23 mW | sine, tt, whole run, extracted slice |
+| Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 3.36 ns (2.82 ns on the schematic slice, signoff sim) | decision, ss_cold, whole run, extracted slice |
+| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | 3.03 mV (tt), 5.56 mV (ss_cold, not met), 2.83 mV (ff_hot) | offset, whole run, extracted slice |
+| Autozero loop phase margin, worse stage | 60 deg or more | 71.7 (tt), 70.0 (ss_cold), 79.5 (ff_hot) deg | loop, whole run, schematic preamplifiers |
+| Bias start-up | 2 us or less | 1.08 (tt), 1.07 (ss_cold), 1.00 (ff_hot) us | startup, whole run, schematic |
+| Held charge over a conversion | 0.1 LSB or less | 0.0075 LSB | held_charge, ff_hot, whole run, extracted slice |
+| Sampling lag behind the az2 edge | 0.57 ns or less | 1.42 (tt), 2.73 (ss_cold), 0.73 (ff_hot) ns (not met) | sampling_ramp, whole run, extracted slice |
+| Slice layout | zero DRC errors, LVS match, decision time extracted | both; 3.36 ns extracted at ss_cold; 189.8 by 113.4 um (21,519 um2); SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
 listed with their reasons in `signoff/pending`. CI prints that list after each run.
 
+![Sine at tt, part 0](doc/sine_tt.png)
+
+The sine plot is part 0 of the sine bench at tt with the extracted slice (`make sim`, one signoff
+sim run): the lead-in conversion and eight more, each code drawn at its measured az2 edge.
+
 ![Comparator slice layout](doc/comparator_slice_layout.png)
+
+The picture is written by the layout script itself (`layout/comparator_slice.py --png doc/comparator_slice_layout.png`) from the GDS that it draws.
 
 ## Ports
 
@@ -58,7 +73,7 @@ listed with their reasons in `signoff/pending`. CI prints that list after each r
 | vinp, vinn | input | analog input, 1.0 Vpp differential around 0.6 V, from a 200 ohm source |
 | vrefp, vrefn | input | string ends, 0.85 V and 0.35 V |
 | clk | input | 100 MHz clock, duty cycle 45% to 55% |
-| rst_n | input | active-low reset, asserted asynchronously; it must be released synchronously to clk, meeting the setup and hold of the control's registers, so that the I and Q macros leave reset on the same edge |
+| rst_n | input | active-low reset, asserted asynchronously, held low over at least one rising clock edge; it must be released synchronously to clk, meeting the setup and hold of the control's registers, so that the I and Q macros leave reset on the same edge. After power-up it stays low until the bias has settled: the benches release it seven clocks after a 10 ns supply ramp, and with a 1 us ramp the bias settles 1.1 us after the ramp starts (startup) |
 | code[5:0] | output | output code, offset binary, held from one valid to the next |
 | valid | output | data-valid strobe, high for one clock in four |
 | vdd, vss | supply | 1.08 V to 1.32 V |
@@ -91,27 +106,32 @@ corner to leave the vr buses 8 ns before the fine strobe.
 | View | Files | Comment |
 |---|---|---|
 | Schematic | `spice/*.spice` | one block a file, hand-written SPICE with the reason for each size |
+| Layout | `layout/comparator_slice.py` | the comparator slice, drawn from the kit's PCells by one klayout.db script into `build/gds/comparator_slice.gds` |
+| Extracted | built by `signoff` from the slice's GDS | every bench that holds a slice simulates the extracted slice (capacitance only) |
 | Control | `rtl/espsub_control.sv` | synthesisable SystemVerilog |
 | Co-simulation | `rtl/espsub_control_cosim.sv`, `spice/control_cosim.spice` | the control in ngspice through d_cosim and Verilator |
-| Benches | `benches/*.sp` | plain ngspice decks |
-| Measurements | `espsub/` | decoding, wrong codes, worst error and power, with tests in `tests/` |
-| Sign-off | `signoff/espsub.toml` | benches, cells and options; the limits are locked in `signoff/espsub.limits.toml` |
+| Benches | `benches/*.sp` | plain ngspice decks; `converter_frame.inc` and `slice_frame.inc` hold the lines that the converter benches and the slice benches share |
+| Measurements | `espsub/` | decoding, wrong codes, worst error, worst distance and power, with tests in `tests/` |
+| Sign-off | `signoff/espsub.toml`, `signoff/comparator_slice.toml` | benches, cells and options; the limits are locked in `signoff/espsub.limits.toml` and `signoff/comparator_slice.limits.toml` |
 
 ## Benches
 
-| Bench | Purpose | CPU time of one run |
-|---|---|---|
-| codes | 64 conversions of the whole converter at code centres | 58 min (tt), 54 min (ff_hot) |
-| sine | 64 conversions of a -1 dBFS sine near 4.9 MHz through 200 ohm; worst error, power, tap select delay | 57 min (tt) |
-| offset | slice, phase driver and bias; bisection of the input that flips the latch after autozero, with A1, A2, beta2 and alpha | 100 s to 145 s (tt) |
-| decision | slice, phase driver and bias; 3.9 mV of both signs after autozero, and the overdrive recovery case | 44 s (tt) |
-| loop | each preamplifier's autozero loop opened at its feedback switch, with its real loads | 1 s (tt) |
-| startup | bias with its loads from 0 V and a 1 us supply ramp | 2 s to 3 s |
-| phase | phase driver timing into estimated loads (design bench) | 23 s (tt) |
-| vrsettle | string and tap mux settling for the code 0 to 7 step (design bench) | 8 s (tt) |
-| control | the control alone through d_cosim (design bench) | under 1 s |
+| Bench | Purpose |
+|---|---|
+| codes | the whole converter from a supply ramp, reset, one lead-in conversion and eight conversions at code centres, in eight parts |
+| sine | the same frame with a -1 dBFS sine near 4.9 MHz through 200 ohm; worst error, worst distance from the code centre, power and tap select delay, in eight parts |
+| offset | slice, phase driver and bias; bisection of the input that flips the latch after autozero, with G, alpha, A1, beta2 and A2 |
+| decision | slice, phase driver and bias; 3.9 mV of both signs after autozero, the overdrive recovery case and the tracking case after a full-scale conversion of the other sign |
+| loop | each preamplifier's autozero loop opened at its feedback switch, with its real loads; tail saturation margin and load share |
+| startup | bias with its loads from 0 V and a 1 us supply ramp |
+| held_charge | a full-scale coarse overdrive held through a whole conversion at ff_hot; shift of the fine threshold |
+| sampling_ramp | lag of a 13.7 mV/ns ramp's transition against the DC one on one slice |
+| phase | phase driver edges against their clock edges, with the duty cycle at 45%, 50% and 55% (design bench) |
+| vrsettle | string and tap mux settling for the code 0 to 7 step (design bench) |
+| control | the control alone through d_cosim (design bench) |
 
-Every bench prints its own CPU time as cpu_s.
+Every bench prints its own CPU time as cpu_s. The CPU of one run of each is in the CPU table of
+`doc/design_notes.rst`.
 
 ## Using it
 
@@ -123,12 +143,15 @@ expects the others where this machine has them.
 - ngspice 45 with XSPICE and its vlnggen script, and Verilator.
 - The IHP SG13G2 PDK under `$PDK_ROOT`.
 - Python 3 with numpy and pytest, and matplotlib for `make sim`.
+- KLayout's Python module, with which `make layout` draws the slice from the kit's PCells.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the Verilated control library for d_cosim |
+| `make layout` | draws the comparator slice into `build/gds/comparator_slice.gds` (needs `PYTHON_EXE` with the klayout module) |
 | `make sim` | runs the sine bench at typical and writes `doc/sine_tt.png` |
-| `make test` | runs the tests, then `signoff run signoff/espsub.toml` whole, and prints `signoff/pending` |
+| `make test` | runs the tests, then `signoff run` on `signoff/espsub.toml` and `signoff/comparator_slice.toml` whole, and prints `signoff/pending` |
+| `make crossings` | runs each block's shortest bench at the three crossing corners, outside CI |
 
 To run one bench at one corner while you design, use
 `signoff sim signoff/espsub.toml BENCH --corner tt` (or ss_cold, ff_hot). Two runs of the same bench
