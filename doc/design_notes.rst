@@ -285,17 +285,71 @@ Fine step unsettled at ss_cold on the extracted slice
    - the wiring capacitance on both stages' outputs and stage 2's inputs left out: every code
      right, with 0.2 mV on stage 2's output at the strobe, so no margin.
 
-   So no single part of the wiring is the cause: the fine step has too little settling margin at
-   ss_cold once the slice is drawn. The fix still to be made is a faster stage 2 (a larger load
-   share, which costs gain and so offset margin), shorter output wiring in the slice, and a
-   stronger equaliser for stage 2, each checked with the offset and sampling-lag rows. It is open
-   (codes_every_corner in signoff/pending).
+   The reading above, that the wiring leaves too little settling margin, was wrong in its main
+   part: the bias had not started in any converter bench (next note). With the bias started and
+   the wider feedback switches of the note after it, part 6 at ss_cold still gave 4 wrong codes
+   and part 1 gave 5 (signoff sim, extracted slice), each one LSB off, towards the coarse sign.
+   Saving the slice nodes in part 6 (hand run of the deck that signoff wrote) showed the cause that
+   remains: when the equaliser opens, 5 ns after the arrays go to their references, the vr buses
+   are still 9 mV to 14 mV from their taps (1.7 mV at the fine strobe) and the top plates 20 mV
+   from their final difference, so both stages first swing the wrong way. Stage 2's output reaches
+   150 mV and, with its low-side load diode cut off at 9% of the tail current, comes back too
+   slowly: with 5.5 mV of the right sign on its input it still holds 135 mV of the wrong sign at
+   the strobe. Three attempts on part 6 at ss_cold (signoff sim, extracted slice), each with the
+   started bias and the wider feedback switches:
+
+   - every tap-mux gate twice as wide: 3 wrong;
+   - the same with 1 pF of decoupling on each string tap: 3 wrong (part 1: 3 wrong);
+   - the same with twice stage 2's load share (2 load fingers, 7 injection fingers a side): 3
+     wrong.
+
+   The remaining fix is in the frame or in stage 2's large-signal recovery: the references need
+   to be settled when the equaliser opens, or stage 2 needs a clamp or load that brings a wrong
+   excursion back within the 5 ns before the strobe. It is open (codes_every_corner in
+   signoff/pending).
+
+Bias not started in the converter benches
+   The same hand runs showed stage 1 with a gain of 1.35 from the top plates to its output,
+   against about 5 in the offset bench. vbp was still at 0.96 V to 1.0 V at the sixth conversion
+   at ss_cold, against 0.54 V when settled: the supply ramp couples vbp up to vdd through the gates
+   of the 350 injection fingers of seven slices (about 14 pF), and the one-finger replica pulled
+   it down at its own 4 uA. In a bias-only deck with those gates and a 10 ns ramp, vbp was still
+   0.1 V to 0.5 V above its value 120 ns after the ramp at ss_cold, tt and ff_hot, and vbn was
+   5% low at 80 ns. So in every converter bench, at every corner, the injection was off and the
+   loads carried the whole tail current; the codes, sine and power figures of the whole run of
+   2026-12-22 came from a bias that had not started (its power, 1.23 mW, among them). Part 6 at
+   ss_cold with reset released 400 ns and 1 us later gave every code right on the extracted slice
+   (hand runs), which had given 6 wrong.
+
+   The bias now has sixteen reference fingers and a 32-finger replica: vbp is within 2 mV and vbn
+   within 1 mV 80 ns after a 10 ns ramp at ss_cold, tt, ff_hot and at ff, -40 C, 1.32 V and
+   ss, 85 C, 1.08 V (bias-only deck), approaching from above, so the stage outputs reach their
+   common mode from below. The start-up pull-up is stronger, so kick rises within the ramp; kick
+   still ends within 35 mV of vss at every corner. A pull-down of vbp from kick was tried first:
+   it drove every stage output to vdd, whose common mode then took 200 ns to come down through
+   the feedback switches, and it was removed. The bias draws about 0.4 mA at tt; the converter
+   draws 4.41 mW at tt (sine, tt, part 0, signoff sim), within the 5 mW of the specification.
+
+Tracking after a full-scale conversion at ss_cold
+   With the bias started, the S4 case of the decision bench (3.9 mV after a full-scale conversion
+   of the other sign) gave a wrong coarse bit at ss_cold (signoff sim, extracted slice). Stage 1's
+   0.3u by 0.5u feedback switches and stage 2's 1u by 0.13u, both near threshold at the 0.6 V
+   common mode, did not clear the top plates and coupling capacitors within the 10 ns of
+   tracking. Stage 1's switches are now 1u by 0.25u and stage 2's 2u by 0.13u (2u by 0.13u and
+   4u by 0.13u also served): decision at ss_cold gives no wrong bit and 1.67 ns, and held charge at
+   ff_hot stays at 0.0075 LSB (signoff sim). Stage 1's larger switch charge is stored by stage 2,
+   which still autozeroes when az1 opens.
 
 Offset at ss_cold on the extracted slice
    The whole run gave 5.56 mV at ss_cold (|mean| 0.77 mV, sigma 1.60 mV over 30 seeds), against
    3.03 mV at tt and 2.83 mV at ff_hot, although G is 12.4 at ss_cold against 6.1 and 4.4. The
    larger sigma at ss_cold is not explained yet. The bench bisects the coarse decision, so the
-   unsettled fine step above does not enter it. It is open.
+   unsettled fine step above does not enter it. With the bias started and the wider feedback
+   switches, ss_cold gives 1.64 mV (sigma 0.53 mV over 30 seeds, signoff sim, extracted slice).
+   In the one-slice bench vbp holds one slice's injection gates, so by the same estimate the old
+   replica needed about 250 ns, into the bisection's first frames, and the narrow feedback
+   switches carried part of each frame into the next. Which of the two changes removed the spread
+   was not run separately.
 
 Crossing runs
 -------------

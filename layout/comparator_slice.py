@@ -32,9 +32,9 @@ PRESET_P = 0.3
 
 # Preamplifier stages
 STAGE1 = {"wpair": 10.0, "lpair": 0.3, "tails": 39, "injects": 17, "loads": 4, "wload": 4.0, "lload": 0.5,
-          "wswitch": 0.3, "lswitch": 0.5}
+          "wswitch": 1.0, "lswitch": 0.25}
 STAGE2 = {"wpair": 8.0, "lpair": 0.5, "tails": 17, "injects": 8, "loads": 1, "wload": 4.0, "lload": 0.5,
-          "wswitch": 1.0, "lswitch": 0.13}
+          "wswitch": 2.0, "lswitch": 0.13}
 PAIR_FINGER = 2.0
 TAIL_FINGER = 8.0
 TAIL_LENGTH = 1.0
