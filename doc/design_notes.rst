@@ -199,9 +199,11 @@ Second delivery
 ---------------
 
 Figures in this section come from `signoff sim` runs of single benches at one corner, from hand
-runs of a deck that signoff wrote, or from the whole run of 2026-12-22
-(`signoff run signoff/espsub.toml`, 3,735 s of wall time for its spec group on 8 cores), as each
-one says. The wall time of the last whole CI run is at the end of these notes.
+runs of a deck that signoff wrote, or from a whole run, as each one says. "The whole run of
+2026-12-22" is the first whole run of that day (`signoff run signoff/espsub.toml`, 3,735 s of wall
+time for its spec group on 8 cores), whose converter benches ran with a bias that had not started
+(see "Bias not started in the converter benches"). "The whole run of commit e0c48fc" is the CI run
+on a clean clone of that commit, described at the end of these notes.
 
 Load share lost at ss_cold
    The tail fingers at 0.1 V to 0.2 V of drain voltage carried 12% less than the reference at
@@ -341,7 +343,7 @@ Tracking after a full-scale conversion at ss_cold
    which still autozeroes when az1 opens.
 
 Offset at ss_cold on the extracted slice
-   The whole run gave 5.56 mV at ss_cold (|mean| 0.77 mV, sigma 1.60 mV over 30 seeds), against
+   The whole run of 2026-12-22 gave 5.56 mV at ss_cold (\|mean\| 0.77 mV, sigma 1.60 mV over 30 seeds), against
    3.03 mV at tt and 2.83 mV at ff_hot, although G is 12.4 at ss_cold against 6.1 and 4.4. The
    larger sigma at ss_cold is not explained yet. The bench bisects the coarse decision, so the
    unsettled fine step above does not enter it. With the bias started and the wider feedback
@@ -383,7 +385,7 @@ Crossing runs
 CPU time
 --------
 
-CPU of one run as the bench printed it (cpu_s). "Whole run" is the whole run of 2026-12-22, in which
+CPU of one run as the bench printed it (cpu_s), from the whole run of commit e0c48fc, in which
 signoff ran eight benches side by side on 8 cores, so a run there costs about 10% more CPU than the
 same run alone. Every bench that holds a slice simulates the extracted slice there.
 
@@ -394,32 +396,31 @@ same run alone. Every bench that holds a slice simulates the extracted slice the
      - CPU of one run
      - Target (plan)
    * - codes, one part
-     - 663 s to 686 s (tt), 598 s to 639 s (ss_cold), 628 s to 655 s (ff_hot), whole run; 366 s to
-       384 s with the schematic slice (signoff sim)
+     - 605 s to 628 s (tt), 576 s to 598 s (ss_cold), 644 s to 669 s (ff_hot)
      - 7 min, missed (converter_cpu in signoff/pending)
    * - sine, one part
-     - 562 s to 587 s (tt, whole run)
+     - 689 s to 706 s (tt)
      - 7 min, missed
    * - offset, one sample
-     - 83 s to 111 s (whole run)
+     - 82 s to 157 s
      - 60 s, missed (offset_cpu)
    * - decision
-     - 84 s (ss_cold, whole run); 42 s with the schematic slice
+     - 65 s (ss_cold)
      - 60 s, missed (decision_cpu)
    * - held_charge
-     - 132 s (ff_hot, whole run)
+     - 117 s (ff_hot)
      - none in the plan; a row of the project
    * - sampling_ramp
-     - 129 s to 140 s (whole run)
+     - 113 s to 116 s
      - none in the plan; a row of the project
    * - loop
-     - 0.8 s to 1.3 s (whole run)
+     - 0.8 s to 1.7 s
      - 10 s
    * - startup
-     - 0.8 s to 1.0 s (whole run)
+     - 0.8 s to 1.3 s
      - 20 s
    * - phase
-     - 19 s to 24 s (signoff sim)
+     - 19 s to 24 s (signoff sim, before this delivery's bias change; not rerun)
      - design bench
    * - control
      - under 1 s (signoff sim)
@@ -428,4 +429,10 @@ same run alone. Every bench that holds a slice simulates the extracted slice the
 Whole CI run
 ------------
 
-WALLTIME_PLACEHOLDER
+`.ci/run` on a clean clone of commit e0c48fc (2026-12-22, 8 cores, empty HOME) took 3,915 s of
+wall time, 65 minutes, inside CI's 120 minutes: package installs, the build and 34 tests, then
+`signoff run signoff/espsub.toml` (its spec group 3,746 s) and `signoff run
+signoff/comparator_slice.toml` (DRC, LVS, extraction and the decision bench, about 160 s). It ended
+with exit status 0: SIGNOFF OPEN for espsub, every failure on the pending list, and SIGNOFF PASS for
+the comparator slice. The specification aims CI at 30 minutes; this run misses that aim, which is
+listed as ci_time in signoff/pending.

@@ -27,7 +27,7 @@ The last column names the run that covers each case, and says which runs are not
      - The recovery case of the decision bench (full-scale overdrive, then 3.9 mV of the other
        sign) runs with the decision row at ss_cold on the extracted slice. The codes bench covers
        codes 1, 7, 39 and 56 with the rest, at every corner; at ss_cold on the extracted slice it
-       misses (see S4 and the design notes), so R1 is open in the converter.
+       misses in parts 1 to 6 (see S4 and the design notes), so R1 is open in the converter.
    * - R2
      - Code 0 centre at ff_hot. Stage 1 outputs rail to vdd, and the PMOS of the off feedback gate
        leaks about 0.16 nA a square into the floating top plate, 1.1 LSB over 9 ns.
@@ -131,8 +131,8 @@ the landed netlists for sizes, added S4 to S6.
        order the switches.
      - The phase bench prints every window edge against its clock edge at the three corners and with
        45% and 55% duty (0.23 ns to 0.59 ns after its edge, signoff sim). The codes bench frames
-       every conversion at ss_cold from these edges (whole run of 2026-12-22), where the codes still
-       miss for the reason under S4.
+       every conversion at ss_cold from these edges (whole run of commit e0c48fc), where six of
+       eight parts still miss in the fine step (codes_every_corner in signoff/pending).
    * - S2
      - tt, 30 seeds. The offset row gives 13 mV, because the latch's 0.6 um by 0.13 um input pair
        alone has 20 mV of sigma, its cross-coupled pairs add as much again, and G is 6.1.
@@ -140,8 +140,9 @@ the landed netlists for sizes, added S4 to S6.
      - The offset budget counts every latch pair with the kit's mismatch coefficients and is held
        at the corner with the lowest G.
      - The offset bench prints G, alpha, A1, beta2 and A2 and runs 30 seeds at every corner (whole
-       run: 3.03 mV at tt, 5.56 mV at ss_cold, 2.83 mV at ff_hot, extracted slice). A latch-alone run
-       is in the design notes (2.6 mV sigma at tt). ss_cold misses and is in signoff/pending.
+       run of commit e0c48fc: 2.07 mV at tt, 1.64 mV at ss_cold, extracted slice; at ff_hot one
+       seed stops with 'timestep too small', so the row is not measured there and is in
+       signoff/pending). A latch-alone run is in the design notes (2.6 mV sigma at tt).
    * - S3
      - One 64-conversion run of the converter costs about 57 CPU minutes, so a whole CI run took an
        hour before any layout, model or logic.
@@ -149,7 +150,7 @@ the landed netlists for sizes, added S4 to S6.
      - The codes and sine rows run in eight parts of eight conversions, side by side, at reltol
        1e-3, and every bench has a CPU target.
      - The codes and sine rows run in eight parts at reltol 1e-3 and every bench prints cpu_s.
-       One part costs 560 s to 690 s with the extracted slice (whole run), over the 7-minute target
+       One part costs 576 s to 706 s with the extracted slice (whole run of commit e0c48fc), over the 7-minute target
        (converter_cpu in signoff/pending).
    * - S4
      - ss_cold, 45% duty. A sampling sequence started at the rising edge ends about 3.8 ns later and
@@ -160,18 +161,22 @@ the landed netlists for sizes, added S4 to S6.
        three stage-1 time constants and at most 2.5 ns at ss_cold, stage 1's tail stays saturated,
        and tracking lasts 10 ns.
      - The decision bench's tracking case (full scale of the other sign before) prints
-       tracking_recovery_ns at ss_cold (2.48 ns, no wrong decision, whole run, extracted slice); the
+       tracking_recovery_ns at ss_cold (1.91 ns, no wrong decision, whole run of commit e0c48fc,
+       extracted slice; with the earlier narrow feedback switches and a started bias it gave a wrong
+       bit, see the design notes); the
        phase bench prints the az1 to az2 gap (2.23 ns at ss_cold, signoff sim) and the loop bench the stage-1
-       tail margin (+0.012 V at ss_cold) and tau1 (0.69 ns at ss_cold, so the gap is 3.2 time
-       constants; loop, whole run, schematic preamplifiers). The converter's fine step at ss_cold on the extracted
-       slice still misses (codes, whole run); the cause is in the design notes.
+       tail margin (+0.013 V at ss_cold, loop, whole run of commit e0c48fc) and tau1 (0.69 ns at
+       ss_cold, so the gap is 3.2 time constants; loop, whole run of 2026-12-22, schematic
+       preamplifiers). The converter's fine step at ss_cold on the extracted slice still misses in
+       six of eight parts (codes, whole run of commit e0c48fc); the cause is in the design notes.
    * - S5
      - ff_hot. With G of 12 at tt, ff_hot has 8.3, and the latch's three pairs and stage 2 give
        9.4 mV, so 3 sigma at the input is 3.8 mV before any mean.
      - high
      - G of 12 or more at ff_hot, with beta2 taken on the real stage-2 input.
-     - The offset bench prints G at ff_hot: 4.4 against 12 (whole run, extracted slice). The offset
-       row is met there (2.83 mV) on the latch's own sigma; G is listed as offset_gain in
+     - The offset bench prints G at ff_hot: 4.0 to 4.2 against 12 (whole run of commit e0c48fc,
+       extracted slice). One ff_hot seed stops with 'timestep too small', so the offset row is not
+       measured there; the other 29 give 3.17 mV, on the latch's own sigma; G is listed as offset_gain in
        signoff/pending.
    * - S6
      - The converter rows carried no part split, and the CPU targets were two to three times below

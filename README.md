@@ -35,32 +35,35 @@ of its arrays. The phase driver's fine line then connects the groups to those re
 
 ## Results
 
-Each figure names the bench, corner and view that made it. "Whole run" is the whole sign-off run of
-2026-12-22 (`signoff run signoff/espsub.toml` and `signoff run signoff/comparator_slice.toml`), in
-which every bench that holds a comparator slice simulates the drawn slice extracted (capacitance
-only) and the other blocks from their schematics; signoff's own table labels such results
-"schematic", because part of the circuit is. "signoff sim" is a run of one bench at one corner.
+Each figure names the bench, corner and view that made it. "Whole run" is the whole sign-off run
+that CI made on a clean clone of commit e0c48fc on 2026-12-22 (`signoff run signoff/espsub.toml`
+and `signoff run signoff/comparator_slice.toml`), in which every bench that holds a comparator
+slice simulates the drawn slice extracted (capacitance only) and the other blocks from their
+schematics; signoff's own table labels such results "schematic", because part of the circuit is.
+"signoff sim" is a run of one bench at one corner. An earlier whole run of the same day ran with a
+bias that had not started (see the design notes), and none of its figures stands here.
 
 | Figure | Specification | Result | Run and view |
 |---|---|---|---|
-| Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt and ff_hot; 2 to 6 wrong in every part at ss_cold (not met) | codes, whole run, extracted slice |
-| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | 2 LSB in seven parts, 1 LSB in part 3; worst distance from the code centre 1.45 to 1.99 LSB (not met) | sine, tt, whole run, extracted slice |
-| Power, supply and string | 5 mW or less | 1.23 mW | sine, tt, whole run, extracted slice |
-| Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 3.36 ns (2.82 ns on the schematic slice, signoff sim) | decision, ss_cold, whole run, extracted slice |
-| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | 3.03 mV (tt), 5.56 mV (ss_cold, not met), 2.83 mV (ff_hot) | offset, whole run, extracted slice |
-| Autozero loop phase margin, worse stage | 60 deg or more | 71.7 (tt), 70.0 (ss_cold), 79.5 (ff_hot) deg | loop, whole run, schematic preamplifiers |
-| Bias start-up | 2 us or less | 1.08 (tt), 1.07 (ss_cold), 1.00 (ff_hot) us | startup, whole run, schematic |
+| Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt and ff_hot; at ss_cold 0 in parts 0 and 7, 4 or 5 in the other six (not met) | codes, whole run, extracted slice |
+| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | 2 LSB in parts 0, 2 and 7, 1 LSB in the other five; worst distance from the code centre 0.86 to 1.62 LSB (not met) | sine, tt, whole run, extracted slice |
+| Power, supply and string | 5 mW or less | 4.40 to 4.41 mW | sine, tt, whole run, extracted slice |
+| Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 1.67 ns; tracking after a full-scale conversion of the other sign 1.91 ns, no wrong bit | decision, ss_cold, whole run, extracted slice |
+| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | 2.07 mV (tt), 1.64 mV (ss_cold); at ff_hot seed 22 stops with 'timestep too small', so the row is not measured there (the other 29 seeds give 3.17 mV by the same statistic, computed from their logs) | offset, whole run, extracted slice |
+| Autozero loop phase margin, worse stage | 60 deg or more | 71.8 (tt), 69.8 (ss_cold), 79.6 (ff_hot) deg | loop, whole run, schematic preamplifiers |
+| Bias start-up | 2 us or less | 0.96 (tt), 0.96 (ss_cold), 0.95 (ff_hot) us | startup, whole run, schematic |
 | Held charge over a conversion | 0.1 LSB or less | 0.0075 LSB | held_charge, ff_hot, whole run, extracted slice |
-| Sampling lag behind the az2 edge | 0.57 ns or less | 1.42 (tt), 2.73 (ss_cold), 0.73 (ff_hot) ns (not met) | sampling_ramp, whole run, extracted slice |
-| Slice layout | zero DRC errors, LVS match, decision time extracted | both; 3.36 ns extracted at ss_cold; 189.8 by 113.4 um (21,519 um2); SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
+| Sampling lag behind the az2 edge | 0.57 ns or less | 0.98 (tt), 2.97 (ss_cold), 0.66 (ff_hot) ns (not met) | sampling_ramp, whole run, extracted slice |
+| Slice layout | zero DRC errors, LVS match, decision time extracted | both; 1.67 ns extracted at ss_cold; 189.3 by 113.4 um (21,462 um2); SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
 listed with their reasons in `signoff/pending`. CI prints that list after each run.
 
 ![Sine at tt, part 0](doc/sine_tt.png)
 
-The sine plot is part 0 of the sine bench at tt with the extracted slice (`make sim`, one signoff
-sim run): the lead-in conversion and eight more, each code drawn at its measured az2 edge.
+The sine plot is part 0 of the sine bench at tt with the extracted slice and the started bias (one
+signoff sim run, drawn by `python3 -m espsub.plot` as `make sim` does): the lead-in conversion and
+eight more, each code drawn at its measured az2 edge.
 
 ![Comparator slice layout](doc/comparator_slice_layout.png)
 
@@ -73,7 +76,7 @@ The picture is written by the layout script itself (`layout/comparator_slice.py 
 | vinp, vinn | input | analog input, 1.0 Vpp differential around 0.6 V, from a 200 ohm source |
 | vrefp, vrefn | input | string ends, 0.85 V and 0.35 V |
 | clk | input | 100 MHz clock, duty cycle 45% to 55% |
-| rst_n | input | active-low reset, asserted asynchronously, held low over at least one rising clock edge; it must be released synchronously to clk, meeting the setup and hold of the control's registers, so that the I and Q macros leave reset on the same edge. After power-up it stays low until the bias has settled: the benches release it seven clocks after a 10 ns supply ramp, and with a 1 us ramp the bias settles 1.1 us after the ramp starts (startup) |
+| rst_n | input | active-low reset, asserted asynchronously, held low over at least one rising clock edge; it must be released synchronously to clk, meeting the setup and hold of the control's registers, so that the I and Q macros leave reset on the same edge. After power-up it stays low until the bias has settled: the benches release it seven clocks after a 10 ns supply ramp, when vbn and vbp are within 2 mV of their values at every corner (a bias-only deck with the slices' gate loads), and with a 1 us ramp the bias settles 0.96 us after the ramp starts (startup, whole run) |
 | code[5:0] | output | output code, offset binary, held from one valid to the next |
 | valid | output | data-valid strobe, high for one clock in four |
 | vdd, vss | supply | 1.08 V to 1.32 V |
