@@ -29,11 +29,11 @@ xinject5 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318
 xinject6 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
 xinject7 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
 
-* Replica of rdeg
+* Replica of rdeg, the same sixteen strips
 * The degeneration resistor is measured at the corner by this copy, so the branch
 * current can be read from the voltage across rdeg.
 iresistor 0 replica 10u
-xreplica replica 0 0 rppd w=1u l=38u
+xreplica replica 0 0 rppd w=16u l=38u
 
 .control
 set num_threads=1
