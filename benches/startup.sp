@@ -68,9 +68,7 @@ echo pbias_uw = $&pbias_uw
 echo vbn_v = $&vbn_final
 echo vbp_v = $&vbp_final
 
-* Report own CPU time
-* rusage prints no line in name = number form, so the time is read from /proc.
-shell cat /proc/$$/schedstat | xargs -n1 | sed -n 1p | numfmt --to-unit=1000000000 --format=%.3f | xargs echo cpu_s "="
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

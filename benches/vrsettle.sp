@@ -58,9 +58,7 @@ echo settle_ns = $&worst_ns
 let istring_ua = -i(vrefp_source)[last] * 1e6
 echo istring_ua = $&istring_ua
 
-* Report own CPU time
-* rusage prints no line in name = number form, so the time is read from /proc.
-shell cat /proc/$$/schedstat | xargs -n1 | sed -n 1p | numfmt --to-unit=1000000000 --format=%.3f | xargs echo cpu_s "="
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -425,6 +425,9 @@ same run alone. Every bench that holds a slice simulates the extracted slice the
    * - control
      - under 1 s (signoff sim)
      - design bench
+   * - vrsettle
+     - 7.9 s (ss_cold, signoff sim)
+     - design bench
 
 Whole CI run
 ------------
