@@ -10,24 +10,24 @@ vsense vdd vdd_bias 0
 xbias vbn vbp vdd_bias 0 bias
 
 * Preamplifier tails
-* Each slice holds 39 tail fingers in stage 1 and 17 in stage 2, each 2 um by 1 um.
-xtail1 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
-xtail2 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
-xtail3 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
-xtail4 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
-xtail5 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
-xtail6 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
-xtail7 0 vbn 0 0 sg13_lv_nmos w=112u l=1u ng=56 as=20.24p ad=19.76p ps=236.5u pd=156.3u
+* Each slice holds 39 tail fingers in stage 1 and 17 in stage 2, each 8 um by 1 um as in the bias.
+xtail1 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
+xtail2 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
+xtail3 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
+xtail4 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
+xtail5 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
+xtail6 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
+xtail7 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
 
 * Injection sources
 * Each slice holds 17 injection fingers a side in stage 1 and 8 in stage 2, each 4 um by 1 um.
-xinject1 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
-xinject2 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
-xinject3 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
-xinject4 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
-xinject5 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
-xinject6 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
-xinject7 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=19.3p ad=19.0p ps=318.6u pd=315.2u
+xinject1 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+xinject2 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+xinject3 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+xinject4 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+xinject5 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+xinject6 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+xinject7 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
 
 * Replica of rdeg, the same sixteen strips
 * The degeneration resistor is measured at the corner by this copy, so the branch
@@ -58,6 +58,12 @@ else
   meas tran tsettle when outside=0 cross=last
   let settle_us = tsettle * 1e6
 end
+
+* Find last exit of vbp from a 2 mV band
+* The injection gates load vbp, and the ramp couples it up to vdd, so it can lag vbn.
+let vbp_outside = abs(v(vbp) - v(vbp)[last]) - 2m
+meas tran tsettle_vbp when vbp_outside=0 cross=last
+let vbp_settle_us = tsettle_vbp * 1e6
 let iref_ua = iref * 1e6
 let ibias_ua = ibias * 1e6
 let pbias_uw = ibias * v(vdd_bias)[last] * 1e6
@@ -67,6 +73,7 @@ echo ibias_ua = $&ibias_ua
 echo pbias_uw = $&pbias_uw
 echo vbn_v = $&vbn_final
 echo vbp_v = $&vbp_final
+echo vbp_settle_us = $&vbp_settle_us
 
 shell sh $ROOT/benches/cpu_time.sh
 .endc
