@@ -5,6 +5,7 @@ import numpy as np
 from .waveform import BITS, MeasurementError, column, crossings, ideal_code, input_at, part_conversions, run_post
 
 SUPPLIES = ("supply", "refhi", "reflo")
+REFERENCES = ("refhi", "reflo")
 SOURCES = {"supply": "vsupply", "refhi": "vrefhi", "reflo": "vreflo"}
 
 
@@ -23,9 +24,10 @@ def worst_distance(table, vdd, vrefp, vrefn):
     return max(abs(input_at(table, instant) / lsb + 2 ** (BITS - 1) - 0.5 - code) for instant, code in found)
 
 
-def power(table, vdd):
-    """Power in W delivered by the supply and both reference sources, averaged over the part's whole
-    conversions (from the rising edge of valid of the lead-in to that of the last conversion)."""
+def power(table, vdd, nodes=SUPPLIES):
+    """Power in W delivered by the given sources (the supply and both references unless told),
+    averaged over the part's whole conversions (from the rising edge of valid of the lead-in to that
+    of the last conversion)."""
     time = column(table, "time")
     lead, found = part_conversions(table, vdd)
     rises = crossings(time, column(table, "v(valid)"), vdd / 2, rising=True)
@@ -33,7 +35,7 @@ def power(table, vdd):
     if len(rises) < len(found) + 1:
         raise MeasurementError("valid did not rise once for every conversion of the part, so no whole conversion to average over")
     start, end = rises[0], rises[len(found)]
-    delivered = sum(-column(table, f"v({node})") * column(table, f"i({SOURCES[node]})") for node in SUPPLIES)
+    delivered = sum(-column(table, f"v({node})") * column(table, f"i({SOURCES[node]})") for node in nodes)
     inside = (time >= start) & (time <= end)
     window = np.concatenate(([start], time[inside], [end]))
     values = np.interp(window, time, delivered)
@@ -62,6 +64,7 @@ def report(table, vdd, vrefp, vrefn):
     print(f"worst_error_lsb = {error}")
     print(f"worst_distance_lsb = {worst_distance(table, vdd, vrefp, vrefn):.4f}")
     print(f"power_mw = {power(table, vdd) * 1e3:.4f}")
+    print(f"reference_power_mw = {power(table, vdd, REFERENCES) * 1e3:.4f}")
     print(f"tap_select_delay_ns = {select_delay(table, vdd) * 1e9:.4f}")
 
 

@@ -103,6 +103,14 @@ def test_string_current_counts_once():
     assert power(table, VDD) == pytest.approx(0.5e-3, rel=1e-3)
 
 
+def test_reference_power_leaves_out_the_supply():
+    table = supply_table(lambda time: np.full_like(time, 1e-3))
+    table["i(vrefhi)"] = np.full_like(table["time"], -2e-3)
+    table["i(vreflo)"] = np.full_like(table["time"], 2e-3)
+    assert power(table, VDD, ("refhi", "reflo")) == pytest.approx(1.0e-3, rel=1e-3)
+    assert power(table, VDD) == pytest.approx(2.2e-3, rel=1e-3)
+
+
 def test_power_needs_the_whole_part():
     table = supply_table(lambda time: np.full_like(time, 1e-3), conversions=8)
     with pytest.raises(MeasurementError):

@@ -1,0 +1,187 @@
+"""Datasheet performance table from sign-off runs."""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from .waveform import MeasurementError
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+# What each row's bench simulates
+# signoff labels a run "schematic" whenever part of it is, so the view is stated here by row.
+VIEWS = {
+    "codes_every_corner": "transistors, extracted slice",
+    "function_typical": "transistors, extracted slice",
+    "power": "transistors, extracted slice",
+    "offset": "transistors, extracted slice",
+    "decision": "transistors, extracted slice",
+    "loop_stability": "transistors, schematic",
+    "bias_startup": "transistors, schematic",
+    "held_charge": "transistors, extracted slice",
+    "sampling_lag": "transistors, extracted slice",
+    "linearity_yield": "model",
+    "sndr": "model",
+    "agreement": "transistors, extracted slice, and model",
+    "logic_bench": "RTL",
+    "logic_reset": "RTL",
+    "flow_setup": "routed netlist",
+    "flow_hold": "routed netlist",
+    "flow_routing": "routed layout",
+    "linearity_40msps": "model",
+    "sndr_stretch": "model",
+}
+
+
+def read_limits(paths):
+    """Rows of the limits files, in their order, with their bounds."""
+    rows = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise MeasurementError(f"{path} is missing")
+        try:
+            content = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+        for spec in content.get("spec", []):
+            rows[spec["name"]] = spec
+    if not rows:
+        raise MeasurementError("the limits files hold no [[spec]] row")
+    return rows
+
+
+def read_values(path):
+    """Figures of one run's spec/values.csv, as (row, corner, value, unit)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != COLUMNS:
+            raise MeasurementError(f"{path}: the header is not {','.join(COLUMNS)}")
+        figures = []
+        for number, line in enumerate(reader, start=2):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise MeasurementError(f"{path}, line {number}: unreadable value {line['value']!r}") from None
+            if not math.isfinite(value) or not line["row"] or not line["where"]:
+                raise MeasurementError(f"{path}, line {number}: incomplete figure")
+            corner = line["where"].split()[0]
+            figures.append((line["row"], corner, value, line["unit"]))
+    if not figures:
+        raise MeasurementError(f"{path} holds no figure")
+    return figures
+
+
+def margin(value, low, high):
+    """Distance of a value inside its bounds; negative outside them.
+    A lower bound of 0 beside an upper one only keeps the sign, so only the upper bound counts then."""
+    distances = []
+    if high is not None:
+        distances.append(high - value)
+    if low is not None and not (low == 0 and high is not None and high > 0):
+        distances.append(value - low)
+    return min(distances) if distances else 0.0
+
+
+def worst(values, low, high):
+    """The value with the least margin; the first such one on a tie."""
+    if not values:
+        raise MeasurementError("no value to choose from")
+    return min(values, key=lambda value: margin(value, low, high))
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    unit = spec.get("unit", "")
+    if low is not None and high is not None:
+        if low == high:
+            return f"{high:g} {unit}"
+        if low == -high:
+            return f"within ±{high:g} {unit}"
+        if low == 0:
+            return f"{high:g} {unit} or less"
+        return f"{low:g} to {high:g} {unit}"
+    if high is not None:
+        return f"{high:g} {unit} or less"
+    return f"{low:g} {unit} or more"
+
+
+def value_text(value):
+    return f"{value:.4g}"
+
+
+def table(limits, runs):
+    """An RST list-table: each row's worst figure at each corner, with the run and view that made it."""
+    found = {}
+    for label, figures in runs:
+        for row, corner, value, _ in figures:
+            found.setdefault((row, corner), (label, []))[1].append(value)
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+        "     - Limit",
+    ]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += ["     - Run and view"]
+    for name, spec in limits.items():
+        cells = []
+        labels = []
+        for corner in CORNERS:
+            if corner not in spec.get("corners", CORNERS):
+                cells.append("")
+                continue
+            if (name, corner) not in found:
+                cells.append("not run")
+                continue
+            label, values = found[(name, corner)]
+            chosen = worst(values, spec.get("min"), spec.get("max"))
+            outside = margin(chosen, spec.get("min"), spec.get("max")) < 0
+            cells.append(value_text(chosen) + (" (missed)" if outside else ""))
+            if label not in labels:
+                labels.append(label)
+        title = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        view = VIEWS.get(name, "not stated")
+        lines += [f"   * - {title}", f"     - {limit_text(spec)}"]
+        lines += [f"     - {cell}" for cell in cells]
+        lines += [f"     - {'; '.join(labels) or 'no run'}; {view}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m espsub.datasheet")
+    parser.add_argument("--limits", action="append", required=True, help="a limits file, in row order")
+    parser.add_argument("--run", action="append", required=True, metavar="LABEL=VALUES_CSV",
+                        help="a run's label and its spec/values.csv; earlier runs win a row")
+    parser.add_argument("--output", required=True)
+    options = parser.parse_args(arguments)
+    try:
+        limits = read_limits(options.limits)
+        runs = []
+        taken = set()
+        for entry in options.run:
+            label, separator, path = entry.partition("=")
+            if not separator or not label or not path:
+                raise MeasurementError(f"--run {entry!r} is not LABEL=VALUES_CSV")
+            print(f"datasheet: reading {path}")
+            figures = [figure for figure in read_values(path) if figure[0] not in taken]
+            taken.update(figure[0] for figure in figures)
+            runs.append((label, figures))
+        text = table(limits, runs)
+    except MeasurementError as error:
+        sys.exit(f"error: {error}")
+    header = ".. Generated by python3 -m espsub.datasheet (make datasheet) from the runs named in the table. Do not edit.\n\n"
+    Path(options.output).write_text(header + text)
+    print(f"datasheet: wrote {options.output}")
+
+
+if __name__ == "__main__":
+    main()
