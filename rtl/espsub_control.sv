@@ -15,22 +15,52 @@ module espsub_control (
 
   logic [1:0] state;
   logic [1:0] state_next;
-  logic [2:0] coarse;
-  logic [2:0] ones;
+  logic [2:0] coarse_low;
+  logic [2:0] coarse_middle;
+  logic [2:0] coarse_high;
+  logic       coarse_top;
+  logic [7:0] fine_count;
   logic       converted;
 
-  // Count slices above threshold
-  function automatic logic [2:0] count_ones(input logic [6:0] bits);
-    logic [2:0] total;
-    total = 3'd0;
-    for (int i = 0; i < 7; i++) begin
-      total = total + {2'b00, bits[i]};
-    end
-    return total;
+  // Count a pair of slices, one-hot
+  function automatic logic [2:0] count_pair(input logic [1:0] bits);
+    return {&bits, ^bits, ~|bits};
   endfunction
 
-  assign ones       = count_ones(dout);
+  // Add two one-hot counts
+  function automatic logic [7:0] add_counts(input logic [7:0] first, input logic [7:0] second);
+    logic [7:0] sum;
+    sum = 8'd0;
+    for (int i = 0; i < 8; i++) begin
+      for (int j = 0; i + j < 8; j++) begin
+        sum[i + j] = sum[i + j] | (first[i] & second[j]);
+      end
+    end
+    return sum;
+  endfunction
+
+  // Count slices above threshold from their pair counts
+  function automatic logic [7:0] count_slices(input logic [2:0] low, input logic [2:0] middle,
+                                              input logic [2:0] high, input logic top);
+    return add_counts(add_counts({5'd0, low}, {5'd0, middle}),
+                      add_counts({5'd0, high}, {6'd0, top, ~top}));
+  endfunction
+
+  // Encode a one-hot count
+  function automatic logic [2:0] encode(input logic [7:0] hot);
+    logic [2:0] value;
+    value = 3'd0;
+    for (int i = 0; i < 8; i++) begin
+      if (hot[i]) begin
+        value = value | 3'(i);
+      end
+    end
+    return value;
+  endfunction
+
   assign state_next = state + 2'd1;
+  assign fine_count = count_slices(count_pair(dout[1:0]), count_pair(dout[3:2]),
+                                   count_pair(dout[5:4]), dout[6]);
 
   // Advance the frame
   // The phase driver latches each enable and takes every window edge from
@@ -51,20 +81,30 @@ module espsub_control (
     end
   end
 
-  // Register the coarse decision
+  // Register the coarse decision in pairs
+  // Only the pair counts stand between dout and these registers, because the
+  // coarse decision arrives late in state 1. The rest of the count lies
+  // between them and sel, inside the 2 ns clock-to-output budget.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      coarse <= 3'd0;
-      sel    <= 8'b0000_0001;
+      coarse_low    <= 3'b001;
+      coarse_middle <= 3'b001;
+      coarse_high   <= 3'b001;
+      coarse_top    <= 1'b0;
     end else if (state_next == 2'd2) begin
-      coarse <= ones;
-      sel    <= 8'b0000_0001 << ones;
+      coarse_low    <= count_pair(dout[1:0]);
+      coarse_middle <= count_pair(dout[3:2]);
+      coarse_high   <= count_pair(dout[5:4]);
+      coarse_top    <= dout[6];
     end
   end
 
+  // Select the taps
+  assign sel = count_slices(coarse_low, coarse_middle, coarse_high, coarse_top);
+
   // Encode the fine decision
-  // valid waits for the first coarse decision, because the state 0 that
-  // follows reset closes no conversion.
+  // valid and code wait for the first coarse decision, because the state 0
+  // that follows reset closes no conversion and dout is still unknown there.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       converted <= 1'b0;
@@ -75,8 +115,8 @@ module espsub_control (
         converted <= 1'b1;
       end
       valid <= (state_next == 2'd0) && converted;
-      if (state_next == 2'd0) begin
-        code <= {coarse, ones};
+      if ((state_next == 2'd0) && converted) begin
+        code <= {encode(sel), encode(fine_count)};
       end
     end
   end
