@@ -1,0 +1,36 @@
+# espsub control in the stock flow
+
+export DESIGN_NAME = espsub_control
+export DESIGN_NICKNAME = espsub_control
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(ESPSUB_ROOT)/rtl/espsub_control.sv
+export SDC_FILE = $(ESPSUB_ROOT)/flow/espsub_control.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Map the decode for speed
+# The slices' coarse decision reaches dout 9 ns into the period, so ABC gets a 1 ns target in place of
+# the clock's 10 ns.
+export ABC_CLOCK_PERIOD_IN_PS = 1000
+
+# Repair both corners
+# The stock flow repairs only its default corner unless both are listed.
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# Floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6
+
+# Clock tree within the fanout limit
+# The Liberty's fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Routing grid on the cells' own pitch
+export MAKE_TRACKS = $(ESPSUB_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(ESPSUB_ROOT)/flow/fastroute.tcl
+
+# Fill gaps without decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
