@@ -10,12 +10,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # miscompiles the model under -march=native on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
 
-.PHONY: all control layout lint sim test crossings clean
+.PHONY: all control layout logic flow lint sim test crossings clean
 
 CONFIG := signoff/espsub.toml
 SINE_RUN := build/signoff/espsub.sim.sine/spec/sine/tt_part_0.0
 
-all: control
+all: control logic
 
 control: $(CONTROL_LIBRARY)
 
@@ -32,6 +32,28 @@ $(CONTROL_LIBRARY): $(CONTROL_SOURCES) $(VLNGGEN_SCRIPT)
 	@test -s $@ || { echo "error: vlnggen did not produce $@"; exit 1; }
 	@if grep -q -- '-march=native' $(CONTROL_DIR)/vlnggen.log; then \
 		echo "error: -march=native in the control build"; rm -f $@; exit 1; fi
+
+# Build the control's testbench and reset test
+LOGIC_DIR := build/logic
+LOGIC_BENCH := $(LOGIC_DIR)/bench/control_bench
+RESET_TEST := $(LOGIC_DIR)/control_reset.vvp
+
+logic: $(LOGIC_BENCH) $(RESET_TEST)
+
+$(LOGIC_BENCH): rtl/espsub_control.sv benches/control_bench.sv
+	rm -rf $(LOGIC_DIR)/bench
+	mkdir -p $(LOGIC_DIR)
+	verilator --binary --timing --timescale 1ns/1ps --no-sched-zero-delay -j 2 \
+		--top-module control_bench -Mdir $(LOGIC_DIR)/bench -o control_bench $^ > $(LOGIC_DIR)/verilator.log 2>&1 \
+		|| { cat $(LOGIC_DIR)/verilator.log; exit 1; }
+
+$(RESET_TEST): rtl/espsub_control.sv benches/control_reset.sv
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -s control_reset -o $@ $^
+
+# Take the control through the stock OpenROAD flow
+flow:
+	python3 flow/run.py
 
 # Draw the comparator slice
 layout:
