@@ -155,6 +155,13 @@ class Instance:
             self.units_n = units * (1 + parameters.sigma_unit * rng.standard_normal((SLICES, 8)))
             self.offsets = parameters.sigma_offset * rng.standard_normal(SLICES)
 
+        self._derive()
+
+    def _derive(self):
+        """Taps, preset shares, array shares and coarse thresholds of the drawn values."""
+        parameters = self.parameters
+        units = np.asarray(parameters.units, dtype=float)
+
         # Place the taps along the string
         span = parameters.vrefp - parameters.vrefn
         self.taps = parameters.vrefn + span * np.concatenate(([0.0], np.cumsum(self.segments))) / self.segments.sum()
