@@ -33,6 +33,7 @@ rsourcep sourcep vinp 200
 rsourcen sourcen vinn 200
 
 xdut vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 valid vdd 0 espsub
++ control_delay={control_delay}
 
 * output loads
 ccode0 code0 0 20f

@@ -2,7 +2,7 @@
 .include ../spice/espsub.spice
 
 * defaults for a hand run; signoff sets its own
-.param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8 part=0
+.param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8 part=0 control_delay=100p
 
 .include converter_frame.inc
 

@@ -7,7 +7,7 @@
 .include phase_driver.spice
 .include control_cosim.spice
 
-.subckt espsub vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 valid vdd vss
+.subckt espsub vinp vinn vrefp vrefn clk rst_n code0 code1 code2 code3 code4 code5 valid vdd vss control_delay=100p
 
 * reference string and fine range
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ladder
@@ -37,6 +37,7 @@ xphase clk clk_buf enable_track enable_coarse enable_fine enable_reference
 * conversion control
 xcontrol rst_n clk_buf dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + enable_track enable_coarse enable_fine enable_reference sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 code0 code1 code2 code3 code4 code5 valid vdd vss control_cosim
++ delay={control_delay}
 
 * wiring along the row of seven slices, estimated at 0.2 fF/um over 300 um
 cwirevinp vinp vss 60f
