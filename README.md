@@ -104,6 +104,26 @@ The control's clock-to-output delay only has to settle an enable within half a c
 select moves at that delay after 10 ns, so the routed control must keep it under 2 ns at its slow
 corner to leave the vr buses 8 ns before the fine strobe.
 
+The coarse decision reaches dout up to 4 ns after the falling edge in state 1, which leaves the
+control about 1 ns before the rising edge. The control therefore registers the coarse thermometer as
+three pair counts and the top slice, and decodes sel from those registers. Both thermometers are
+decoded by counting ones, so a single bubble moves the code by one at most. The code keeps its reset
+value until the first valid.
+
+| Figure of the routed control (flow bench) | Value |
+|---|---|
+| worst setup slack, slow and fast corners, 5% derate | 0.090 ns |
+| worst hold slack | 0.044 ns |
+| detailed-routing violations | 0 |
+| clock to output of sel, slow corner | 1.91 ns |
+| clock to output of the window enables, slow corner | 0.83 ns |
+| power at the typical corner, inputs toggling at a quarter of the clock | 286 uW |
+
+The constraints are in `flow/espsub_control.sdc`. dout is launched from both clock edges, because
+the coarse strobe opens at the falling edge and the fine strobe at the rising edge, and each register
+bank is timed only from the strobe that feeds it. rst_n is timed as an input released by a register
+on the same clock within 2 ns.
+
 ## Views
 
 | View | Files | Comment |
@@ -112,6 +132,8 @@ corner to leave the vr buses 8 ns before the fine strobe.
 | Layout | `layout/comparator_slice.py` | the comparator slice, drawn from the kit's PCells by one klayout.db script into `build/gds/comparator_slice.gds` |
 | Extracted | built by `signoff` from the slice's GDS | every bench that holds a slice simulates the extracted slice (capacitance only) |
 | Control | `rtl/espsub_control.sv` | synthesisable SystemVerilog |
+| Control testbenches | `benches/control_bench.sv`, `benches/control_reset.sv`, `espsub/logic.py` | Verilator testbench around the model and Icarus reset test |
+| Control flow | `flow/` | the stock OpenROAD flow's design configuration, constraints and report script, built into `build/flow` |
 | Co-simulation | `rtl/espsub_control_cosim.sv`, `spice/control_cosim.spice` | the control in ngspice through d_cosim and Verilator |
 | Benches | `benches/*.sp` | plain ngspice decks; `converter_frame.inc` and `slice_frame.inc` hold the lines that the converter benches and the slice benches share |
 | Measurements | `espsub/` | decoding, wrong codes, worst error, worst distance and power, with tests in `tests/` |
@@ -132,6 +154,8 @@ corner to leave the vr buses 8 ns before the fine strobe.
 | phase | phase driver edges against their clock edges, with the duty cycle at 45%, 50% and 55% (design bench) |
 | vrsettle | string and tap mux settling for the code 0 to 7 step (design bench) |
 | control | the control alone through d_cosim (design bench) |
+| logic | the control's Verilator testbench around the model, driving two converters' slices frame by frame, and its Icarus reset test |
+| flow | the control through the stock OpenROAD flow of ihp-sg13g2 at its slow and fast corners with a 5% derate; slack, routing violations, power and the clock to output of sel and the window enables |
 
 Every bench prints its own CPU time as cpu_s. The CPU of one run of each is in the CPU table of
 `doc/design_notes.rst`.
@@ -143,14 +167,17 @@ expects the others where this machine has them.
 
 - signoff, the project's sign-off command. It judges every row of the specification. Only its
   last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every failure is on the pending list.
-- ngspice 45 with XSPICE and its vlnggen script, and Verilator.
+- ngspice 45 with XSPICE and its vlnggen script, Verilator and Icarus Verilog.
+- The OpenROAD flow scripts under `$FLOW_HOME`, for `make flow`.
 - The IHP SG13G2 PDK under `$PDK_ROOT`.
 - Python 3 with numpy and pytest, and matplotlib for `make sim`.
 - KLayout's Python module, with which `make layout` draws the slice from the kit's PCells.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the Verilated control library for d_cosim |
+| `make` | builds the Verilated control library for d_cosim and the control's testbenches |
+| `make logic` | builds the control's Verilator testbench and Icarus reset test into `build/logic` |
+| `make flow` | takes the control through the stock OpenROAD flow (`$FLOW_HOME`) into `build/flow` and prints its figures |
 | `make layout` | draws the comparator slice into `build/gds/comparator_slice.gds` (needs `PYTHON_EXE` with the klayout module) |
 | `make sim` | runs the sine bench at typical and writes `doc/sine_tt.png` |
 | `make test` | runs the tests, then `signoff run` on `signoff/espsub.toml` and `signoff/comparator_slice.toml` whole, and prints `signoff/pending` |
