@@ -148,6 +148,20 @@ Reset at time zero
    low from time zero, and the reset takes effect only at the first rising clock edge. Benches
    hold rst_n low over at least one clock edge.
 
+Code after reset
+   The code register loaded the count of dout in the state 0 that follows reset, where no
+   conversion has ended and dout is still unknown. The Icarus reset test, with dout unknown until
+   the first coarse strobe, found code[2:0] unknown after release. The code now waits for the
+   first coarse decision, as valid does.
+
+Coarse decision against the control's setup
+   With the count of ones between dout and the select registers, the routed control missed setup
+   by 0.51 ns at the flow's slow corner (flow bench, before the change), because the coarse
+   decision may reach dout 9 ns after the rising edge. A 1 ns target for ABC changed nothing. A
+   one-hot count built from pairs missed by 0.34 ns. The control now registers the pair counts
+   and the top slice, and decodes sel from those registers, which gives 0.090 ns of setup slack
+   and 1.91 ns of clock to output on sel at the slow corner.
+
 Simulation
 ----------
 
@@ -428,6 +442,12 @@ same run alone. Every bench that holds a slice simulates the extracted slice the
    * - vrsettle
      - 7.9 s (ss_cold, signoff sim)
      - design bench
+   * - logic
+     - 12 s with the Verilator and Icarus builds, 0.3 s without (signoff sim)
+     - 1 min
+   * - flow
+     - 99 s (signoff sim)
+     - 10 min
 
 Whole CI run
 ------------
