@@ -8,9 +8,9 @@ export VERILOG_FILES = $(ESPSUB_ROOT)/rtl/espsub_control.sv
 export SDC_FILE = $(ESPSUB_ROOT)/flow/espsub_control.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Map the decode for speed
-# The slices' coarse decision reaches dout 9 ns into the period, so ABC gets a 1 ns target in place of
-# the clock's 10 ns.
+# Give ABC its delay target
+# The flow reads the period from the SDC's text, where it is a variable, and the coarse decision
+# leaves the decode about 1 ns of the 10 ns period.
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
 # Repair both corners
