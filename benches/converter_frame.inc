@@ -6,7 +6,8 @@
 
 .param period={1/fclk} frame={4/fclk} lsb={2*(vrefp-vrefn)/64}
 .param ramp=10n release={7*period+0.2n} first_sample={8*period}
-.param conversions=9 stop={first_sample+(conversions-1)*frame+4.7*period}
+* The run ends after the last valid pulse, which the control's output delay moves later.
+.param conversions=9 stop={first_sample+(conversions-1)*frame+4.7*period+control_delay}
 
 * supplies and references from 0 V
 vsupply supply 0 pwl(0 0 {ramp} {vdd})

@@ -119,6 +119,9 @@ value until the first valid.
 | clock to output of the window enables, slow corner | 0.83 ns |
 | power at the typical corner, inputs toggling at a quarter of the clock | 286 uW |
 
+Part 0 of the codes bench at ss_cold, with every control output delayed by the 1.91 ns of sel in
+place of 100 ps, returns every code (row codes_routed_control, signoff sim, 604 s of CPU).
+
 The constraints are in `flow/espsub_control.sdc`. dout is launched from both clock edges, because
 the coarse strobe opens at the falling edge and the fine strobe at the rising edge, and each register
 bank is timed only from the strobe that feeds it. rst_n is timed as an input released by a register
