@@ -280,9 +280,8 @@ ac lin 1 1meg 1meg
 def slice_deck(corner, holds=None):
     """The slice with its bias, input through 200 ohm and every reference at mid-string.
 
-    Without holds the slice tracks. With holds (gate levels of the az1 and az2 switches) both autozero
-    switches sit at zero gate-source voltage while the arrays stay on the input. Fully open switches
-    would leave the stage inputs to the gate leakage, which rails both stages.
+    Without holds the slice tracks. holds gives the gate levels of the az1 and az2 switches as
+    (NMOS gate, PMOS gate) pairs, and the input then comes from one differential source for .noise.
     """
     middle = (corner["vrefp"] + corner["vrefn"]) / 2
     vdd = corner["vdd"]
@@ -293,10 +292,9 @@ esourcen sourcen 0 vol='{corner['vcm']} - v(difference) / 2'
 """
     else:
         source = f"vsourcep sourcep 0 {corner['vcm']}\nvsourcen sourcen 0 {corner['vcm']}\n"
-    first, second = (holds["az1"], holds["az2"]) if holds else (vdd, vdd)
-    levels = dict(sample=vdd, sample_b=0, coarse=0, coarse_b=vdd, fine=0, fine_b=vdd, az1=first,
-                  az1_b=first if holds else 0, az2=second, az2_b=second if holds else 0, equalise=0, equalise_b=vdd,
-                  strobe=0, preset2=vdd, preset1=0, preset0=0)
+    first, second = (holds["az1"], holds["az2"]) if holds else ((vdd, 0), (vdd, 0))
+    levels = dict(sample=vdd, sample_b=0, coarse=0, coarse_b=vdd, fine=0, fine_b=vdd, az1=first[0], az1_b=first[1],
+                  az2=second[0], az2_b=second[1], equalise=0, equalise_b=vdd, strobe=0, preset2=vdd, preset1=0, preset0=0)
     controls = "".join(f"v{node} {node}_source 0 {level}\nr{node} {node}_source {node} 100\n" for node, level in levels.items())
     references = "".join(f"r{node} middle {node} 500\n" for node in ("tapp", "tapn", "vr1p", "vr2p", "vr1n", "vr2n"))
     return header(corner) + f""".include {corner['netlist']}
@@ -332,17 +330,65 @@ op
     return figures
 
 
-def noise_run(corner, directory, point):
+SWITCH_CONDUCTANCE = 3e-8
+HOLD_STEPS = [index * 0.02 for index in range(-5, 31)]
+
+
+def switch_devices(transistors, gates, node):
+    return [device for device in transistors if device.gate in gates and node in device.channel]
+
+
+def hold_levels(corner, directory, point, transistors):
+    """Gate overdrives at which each autozero switch conducts about SWITCH_CONDUCTANCE.
+
+    Both devices of a switch get the same overdrive x about the tracking level, so the NMOS gate sits at
+    v + x and the PMOS gate at v - x. The slice is swept through x with its loops closed.
+    """
+    vdd = corner["vdd"]
+    levels = {"az1": point["v_topp"], "az2": point["v_second2p"]}
+    groups = {"az1": switch_devices(transistors, {"az1", "az1_b"}, "topp"),
+              "az2": switch_devices(transistors, {"az2", "az2_b"}, "second2p")}
+    if not groups["az1"] or not groups["az2"]:
+        raise SimulationError("found no autozero switch on topp or second2p")
+
+    lines = []
+    for step, overdrive in enumerate(HOLD_STEPS):
+        for name, level in levels.items():
+            lines.append(f"alter v{name} dc = {min(vdd, level + overdrive)}")
+            lines.append(f"alter v{name}_b dc = {max(0.0, level - overdrive)}")
+        lines.append("op")
+        for name, group in groups.items():
+            total = " + ".join(f"{device_path(device)}[gds]" for device in group)
+            lines.append(f"let conductance = {total}")
+            lines.append(f"echo {name}_{step} = $&conductance")
+    deck = slice_deck(corner) + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    figures = run_deck("holds", deck, directory, [f"{name}_{step}" for name in groups for step in range(len(HOLD_STEPS))])
+
+    # Pick the overdrive nearest the target on a log scale
+    holds = {}
+    for name, level in levels.items():
+        candidates = [(abs(math.log(max(figures[f"{name}_{step}"], 1e-30) / SWITCH_CONDUCTANCE)), overdrive)
+                      for step, overdrive in enumerate(HOLD_STEPS)]
+        miss, overdrive = min(candidates)
+        if miss > math.log(10):
+            raise SimulationError(f"no overdrive of the {name} switch gives {SWITCH_CONDUCTANCE} S "
+                                  f"(nearest {figures[f'{name}_{HOLD_STEPS.index(overdrive)}']} S)")
+        holds[name] = (min(vdd, level + overdrive), max(0.0, level - overdrive))
+    return holds
+
+
+def noise_run(corner, directory, point, transistors):
     """Input-referred comparator noise from .noise with both autozero loops open.
 
-    The switches are held at zero gate-source voltage on the tracking levels, which opens the loops
-    above a few kHz. The output noise of stage 2 is integrated from the autozero's corner upwards and
-    divided by the gain there. Autozero removes noise slower than the 2.5 clocks from the sampling instant to the
-    fine strobe, so the band starts at fclk / (2 pi 2.5). The figure is an estimate, because ngspice
-    has no periodic noise analysis, and the latch's own noise is left out.
+    Each switch is held at about 30 Mohm, which keeps the stages at their tracking levels against
+    leakage and opens the loops well below the band. The output noise of stage 2 is integrated from the
+    autozero's corner upwards and divided by the gain there. Autozero removes noise slower than the
+    2.5 clocks from the sampling instant to the fine strobe, so the band starts at fclk / (2 pi 2.5).
+    The figure is an estimate, because ngspice has no periodic noise analysis, and the latch's own
+    noise is left out.
     """
     corner_hz = corner["fclk"] / (2 * math.pi * 2.5)
-    holds = {"az1": point["v_topp"], "az2": point["v_second2p"]}
+    holds = hold_levels(corner, directory, point, transistors)
     deck = slice_deck(corner, holds) + f""".control
 set num_threads=1
 op
@@ -355,22 +401,21 @@ setplot noise1
 let gain = onoise_spectrum / inoise_spectrum
 let low_gain = gain[0]
 echo low_gain = $&low_gain
-let peak = vecmax(gain)
-echo peak_gain = $&peak
 setplot noise2
 echo output_noise = $&onoise_total
 .endc
 .end
 """
     figures = run_deck("noise", deck, directory, ["hold_first1p", "hold_first1n", "hold_out2p", "hold_out2n",
-                                                   "low_gain", "peak_gain", "output_noise"])
+                                                   "low_gain", "output_noise"])
     if figures["low_gain"] <= 0 or figures["output_noise"] <= 0:
         raise SimulationError(f"noise: gain {figures['low_gain']} and output noise {figures['output_noise']} must be positive")
+
     # Check both stages stay balanced and near their tracking common mode
     for positive, negative in (("first1p", "first1n"), ("out2p", "out2n")):
         if abs(figures[f"hold_{positive}"] - figures[f"hold_{negative}"]) > 0.01:
             raise SimulationError(f"noise: {positive} and {negative} are off balance with the loops open")
-        if abs(figures[f"hold_{positive}"] - point[f"v_{positive}"]) > 0.1:
+        if abs(figures[f"hold_{positive}"] - point[f"v_{positive}"]) > 0.05:
             raise SimulationError(f"noise: {positive} moved from {point[f'v_{positive}']} V in tracking to "
                                   f"{figures[f'hold_{positive}']} V with the loops open")
     return figures["output_noise"] / figures["low_gain"], figures["low_gain"]
@@ -468,8 +513,10 @@ def stage_gain(transistors, point, inputs, outputs, tail):
             other = next(iter(device.channel - {output}), output)
             if other in inputs:
                 continue
-            share = point[f"{device.name}_gds"] + (point[f"{device.name}_gm"] if device.gate == output else 0.0)
-            conductance += 2 * share if other in outputs else share
+            if other in outputs:
+                conductance += 2 * (point[f"{device.name}_gds"] + (point[f"{device.name}_gm"] if device.gate in outputs else 0.0))
+            else:
+                conductance += point[f"{device.name}_gds"] + (point[f"{device.name}_gm"] if device.gate == output else 0.0)
         if transconductance <= 0 or conductance <= 0:
             raise SimulationError(f"no gain read at {output}: gm {transconductance}, conductance {conductance}")
         gains.append(transconductance / conductance)
@@ -485,13 +532,15 @@ def grouped(devices):
     return list(groups.values())
 
 
-def offset_sigma(transistors, wires, point, capacitances):
+def offset_sigma(transistors, wires, point, capacitances, gain):
     """Comparator offset sigma at the array input from the operating point and the kit's Pelgrom data.
 
     Stage 1's offset is stored by stage 2, so it cancels. Every device that drives a stage-2 output
     adds its threshold and current-factor mismatch, referred to stage 2's input by its gm over the
     pair's, and A2/(1+A2) of that reaches the latch. The latch pairs have no operating point in a
-    decision, so they count at unit gain. The sum is divided by G = alpha A1 beta2 A2.
+    decision, so they count at unit gain. The sum is divided by gain, the small-signal gain G from the
+    array input to the latch input. The product alpha A1 beta2 A2 from the operating point and the
+    node capacitances is returned beside it as a check; it leaves out the switches' junctions.
     """
     coefficients = mos_mismatch()
 
@@ -535,10 +584,9 @@ def offset_sigma(transistors, wires, point, capacitances):
     alpha = array / (array + node_capacitance("topp", pair1, gain1))
     coupling = capacitances["coupling"][0]
     beta2 = coupling / (coupling + node_capacitance("second2p", pair2, gain2))
-    total_gain = alpha * gain1 * beta2 * gain2
     at_latch = math.hypot(gain2 / (1 + gain2) * stage2, latch_sigma)
-    return dict(offset_sigma=at_latch / total_gain, alpha=alpha, gain1=gain1, beta2=beta2, gain2=gain2,
-                gain=total_gain, stage2_sigma=stage2, latch_sigma=latch_sigma)
+    return dict(offset_sigma=at_latch / gain, alpha=alpha, gain1=gain1, beta2=beta2, gain2=gain2,
+                product=alpha * gain1 * beta2 * gain2, gain=gain, stage2_sigma=stage2, latch_sigma=latch_sigma)
 
 
 def corner_from_environment():
@@ -566,8 +614,8 @@ def run_blocks(corner):
     taps, segment_sigma, strips = ladder_run(corner, directory)
     capacitances, units = capacitor_run(corner, directory, capacitors)
     point = operating_point_run(corner, directory, transistors)
-    offset = offset_sigma(transistors, wires, point, capacitances)
-    comparator_noise, noise_gain = noise_run(corner, directory, point)
+    comparator_noise, gain = noise_run(corner, directory, point, transistors)
+    offset = offset_sigma(transistors, wires, point, capacitances, gain)
     residue = settling_run(corner, directory)
 
     unit_sigma = max(cmim_mismatch() / math.sqrt(unit.width * unit.length * 1e12) for unit in units["p"] + units["n"])
@@ -575,7 +623,7 @@ def run_blocks(corner):
     figures = dict(vrefp=corner["vrefp"], vrefn=corner["vrefn"], fclk=corner["fclk"], temperature=corner["temp"],
                    taps=taps, segment_sigma=segment_sigma, unit_sigma=unit_sigma, unit_capacitance=per_unit,
                    offset_sigma=offset["offset_sigma"], comparator_noise=comparator_noise, vr_residue=residue)
-    details = dict(offset, noise_gain=noise_gain, strips=strips, coupling=capacitances["coupling"])
+    details = dict(offset, strips=strips, coupling=capacitances["coupling"])
     return figures, details
 
 

@@ -66,6 +66,7 @@ def main():
     print(f"stage1_gain = {details['gain1']:.3f}")
     print(f"beta2 = {details['beta2']:.4f}")
     print(f"stage2_gain = {details['gain2']:.3f}")
+    print(f"gain_product = {details['product']:.3f}")
     print(f"offset_gain = {details['gain']:.3f}")
     print(f"stage2_offset_mv = {1e3 * details['stage2_sigma']:.4f}")
     print(f"latch_offset_mv = {1e3 * details['latch_sigma']:.4f}")
