@@ -184,7 +184,8 @@ def run_deck(name, text, directory, expected):
     log = directory / f"{name}.log"
     deck.write_text(text)
     print(f"{name}: running ngspice", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True,
+                            env=dict(os.environ, ROOT=str(ROOT)))
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
@@ -495,6 +496,30 @@ echo upper_error = $&upper_error
     return max(figures["lower_error"], figures["upper_error"])
 
 
+def held_charge_run(corner, directory):
+    """Signed shift of the fine threshold after a full-scale coarse overdrive with the input below the
+    slice's pair, from the project's held-charge bench rerun on this corner's netlist."""
+    lines = []
+    for line in (ROOT / "benches/held_charge.sp").read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            name = Path(words[1]).name
+            if name == f"{SLICE}.spice":
+                line = f".include {corner['netlist']}"
+            elif words[1].startswith("../spice/"):
+                line = f".include {ROOT / 'spice' / name}"
+            else:
+                line = f".include {ROOT / 'benches' / name}"
+        elif words[:1] == [".param"] and words[1].startswith("vdd="):
+            continue
+        lines.append(line)
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError("the held-charge bench has no title line")
+    deck = "\n".join([lines[0], f".include {corner['header']}"] + lines[1:]) + "\n"
+    figures = run_deck("held_charge", deck, directory, ["quiet_mv", "overdriven_mv"])
+    return (figures["overdriven_mv"] - figures["quiet_mv"]) * 1e-3
+
+
 def stage_gain(transistors, point, inputs, outputs, tail):
     """Small-signal gain of one preamplifier from its operating point: the pair's gm on output x over
     every conductance at x, with devices across both outputs counted twice and the autozero switches
@@ -617,12 +642,14 @@ def run_blocks(corner):
     comparator_noise, gain = noise_run(corner, directory, point, transistors)
     offset = offset_sigma(transistors, wires, point, capacitances, gain)
     residue = settling_run(corner, directory)
+    held = held_charge_run(corner, directory)
 
     unit_sigma = max(cmim_mismatch() / math.sqrt(unit.width * unit.length * 1e12) for unit in units["p"] + units["n"])
     per_unit = [(p + n) / 2 for p, n in zip(capacitances["p"], capacitances["n"])]
     figures = dict(vrefp=corner["vrefp"], vrefn=corner["vrefn"], fclk=corner["fclk"], temperature=corner["temp"],
                    taps=taps, segment_sigma=segment_sigma, unit_sigma=unit_sigma, unit_capacitance=per_unit,
-                   offset_sigma=offset["offset_sigma"], comparator_noise=comparator_noise, vr_residue=residue)
+                   offset_sigma=offset["offset_sigma"], comparator_noise=comparator_noise, vr_residue=residue,
+                   held_charge=held)
     details = dict(offset, strips=strips, coupling=capacitances["coupling"])
     return figures, details
 

@@ -75,9 +75,9 @@ def main():
     print("comparator noise is an estimate from .noise in tracking, not a periodic noise analysis")
     print(f"comparator_noise_estimate_mv = {1e3 * parameters.comparator_noise:.4f}")
     print(f"vr_residue_lsb = {parameters.vr_residue / lsb:.4f}")
-    print(f"held charge is the budget's {budget.held_charge / lsb:.2f} LSB and aperture lag the sampling_lag "
-          f"row's limit of {budget.aperture_lag * 1e9:.2f} ns, because their benches are not rerun here")
-    print(f"held_charge_budget_lsb = {parameters.held_charge / lsb:.4f}")
+    print(f"held_charge_lsb = {parameters.held_charge / lsb:.4f}")
+    print(f"aperture lag is the sampling_lag row's limit of {budget.aperture_lag * 1e9:.2f} ns, "
+          f"because the sampling-ramp bench is not rerun here")
     print(f"aperture_lag_budget_ns = {parameters.aperture_lag * 1e9:.4f}")
 
     # Run the instances
