@@ -496,9 +496,9 @@ echo upper_error = $&upper_error
     return max(figures["lower_error"], figures["upper_error"])
 
 
-def held_charge_run(corner, directory):
-    """Signed shift of the fine threshold after a full-scale coarse overdrive with the input below the
-    slice's pair, from the project's held-charge bench rerun on this corner's netlist."""
+def held_charge_deck(corner):
+    """The project's held-charge bench on this corner's header and slice netlist, the other blocks
+    from their schematics."""
     lines = []
     for line in (ROOT / "benches/held_charge.sp").read_text().splitlines():
         words = line.split()
@@ -515,8 +515,13 @@ def held_charge_run(corner, directory):
         lines.append(line)
     if not lines or not lines[0].startswith("*"):
         raise SimulationError("the held-charge bench has no title line")
-    deck = "\n".join([lines[0], f".include {corner['header']}"] + lines[1:]) + "\n"
-    figures = run_deck("held_charge", deck, directory, ["quiet_mv", "overdriven_mv"])
+    return "\n".join([lines[0], f".include {corner['header']}"] + lines[1:]) + "\n"
+
+
+def held_charge_run(corner, directory):
+    """Signed shift of the fine threshold after a full-scale coarse overdrive with the input below the
+    slice's pair."""
+    figures = run_deck("held_charge", held_charge_deck(corner), directory, ["quiet_mv", "overdriven_mv"])
     return (figures["overdriven_mv"] - figures["quiet_mv"]) * 1e-3
 
 
@@ -649,7 +654,7 @@ def run_blocks(corner):
     figures = dict(vrefp=corner["vrefp"], vrefn=corner["vrefn"], fclk=corner["fclk"], temperature=corner["temp"],
                    taps=taps, segment_sigma=segment_sigma, unit_sigma=unit_sigma, unit_capacitance=per_unit,
                    offset_sigma=offset["offset_sigma"], comparator_noise=comparator_noise, vr_residue=residue,
-                   held_charge=held)
+                   held_charge=held, array_share=offset["alpha"])
     details = dict(offset, strips=strips, coupling=capacitances["coupling"])
     return figures, details
 

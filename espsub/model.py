@@ -14,8 +14,7 @@ BOLTZMANN = 1.380649e-23
 UNIT_BITS = (4, 4, 4, 4, 2, 2, 1, 0)
 
 # Array share of the top-plate capacitance against stage 1's input, near 0.6 with the stage-1 pair's
-# gate and Miller part. It only scales a P against N difference of the array totals, so it is
-# taken as a fixed figure.
+# gate and Miller part, for parameters that give none
 ARRAY_SHARE = 0.6
 
 
@@ -28,7 +27,8 @@ class Parameters:
     held_charge is the fine-threshold shift after a full-scale coarse overdrive with the input below
     the slice's pair, and it changes sign with the coarse decision. segments and units are the nominal
     relative values of the eight string segments and of the eight units of an array (4C units first,
-    then 2C, C and the terminating C), as drawn.
+    then 2C, C and the terminating C), as drawn. array_share is alpha, the array's part of the
+    top-plate capacitance.
     """
 
     vrefp: float
@@ -44,6 +44,7 @@ class Parameters:
     held_charge: float
     segments: tuple = (1.0,) * SEGMENTS
     units: tuple = (1.0,) * 8
+    array_share: float = ARRAY_SHARE
 
     @property
     def lsb(self):
@@ -60,7 +61,8 @@ class Parameters:
         Required keys: vrefp, vrefn (V), fclk (Hz), temperature (C), taps (the nine string nodes from
         vrefn to vrefp, V), segment_sigma and unit_sigma (relative), unit_capacitance (F, the eight units
         of one array in the order of Parameters.units), offset_sigma (V), comparator_noise (V rms),
-        vr_residue (V). held_charge (V) and aperture_lag (s) are optional and fall back to the budget.
+        vr_residue (V). held_charge (V) and aperture_lag (s) are optional and fall back to the budget, and
+        array_share falls back to ARRAY_SHARE.
         """
         required = ("vrefp", "vrefn", "fclk", "temperature", "taps", "segment_sigma", "unit_sigma",
                     "unit_capacitance", "offset_sigma", "comparator_noise", "vr_residue")
@@ -79,8 +81,11 @@ class Parameters:
             raise ValueError(f"string nodes do not rise from vrefn to vrefp: {taps.tolist()}")
 
         # Derive kT/C from one side's array and its parasitic share
+        share = float(figures.get("array_share", ARRAY_SHARE))
+        if not 0 < share <= 1:
+            raise ValueError(f"array share {share} lies outside (0, 1]")
         kelvin = float(figures["temperature"]) + 273.15
-        sampled = np.sqrt(2 * BOLTZMANN * kelvin / (ARRAY_SHARE * units.sum()))
+        sampled = np.sqrt(2 * BOLTZMANN * kelvin / (share * units.sum()))
 
         budget = budget_parameters()
         values = dict(
@@ -97,9 +102,10 @@ class Parameters:
             held_charge=float(figures.get("held_charge", budget.held_charge)),
             segments=tuple(float(value) for value in segments / segments.mean()),
             units=tuple(float(value) for value in units / units.mean()),
+            array_share=share,
         )
         for name, value in values.items():
-            if name not in ("segments", "units") and not np.isfinite(value):
+            if not isinstance(value, tuple) and not np.isfinite(value):
                 raise ValueError(f"block figure for {name} is not a number: {value}")
         return cls(**values)
 
@@ -172,7 +178,7 @@ class Instance:
         self.ratio_n = np.array([self._set_share(self.units_n[index], index + 1) for index in range(SLICES)])
 
         # Array shares, moved by each side's total against the parasitic
-        parasitic = (1 - ARRAY_SHARE) / ARRAY_SHARE * units.sum()
+        parasitic = (1 - parameters.array_share) / parameters.array_share * units.sum()
         self.share_p = self.units_p.sum(axis=1) / (self.units_p.sum(axis=1) + parasitic)
         self.share_n = self.units_n.sum(axis=1) / (self.units_n.sum(axis=1) + parasitic)
 

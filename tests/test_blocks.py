@@ -119,3 +119,14 @@ def test_run_deck_fails_without_its_figure(tmp_path):
         blocks.run_deck("empty", deck, tmp_path, ["wanted"])
     with pytest.raises(blocks.SimulationError):
         blocks.run_deck("broken", "* broken\nq1 a b\n.control\nop\n.endc\n.end\n", tmp_path, [])
+
+
+def test_held_charge_deck_takes_the_corner():
+    print("held-charge bench on the corner's netlist")
+    deck = blocks.held_charge_deck({"header": "/runs/header.spice", "netlist": "/runs/cells.spice"})
+    lines = deck.splitlines()
+    assert lines[0].startswith("*") and lines[1] == ".include /runs/header.spice"
+    assert ".include /runs/cells.spice" in lines
+    assert f".include {blocks.ROOT / 'spice/ladder.spice'}" in lines
+    assert f".include {blocks.ROOT / 'benches/slice_frame.inc'}" in lines
+    assert not any(line.startswith(".param vdd=") or "../spice" in line for line in lines)

@@ -129,6 +129,10 @@ def test_from_blocks():
                    comparator_noise=0.3e-3, vr_residue=0.2e-3)
     parameters = Parameters.from_blocks(figures)
     assert parameters.sampled_noise == pytest.approx(np.sqrt(2 * 1.380649e-23 * 300.15 / 48e-15), rel=1e-6)
+    wide = Parameters.from_blocks(dict(figures, array_share=0.3))
+    assert wide.sampled_noise == pytest.approx(parameters.sampled_noise * np.sqrt(2), rel=1e-6)
+    with pytest.raises(ValueError):
+        Parameters.from_blocks(dict(figures, array_share=1.5))
     assert parameters.segments == pytest.approx([1.0] * 8)
     assert parameters.held_charge == pytest.approx(0.1 * LSB)
     for name in ("taps", "offset_sigma"):
