@@ -16,6 +16,12 @@ ARRAY_GROUPS = ("bottom4", "bottom2", "bottom1", "bottomt")
 GROUP_UNITS = (4, 2, 1, 1)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+FAILURES = ("simulation(s) aborted", "timestep too small", "unknown model type", "no such device", "transient op")
+
+# Hold each autozero switch near 30 Mohm in the noise run, which opens its loop well below the noise
+# band and still outweighs the leakage that would otherwise set the stage inputs
+SWITCH_CONDUCTANCE = 3e-8
+HOLD_STEPS = [index * 0.02 for index in range(-5, 31)]
 
 
 class SimulationError(RuntimeError):
@@ -191,8 +197,7 @@ def run_deck(name, text, directory, expected):
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
     for line in (result.stdout + result.stderr).splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered \
-                or "unknown model type" in lowered or "no such device" in lowered:
+        if lowered.startswith("error") or any(sign in lowered for sign in FAILURES):
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     figures = {}
     for line in result.stdout.splitlines():
@@ -209,7 +214,7 @@ def run_deck(name, text, directory, expected):
 
 
 def header(corner):
-    return (f"* espsub model block run\n.include {corner['header']}\n")
+    return f"* espsub model block run\n.include {corner['header']}\n"
 
 
 def ladder_run(corner, directory):
@@ -329,10 +334,6 @@ op
     expected = [f"v_{node}" for node in nodes] + [f"{transistor.name}_{quantity}" for transistor in transistors for quantity in quantities]
     figures = run_deck("operating_point", deck, directory, expected)
     return figures
-
-
-SWITCH_CONDUCTANCE = 3e-8
-HOLD_STEPS = [index * 0.02 for index in range(-5, 31)]
 
 
 def switch_devices(transistors, gates, node):
