@@ -54,6 +54,8 @@ bias that had not started (see the design notes), and none of its figures stands
 | Bias start-up | 2 us or less | 0.96 (tt), 0.96 (ss_cold), 0.95 (ff_hot) us | startup, whole run, schematic |
 | Held charge over a conversion | 0.1 LSB or less | 0.0075 LSB | held_charge, ff_hot, whole run, extracted slice |
 | Sampling lag behind the az2 edge | 0.57 ns or less | 0.98 (tt), 2.97 (ss_cold), 0.66 (ff_hot) ns (not met) | sampling_ramp, whole run, extracted slice |
+| Linearity yield, 200 model instances with \|INL\| and \|DNL\| of 0.5 LSB or less (best-fit INL) | 99% or more | 100% at tt, ss_cold and ff_hot, also at 40 MS/s; worst instance 0.15 to 0.28 LSB INL and 0.21 to 0.40 LSB DNL | model, signoff sim, block runs on the extracted slice |
+| SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.68 dB (tt), 36.90 dB (ss_cold), 36.41 dB (ff_hot); at 40 MS/s 34.88 dB at ss_cold | model, signoff sim, block runs on the extracted slice |
 | Slice layout | zero DRC errors, LVS match, decision time extracted | both; 1.67 ns extracted at ss_cold; 189.3 by 113.4 um (21,462 um2); SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
@@ -114,7 +116,7 @@ corner to leave the vr buses 8 ns before the fine strobe.
 | Control | `rtl/espsub_control.sv` | synthesisable SystemVerilog |
 | Co-simulation | `rtl/espsub_control_cosim.sv`, `spice/control_cosim.spice` | the control in ngspice through d_cosim and Verilator |
 | Benches | `benches/*.sp` | plain ngspice decks; `converter_frame.inc` and `slice_frame.inc` hold the lines that the converter benches and the slice benches share |
-| Measurements | `espsub/` | decoding, wrong codes, worst error, worst distance and power, with tests in `tests/` |
+| Measurements | `espsub/` | decoding, wrong codes, worst error, worst distance and power, the error model (`model.py`), its block runs (`blocks.py`) and INL, DNL and SNDR (`linearity.py`), with tests in `tests/` |
 | Sign-off | `signoff/espsub.toml`, `signoff/comparator_slice.toml` | benches, cells and options; the limits are locked in `signoff/espsub.limits.toml` and `signoff/comparator_slice.limits.toml` |
 
 ## Benches
@@ -132,6 +134,7 @@ corner to leave the vr buses 8 ns before the fine strobe.
 | phase | phase driver edges against their clock edges, with the duty cycle at 45%, 50% and 55% (design bench) |
 | vrsettle | string and tap mux settling for the code 0 to 7 step (design bench) |
 | control | the control alone through d_cosim (design bench) |
+| model | command bench `python3 -m espsub.model_bench`: block runs of the string, the unit capacitors, the slice's operating point and .noise, the vr settling at the run's clock and the held-charge bench, then 200 instances of the error model |
 
 Every bench prints its own CPU time as cpu_s. The CPU of one run of each is in the CPU table of
 `doc/design_notes.rst`.
