@@ -72,7 +72,7 @@ def main():
     print(f"latch_offset_mv = {1e3 * details['latch_sigma']:.4f}")
     print(f"offset_sigma_mv = {1e3 * parameters.sigma_offset:.4f}")
     print(f"sampled_noise_mv = {1e3 * parameters.sampled_noise:.4f}")
-    print("comparator noise is an estimate from .noise in tracking, not a periodic noise analysis")
+    print("comparator noise is an estimate from .noise with the autozero loops held open, not a periodic noise analysis")
     print(f"comparator_noise_estimate_mv = {1e3 * parameters.comparator_noise:.4f}")
     print(f"vr_residue_lsb = {parameters.vr_residue / lsb:.4f}")
     print(f"held_charge_lsb = {parameters.held_charge / lsb:.4f}")
