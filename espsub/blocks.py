@@ -403,15 +403,20 @@ setplot noise1
 let gain = onoise_spectrum / inoise_spectrum
 let low_gain = gain[0]
 echo low_gain = $&low_gain
+let lowest = vecmin(onoise_spectrum)
+echo lowest_density = $&lowest
 setplot noise2
 echo output_noise = $&onoise_total
 .endc
 .end
 """
     figures = run_deck("noise", deck, directory, ["hold_first1p", "hold_first1n", "hold_out2p", "hold_out2n",
-                                                   "low_gain", "output_noise"])
-    if figures["low_gain"] <= 0 or figures["output_noise"] <= 0:
-        raise SimulationError(f"noise: gain {figures['low_gain']} and output noise {figures['output_noise']} must be positive")
+                                                   "low_gain", "lowest_density", "output_noise"])
+
+    # Refuse a negative or empty density, which a fully-on switch's noise model can give
+    if figures["low_gain"] <= 0 or figures["output_noise"] <= 0 or figures["lowest_density"] <= 0:
+        raise SimulationError(f"noise: gain {figures['low_gain']}, output noise {figures['output_noise']} and "
+                              f"lowest density {figures['lowest_density']} must be positive")
 
     # Check both stages stay balanced and near their tracking common mode
     for positive, negative in (("first1p", "first1n"), ("out2p", "out2n")):
