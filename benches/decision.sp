@@ -175,6 +175,11 @@ let tracking_recovery_ns = $slowest_recovery
 let coarse_errors = $coarse_errors
 let recovery_errors = $recovery_errors
 print decision_ns strobe_delay_ns tracking_recovery_ns coarse_errors recovery_errors
+
+* write the latch waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata decision.txt v(strobe) v(xdut.xlatch.outp) v(xdut.xlatch.outn)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

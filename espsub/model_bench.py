@@ -1,6 +1,10 @@
 """Model bench: block runs at the corner, then 200 mismatch instances."""
 
+import dataclasses
+import json
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -51,6 +55,10 @@ def main():
     except (blocks.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # Keep the parameters for the datasheet's plots
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
 
     # Report the block figures
     budget = budget_parameters()
