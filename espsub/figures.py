@@ -120,9 +120,11 @@ def plot_decision(table_path, target, title, window):
     time = table["time"]
     plot = pyplot()
     figure, axes = plot.subplots(figsize=(7, 3.5), dpi=100)
-    for name in ("v(strobe)", "v(xdut.xlatch.outp)", "v(xdut.xlatch.outn)"):
-        if name not in table:
-            raise MeasurementError(f"{table_path} lacks {name}")
+    # Draw every saved node; the extracted slice names its latch nodes with underscores
+    names = [name for name in table if name != "time"]
+    if "v(strobe)" not in names or len(names) < 3:
+        raise MeasurementError(f"{table_path} lacks the strobe or the latch outputs")
+    for name in names:
         axes.plot(time * 1e9, table[name], label=name[2:-1])
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
