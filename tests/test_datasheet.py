@@ -90,3 +90,18 @@ def test_empty_run_fails(tmp_path):
     path = write(tmp_path, "values.csv", "row,where,value,unit,netlist\n")
     with pytest.raises(MeasurementError):
         datasheet.read_values(path)
+
+
+def test_offset_sigma_of_known_seeds(tmp_path):
+    paths = []
+    for index, value in enumerate((1.0, -1.0, 1.0, -1.0)):
+        path = write(tmp_path, f"seed{index}.log", f"offset_mv = {value}\ncpu_s = 90\n")
+        paths.append(path)
+    mean, sigma = datasheet.offset_sigmas(paths)
+    assert mean == pytest.approx(0.0)
+    assert sigma == pytest.approx((4 / 3) ** 0.5)
+
+
+def test_offset_of_one_seed_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        datasheet.offset_sigmas([write(tmp_path, "seed.log", "offset_mv = 1.0\n")])
