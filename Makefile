@@ -104,7 +104,7 @@ datasheet: control layout
 	signoff sim $(CONFIG) loop --corner tt --out $(DATASHEET_SIMS)/loop
 	signoff sim $(CONFIG) startup --corner tt --out $(DATASHEET_SIMS)/startup
 	-signoff sim $(CONFIG) sine --corner tt --at part=0 --out $(DATASHEET_SIMS)/sine
-	python3 -m espsub.figures power $(DATASHEET_SIMS)/sine/spec/sine/tt_part_0.0/run.log \
+	python3 -m espsub.figures power $(DATASHEET_SIMS)/sine/spec/sine/tt_part_0.0/post.log \
 		$(DATASHEET_SIMS)/loop/spec/loop/tt/run.log $(DATASHEET_SIMS)/startup/spec/startup/tt/run.log \
 		--output doc/power_blocks.png --title "power by block, tt, 1.2 V"
 
