@@ -107,6 +107,21 @@ def fine_transitions(segment=SEGMENT):
     return [8 * segment + j for j in range(1, SLICES + 1)]
 
 
+def slice_netlist(text, name="comparator_slice"):
+    """The one subcircuit out of a netlist of several, from its .subckt line to its .ends."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise MeasurementError(f"the netlist holds {len(starts)} definitions of {name}, not one")
+    for index in range(starts[0] + 1, len(lines)):
+        words = lines[index].lower().split()
+        if words[:1] == [".subckt"]:
+            raise MeasurementError(f"{name} holds a nested .subckt at line {index + 1}")
+        if words[:1] == [".ends"]:
+            return "\n".join(lines[starts[0]:index + 1]) + "\n"
+    raise MeasurementError(f"{name} has no .ends")
+
+
 def model_transitions(folder):
     """The nominal model's 63 transitions at the run's corner, transition m at index m - 1, with its
     parameters from the model's own block runs in a folder of their own."""
@@ -115,14 +130,22 @@ def model_transitions(folder):
         from .model import Instance, Parameters
     except ImportError as error:
         raise MeasurementError(f"the model or its block runs cannot be loaded ({error})") from None
+
+    # Give the block runs the slice alone
+    # They include the other cells from their schematics, and a second definition of one would clash.
     corner = blocks.corner_from_environment()
-    corner["directory"] = str(folder / "blocks")
-    Path(corner["directory"]).mkdir(exist_ok=True)
+    directory = folder / "blocks"
+    directory.mkdir(exist_ok=True)
+    netlist = directory / "comparator_slice.spice"
+    netlist.write_text(slice_netlist(Path(corner["netlist"]).read_text()))
+    corner.update(directory=str(directory), netlist=str(netlist))
+
     print("agreement: the model's block runs", flush=True)
     figures, _ = blocks.run_blocks(corner)
     parameters = Parameters.from_blocks(figures)
-    print(f"agreement: model held charge {parameters.held_charge * 1e3:.3f} mV, "
-          f"vr residue {parameters.vr_residue * 1e3:.3f} mV (not acting at DC)", flush=True)
+    print(f"agreement: block runs done at {cpu_seconds():.1f} s of CPU; model held charge "
+          f"{parameters.held_charge * 1e3:.3f} mV, vr residue {parameters.vr_residue * 1e3:.3f} mV "
+          "(not acting at DC)", flush=True)
     transitions = np.asarray(Instance.nominal(parameters).transitions(), float)
     if transitions.shape != (CODES - 1,) or not np.all(np.isfinite(transitions)):
         raise MeasurementError(f"the model gave {transitions.size} transitions, not {CODES - 1} finite ones")

@@ -3,7 +3,7 @@
 import pytest
 
 from espsub.agreement import (Bisection, bisect, coarse_transitions, fine_transitions, read_decisions,
-                              steps_needed, worst_difference)
+                              slice_netlist, steps_needed, worst_difference)
 from espsub.waveform import MeasurementError
 
 LSB = 1.0 / 64
@@ -111,3 +111,28 @@ def test_worst_difference_needs_matching_lists():
         worst_difference([0.0, 0.1], [0.0], LSB)
     with pytest.raises(MeasurementError):
         worst_difference([], [], LSB)
+
+
+NETLIST = """* cells
+.subckt comparator_slice a b vdd vss
+m1 a b vss vss nmos
+.ends comparator_slice
+.subckt ladder top bottom
+r1 top bottom 200
+.ends ladder
+"""
+
+
+def test_slice_taken_alone():
+    assert slice_netlist(NETLIST) == ".subckt comparator_slice a b vdd vss\nm1 a b vss vss nmos\n.ends comparator_slice\n"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    NETLIST.replace(".ends comparator_slice\n", ""),
+    NETLIST + NETLIST,
+    NETLIST.replace("m1 a b", ".subckt inner x\nm1 a b"),
+])
+def test_slice_missing_or_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        slice_netlist(text)
