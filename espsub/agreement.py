@@ -13,6 +13,7 @@ from .waveform import CODES, MeasurementError, corner_values, run_folder
 
 SLICES = 7
 READ_DELAY = 2e-9
+TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "agreement.sp"
 
 # Segment 4 (codes 32 to 39) is held for the fine step. Its vr buses sit on the middle taps, where the
 # string's source resistance is highest and the mux gates conduct least, so the charge that the arrays
@@ -25,7 +26,6 @@ RESOLUTION_LSB = 1 / 32
 
 # The first two frames after reset still carry the start-up of the bias and both autozero loops.
 SETTLING_FRAMES = 2
-TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "agreement.sp"
 
 
 class Bisection:
