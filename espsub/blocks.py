@@ -16,6 +16,12 @@ ARRAY_GROUPS = ("bottom4", "bottom2", "bottom1", "bottomt")
 GROUP_UNITS = (4, 2, 1, 1)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+FAILURES = ("simulation(s) aborted", "timestep too small", "unknown model type", "no such device", "transient op")
+
+# Hold each autozero switch near 30 Mohm in the noise run, which opens its loop well below the noise
+# band and still outweighs the leakage that would otherwise set the stage inputs
+SWITCH_CONDUCTANCE = 3e-8
+HOLD_STEPS = [index * 0.02 for index in range(-5, 31)]
 
 
 class SimulationError(RuntimeError):
@@ -191,8 +197,7 @@ def run_deck(name, text, directory, expected):
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
     for line in (result.stdout + result.stderr).splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered \
-                or "unknown model type" in lowered or "no such device" in lowered:
+        if lowered.startswith("error") or any(sign in lowered for sign in FAILURES):
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     figures = {}
     for line in result.stdout.splitlines():
@@ -209,7 +214,7 @@ def run_deck(name, text, directory, expected):
 
 
 def header(corner):
-    return (f"* espsub model block run\n.include {corner['header']}\n")
+    return f"* espsub model block run\n.include {corner['header']}\n"
 
 
 def ladder_run(corner, directory):
@@ -331,10 +336,6 @@ op
     return figures
 
 
-SWITCH_CONDUCTANCE = 3e-8
-HOLD_STEPS = [index * 0.02 for index in range(-5, 31)]
-
-
 def switch_devices(transistors, gates, node):
     return [device for device in transistors if device.gate in gates and node in device.channel]
 
@@ -402,15 +403,20 @@ setplot noise1
 let gain = onoise_spectrum / inoise_spectrum
 let low_gain = gain[0]
 echo low_gain = $&low_gain
+let lowest = vecmin(onoise_spectrum)
+echo lowest_density = $&lowest
 setplot noise2
 echo output_noise = $&onoise_total
 .endc
 .end
 """
     figures = run_deck("noise", deck, directory, ["hold_first1p", "hold_first1n", "hold_out2p", "hold_out2n",
-                                                   "low_gain", "output_noise"])
-    if figures["low_gain"] <= 0 or figures["output_noise"] <= 0:
-        raise SimulationError(f"noise: gain {figures['low_gain']} and output noise {figures['output_noise']} must be positive")
+                                                   "low_gain", "lowest_density", "output_noise"])
+
+    # Refuse a negative or empty density, which a fully-on switch's noise model can give
+    if figures["low_gain"] <= 0 or figures["output_noise"] <= 0 or figures["lowest_density"] <= 0:
+        raise SimulationError(f"noise: gain {figures['low_gain']}, output noise {figures['output_noise']} and "
+                              f"lowest density {figures['lowest_density']} must be positive")
 
     # Check both stages stay balanced and near their tracking common mode
     for positive, negative in (("first1p", "first1n"), ("out2p", "out2n")):
@@ -496,9 +502,9 @@ echo upper_error = $&upper_error
     return max(figures["lower_error"], figures["upper_error"])
 
 
-def held_charge_run(corner, directory):
-    """Signed shift of the fine threshold after a full-scale coarse overdrive with the input below the
-    slice's pair, from the project's held-charge bench rerun on this corner's netlist."""
+def held_charge_deck(corner):
+    """The project's held-charge bench on this corner's header and slice netlist, the other blocks
+    from their schematics."""
     lines = []
     for line in (ROOT / "benches/held_charge.sp").read_text().splitlines():
         words = line.split()
@@ -515,8 +521,13 @@ def held_charge_run(corner, directory):
         lines.append(line)
     if not lines or not lines[0].startswith("*"):
         raise SimulationError("the held-charge bench has no title line")
-    deck = "\n".join([lines[0], f".include {corner['header']}"] + lines[1:]) + "\n"
-    figures = run_deck("held_charge", deck, directory, ["quiet_mv", "overdriven_mv"])
+    return "\n".join([lines[0], f".include {corner['header']}"] + lines[1:]) + "\n"
+
+
+def held_charge_run(corner, directory):
+    """Signed shift of the fine threshold after a full-scale coarse overdrive with the input below the
+    slice's pair."""
+    figures = run_deck("held_charge", held_charge_deck(corner), directory, ["quiet_mv", "overdriven_mv"])
     return (figures["overdriven_mv"] - figures["quiet_mv"]) * 1e-3
 
 
@@ -649,7 +660,7 @@ def run_blocks(corner):
     figures = dict(vrefp=corner["vrefp"], vrefn=corner["vrefn"], fclk=corner["fclk"], temperature=corner["temp"],
                    taps=taps, segment_sigma=segment_sigma, unit_sigma=unit_sigma, unit_capacitance=per_unit,
                    offset_sigma=offset["offset_sigma"], comparator_noise=comparator_noise, vr_residue=residue,
-                   held_charge=held)
+                   held_charge=held, array_share=offset["alpha"])
     details = dict(offset, strips=strips, coupling=capacitances["coupling"])
     return figures, details
 
