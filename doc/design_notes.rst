@@ -367,6 +367,32 @@ Offset at ss_cold on the extracted slice
    switches carried part of each frame into the next. Which of the two changes removed the spread
    was not run separately.
 
+Agreement bench
+---------------
+
+The agreement bench holds the seven slices with the string, tap mux, bias and phase driver, and
+sources with 100 ps edges in place of the control's enables and selects. One ngspice runs in pipe
+mode under `espsub/agreement.py`, which stops the transient after each decision, reads the seven
+dout lines and alters the seven inputs, so one frame is one bisection step for all seven slices.
+After reset and two start-up frames, six halvings of a window of 2 LSB either side of the model's
+transition leave each result within 1/32 LSB, first for the coarse transitions and then for
+segment 4's fine ones.
+
+Segment 4 with the select held
+   Segment 4 is held for the fine step because its vr buses sit on the middle taps, where the
+   string's source resistance is highest and the mux gates conduct least. At ss_cold its fine
+   transitions lie -0.78, -0.72, -0.59 and -0.22 LSB from the model's for slices 1 to 4, whose
+   coarse decision was 1, and +0.03, +0.47 and +0.59 LSB for slices 5 to 7, whose coarse decision
+   was 0, so the fine decision leans towards the coarse sign with no select step at all. A hand
+   run of the same deck with fixed inputs found vr1p, vr2p, vr1n and vr2n within 0.5 mV of their
+   taps at the fine strobe. A hand run with segment 0 held, where every coarse decision is 0,
+   gave +0.16 to +0.28 LSB for all seven fine transitions against the ideal ones (which lie within
+   0.01 LSB of the model's there), and slice 3's coarse transition moved from +0.09 to +0.41 LSB
+   as its fine overdrive in the frame before changed from -172 mV to +328 mV. Each decision at
+   ss_cold therefore keeps part of the one before it, across the equaliser and across tracking.
+   The model has no such term (its held charge at ss_cold is -0.04 mV), and the agreement row
+   stays open beside the codes row at ss_cold.
+
 Crossing runs
 -------------
 
@@ -448,6 +474,10 @@ same run alone. Every bench that holds a slice simulates the extracted slice the
    * - flow
      - 99 s (signoff sim)
      - 10 min
+   * - agreement
+     - 754 s (tt), 847 s (ss_cold), 804 s (ff_hot), of which the model's block runs take 165 s to
+       214 s (signoff sim, two runs side by side beside other work)
+     - 15 min
 
 Whole CI run
 ------------

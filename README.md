@@ -56,6 +56,7 @@ bias that had not started (see the design notes), and none of its figures stands
 | Sampling lag behind the az2 edge | 0.57 ns or less | 0.98 (tt), 2.97 (ss_cold), 0.66 (ff_hot) ns (not met) | sampling_ramp, whole run, extracted slice |
 | Linearity yield, 200 model instances with \|INL\| and \|DNL\| of 0.5 LSB or less (best-fit INL) | 99% or more | 100% at tt, ss_cold and ff_hot, also at 40 MS/s; worst instance 0.15 to 0.28 LSB INL and 0.21 to 0.40 LSB DNL | model, signoff sim, block runs on the extracted slice |
 | SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.68 dB (tt), 36.90 dB (ss_cold), 36.41 dB (ff_hot); at 40 MS/s 34.88 dB at ss_cold | model, signoff sim, block runs on the extracted slice |
+| Transitions on transistors against the nominal model, seven coarse and segment 4's seven fine, each bisected to 1/32 LSB | 0.25 LSB or less | 0.094 LSB (tt), 0.78 LSB (ss_cold, not met), 0.094 LSB (ff_hot) | agreement, signoff sim, extracted slice |
 | Slice layout | zero DRC errors, LVS match, decision time extracted | both; 1.67 ns extracted at ss_cold; 189.3 by 113.4 um (21,462 um2); SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
@@ -141,7 +142,7 @@ on the same clock within 2 ns.
 | Control flow | `flow/` | the stock OpenROAD flow's design configuration, constraints and report script, built into `build/flow` |
 | Co-simulation | `rtl/espsub_control_cosim.sv`, `spice/control_cosim.spice` | the control in ngspice through d_cosim and Verilator |
 | Benches | `benches/*.sp` | plain ngspice decks; `converter_frame.inc` and `slice_frame.inc` hold the lines that the converter benches and the slice benches share |
-| Measurements | `espsub/` | decoding, wrong codes, worst error, worst distance and power, the error model (`model.py`), its block runs (`blocks.py`) and INL, DNL and SNDR (`linearity.py`), with tests in `tests/` |
+| Measurements | `espsub/` | decoding, wrong codes, worst error, worst distance and power, the error model (`model.py`), its block runs (`blocks.py`), INL, DNL and SNDR (`linearity.py`) and the agreement bench's bisection (`agreement.py`), with tests in `tests/` |
 | Sign-off | `signoff/espsub.toml`, `signoff/comparator_slice.toml` | benches, cells and options; the limits are locked in `signoff/espsub.limits.toml` and `signoff/comparator_slice.limits.toml` |
 
 ## Benches
@@ -162,6 +163,7 @@ on the same clock within 2 ns.
 | logic | the control's Verilator testbench around the model, driving two converters' slices frame by frame, and its Icarus reset test |
 | flow | the control through the stock OpenROAD flow of ihp-sg13g2 at its slow and fast corners with a 5% derate; slack, routing violations, power and the clock to output of sel and the window enables |
 | model | command bench `python3 -m espsub.model_bench`: block runs of the string, the unit capacitors, the slice's operating point and .noise, the vr settling at the run's clock and the held-charge bench, then 200 instances of the error model |
+| agreement | command bench `python3 -m espsub.agreement` with its deck `benches/agreement.sp`: seven slices with the string, tap mux, bias and phase driver, each slice with its own input through 200 ohm and the control's enables and selects as sources; one frame a bisection step for all seven, first the coarse transitions on their taps, then the fine ones with the mux held on segment 4, each printed beside the nominal model's from the model's block runs |
 
 Every bench prints its own CPU time as cpu_s. The CPU of one run of each is in the CPU table of
 `doc/design_notes.rst`.
