@@ -26,9 +26,9 @@ xdut vinp vinn tap4 tap4 tap4 tap5 tap4 tap3 sample sample_b coarse coarse_b fin
 + az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 0 vbn vbp dout vdd 0 comparator_slice
 cdout dout 0 20f
 
-* A 0.1 ns step limit carries the latch through a near-metastable decision, where 0.2 ns stopped
-* one ff_hot seed with 'timestep too small'.
-.tran 20p {first_frame+12*frame} 0 0.1n uic
+* The converter benches' 50 ps step limit carries the latch through its regeneration at the strobe,
+* where 0.2 ns stopped ff_hot seed 22 and 0.1 ns tt seed 15 with 'timestep too small'.
+.tran 20p {first_frame+12*frame} 0 0.05n uic
 
 .control
 set num_threads=1

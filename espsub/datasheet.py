@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -74,7 +75,7 @@ def read_values(path):
                 raise MeasurementError(f"{path}, line {number}: unreadable value {line['value']!r}") from None
             if not math.isfinite(value) or not line["row"] or not line["where"]:
                 raise MeasurementError(f"{path}, line {number}: incomplete figure")
-            corner = line["where"].split()[0]
+            corner = re.split(r"[\s,]+", line["where"].strip())[0]
             figures.append((line["row"], corner, value, line["unit"]))
     if not figures:
         raise MeasurementError(f"{path} holds no figure")

@@ -59,7 +59,7 @@ def test_table_takes_each_corner_and_marks_a_miss(tmp_path):
     limits = datasheet.read_limits([write(tmp_path, "limits.toml", LIMITS)])
     values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\n"
                    "decision,ss_cold,4.2,ns,schematic\n"
-                   "offset,tt,-2.0,mV,schematic\noffset,ff_hot,3.0,mV,schematic\n")
+                   "offset,\"tt, 3sigma of 30 samples\",-2.0,mV,schematic\noffset,ff_hot,3.0,mV,schematic\n")
     text = datasheet.table(limits, [("run A", datasheet.read_values(values))])
     decision = text.split("* - decision")[1].split("* -")[0]
     assert "4.2 (missed)" in decision
