@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .blocks import cpu_seconds
 from .waveform import CODES, MeasurementError, corner_values, run_folder
 
 SLICES = 7
@@ -291,11 +292,6 @@ def report(coarse, fine, model, lsb):
     print(f"window_lsb = {WINDOW_LSB}")
     print(f"resolution_lsb = {max(each.error for each in bisections) / lsb:.4f}")
     print(f"worst_lsb = {abs(difference):.4f}")
-
-
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 def main():

@@ -3,7 +3,6 @@
 import dataclasses
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .blocks import cpu_seconds
 
 BENCH = Path("build/logic/bench/control_bench")
 RESET_TEST = Path("build/logic/control_reset.vvp")
@@ -99,8 +99,7 @@ def main():
     figure(reset_output, "reset_unknowns")
 
     # Report CPU time
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.2f}")
+    print(f"cpu_s = {cpu_seconds():.2f}")
 
 
 if __name__ == "__main__":
