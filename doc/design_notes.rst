@@ -367,6 +367,49 @@ Offset at ss_cold on the extracted slice
    switches carried part of each frame into the next. Which of the two changes removed the spread
    was not run separately.
 
+Third delivery
+--------------
+
+Start-up bench loads
+   The startup bench loaded vbn with 2 um tail fingers where the slices have 8 um ones, and never
+   looked at vbp. It passed while the real bias needed over 300 ns to start in the converter. It
+   now holds the slices' 392 tail fingers at 8 um and their 350 injection fingers, and it reports
+   vbp's last exit from a 2 mV band beside the settling of the reference current: 0.96 to 0.97 us at tt,
+   ss_cold and ff_hot for the current and 1.00 us for vbp, which follows the 1 us ramp to its end
+   (startup, signoff sim).
+
+Offset seeds stall at the strobe
+   With a 0.2 ns step limit, ff_hot seed 22 stopped with 'timestep too small' at 445 ns, 0.5 ns
+   after a coarse strobe rose near the bisection's threshold (offset, whole run of commit
+   e0c48fc). A 0.1 ns limit carried seed 22 through, but then tt seed 15 stopped the same way at
+   366 ns. reltol of 1e-4 with 0.2 ns also carried seed 15 (186 s of CPU). The converter benches'
+   50 ps limit carried both (141 s), and a run of all 90 samples with it converged at every seed:
+   2.06 mV at tt, 1.67 mV at ss_cold and 3.17 mV at ff_hot, the magnitude of the mean plus 3 sigma (offset, signoff
+   sim of the three corners, 111 s to 168 s of CPU a sample beside other work). The offset bench
+   now uses 50 ps.
+
+Offset gain from the model's block run
+   The model's operating-point run gives G = 5.65 at tt, 7.91 at ss_cold and 4.13 at ff_hot from
+   the small-signal gain of the .noise run, which agrees with the offset bench's 5.3 to 5.8, 6.0 to
+   6.8 and 4.0 to 4.2. The plan's product alpha A1 beta2 A2 from node capacitances gives 7.7 at tt,
+   because it leaves out the switches' junctions. Its offset sigma, from each device's gain to the
+   array input times the kit's Pelgrom coefficients, is 0.945 mV at tt and 1.29 mV at ff_hot
+   against 0.69 mV and 1.06 mV from the 30 seeds, so the model is on the safe side.
+
+Held charge and the offset budget at ff_hot
+   With the whole 0.1 LSB of held charge that the budget allows and ff_hot's offset sigma, the
+   model gives a linearity yield of 97%. With the held-charge bench's own 0.0075 LSB, which the
+   model bench reruns at its corner, it gives 100%. The budget's two figures do not hold together
+   at ff_hot, and the measured one is used.
+
+vr settling at 40 MS/s
+   At a 160 MHz clock and ss_cold the vr buses are still 1.66 LSB from their taps at the fine
+   strobe after a select step from code 0 to code 7 with the fourteen arrays switching onto them,
+   against 0.06 LSB at 100 MHz (model bench block run). The model's SNDR at 40 MS/s is then
+   34.9 dB at ss_cold, while its linearity yield, taken at DC, stays at 100%. The stretch SNDR row
+   is judged at 25 MS/s. The design bench vrsettle loads the buses with 0.35 pF and no switching
+   arrays, so it misses the arrays' charge.
+
 Agreement bench
 ---------------
 
@@ -442,7 +485,8 @@ same run alone. Every bench that holds a slice simulates the extracted slice the
      - 689 s to 706 s (tt)
      - 7 min, missed
    * - offset, one sample
-     - 82 s to 157 s
+     - 82 s to 157 s with a 0.2 ns step limit; 111 s to 168 s with 50 ps (signoff sim, 90
+       samples, four side by side beside other work)
      - 60 s, missed (offset_cpu)
    * - decision
      - 65 s (ss_cold)
@@ -474,6 +518,9 @@ same run alone. Every bench that holds a slice simulates the extracted slice the
    * - flow
      - 99 s (signoff sim)
      - 10 min
+   * - model
+     - 168 s to 193 s a corner (signoff sim)
+     - 5 min
    * - agreement
      - 754 s (tt), 847 s (ss_cold), 804 s (ff_hot), of which the model's block runs take 165 s to
        214 s (signoff sim, two runs side by side beside other work)

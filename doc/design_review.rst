@@ -93,16 +93,20 @@ The last column names the run that covers each case, and says which runs are not
        same register bank as the selects, so a slow control shifts the whole frame and the vr
        connect always follows the select. The fine decision must still finish before the next
        clock edge, which holds for a control delay under about 2.5 ns at tt.
-     - Codes at tt with the control delay set to the routed slow-corner value waits for the flow,
-       and so does the flow's clock-to-select constraint.
+     - The flow bench constrains every control output to settle within 2 ns of its clock edge at
+       the slow corner with a 5% derate, and gives 1.91 ns for sel (signoff sim). The row
+       codes_routed_control runs codes part 0 at ss_cold with every control output delayed by that
+       1.91 ns, and returned every code (signoff sim). Both run in the whole CI run.
    * - D2
      - rst_n rises close to a clock edge with normal skew between the I and Q macros. One leaves
        reset an edge before the other, and their valid strobes never coincide again.
      - medium
      - rst_n must be released synchronously to clk, with the setup and hold of the control's
        registers, as the port table states. A synchroniser in each macro would not cure it.
-     - The logic bench with two instances and coincident valid, and the flow's constraint on
-       rst_n, are not built yet.
+     - The logic bench resets one control in mid-frame while it runs, releases both controls
+       from reset on the same edge, and checks that their valid strobes coincide (logic_bench, 0 failures,
+       signoff sim). The flow times rst_n's release by recovery and removal checks at both
+       corners.
 
 Second round
 ------------

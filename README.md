@@ -178,7 +178,7 @@ expects the others where this machine has them.
 - ngspice 45 with XSPICE and its vlnggen script, Verilator and Icarus Verilog.
 - The OpenROAD flow scripts under `$FLOW_HOME`, for `make flow`.
 - The IHP SG13G2 PDK under `$PDK_ROOT`.
-- Python 3 with numpy and pytest, and matplotlib for `make sim`.
+- Python 3 with numpy and pytest, and matplotlib for `make sim` and `make datasheet`.
 - KLayout's Python module, with which `make layout` draws the slice from the kit's PCells.
 
 | Command | What it does |
@@ -189,6 +189,7 @@ expects the others where this machine has them.
 | `make layout` | draws the comparator slice into `build/gds/comparator_slice.gds` (needs `PYTHON_EXE` with the klayout module) |
 | `make sim` | runs the sine bench at typical and writes `doc/sine_tt.png` |
 | `make test` | runs the tests, then `signoff run` on `signoff/espsub.toml` and `signoff/comparator_slice.toml` whole, and prints `signoff/pending` |
+| `make datasheet` | after `make test`, writes the datasheet's performance and offset tables from that whole run and draws its curves from single bench runs |
 | `make crossings` | runs each block's shortest bench at the three crossing corners, outside CI |
 
 To run one bench at one corner while you design, use
@@ -197,5 +198,7 @@ share a folder under `build/signoff`, so start them one after the other.
 
 ## Documents
 
+- `doc/datasheet.rst`: what you need to place the macro: ports, timing, operating conditions,
+  performance at the three corners and the main curves.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
