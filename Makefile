@@ -81,31 +81,24 @@ test: control layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Write the datasheet's performance table and curves
-# The table comes from the whole run that `make test` leaves in build/signoff/espsub; name that run
-# in DATASHEET_RUN_LABEL. The curves come from single benches run here.
-DATASHEET_RUN := build/signoff/espsub
+# Write the datasheet's tables and curves from the whole run that `make test` leaves
+# Name that run in DATASHEET_RUN_LABEL.
+DATASHEET_RUN := build/signoff/espsub/spec
 DATASHEET_RUN_LABEL ?= whole run of commit $(shell git rev-parse --short HEAD)
-DATASHEET_SIMS := build/signoff/datasheet
 
-datasheet: control layout
-	signoff sim $(CONFIG) model --out $(DATASHEET_SIMS)/model
-	python3 -m espsub.datasheet --limits signoff/espsub.limits.toml \
-		--run "$(DATASHEET_RUN_LABEL)=$(DATASHEET_RUN)/spec/values.csv" --output doc/performance.rst \
-		--offset-runs $(DATASHEET_SIMS)/model/spec $(DATASHEET_RUN)/spec --offset-output doc/offset_sigma.rst \
-		--offset-labels "a signoff sim run of the model bench" "the $(DATASHEET_RUN_LABEL)"
-	python3 -m espsub.figures linearity $(DATASHEET_SIMS)/model/spec/model/tt/parameters.json \
+datasheet:
+	python3 -m espsub.datasheet --limits signoff/espsub.limits.toml --limits signoff/espsub.toml \
+		--run "$(DATASHEET_RUN_LABEL)=$(DATASHEET_RUN)/values.csv" --output doc/performance.rst \
+		--offset-runs $(DATASHEET_RUN) $(DATASHEET_RUN) --offset-output doc/offset_sigma.rst \
+		--offset-labels "the model bench of the $(DATASHEET_RUN_LABEL)" "the $(DATASHEET_RUN_LABEL)"
+	python3 -m espsub.figures linearity $(DATASHEET_RUN)/model/tt/parameters.json \
 		--output doc/model_linearity.png --title "model, tt, 200 instances"
-	python3 -m espsub.figures spectrum $(DATASHEET_SIMS)/model/spec/model/tt/parameters.json \
+	python3 -m espsub.figures spectrum $(DATASHEET_RUN)/model/tt/parameters.json \
 		--output doc/model_spectrum.png --title "model, tt, median instance"
-	signoff sim $(CONFIG) decision --corner ss_cold --out $(DATASHEET_SIMS)/decision
-	python3 -m espsub.figures decision $(DATASHEET_SIMS)/decision/spec/decision/ss_cold/decision.txt \
+	python3 -m espsub.figures decision $(DATASHEET_RUN)/decision/ss_cold/decision.txt \
 		--window 83e-9,95e-9 --output doc/decision_ss_cold.png --title "decision bench, ss_cold, 3.9 mV, extracted slice"
-	signoff sim $(CONFIG) loop --corner tt --out $(DATASHEET_SIMS)/loop
-	signoff sim $(CONFIG) startup --corner tt --out $(DATASHEET_SIMS)/startup
-	-signoff sim $(CONFIG) sine --corner tt --at part=0 --out $(DATASHEET_SIMS)/sine
-	python3 -m espsub.figures power $(DATASHEET_SIMS)/sine/spec/sine/tt_part_0.0/post.log \
-		$(DATASHEET_SIMS)/loop/spec/loop/tt/run.log $(DATASHEET_SIMS)/startup/spec/startup/tt/run.log \
+	python3 -m espsub.figures power $(DATASHEET_RUN)/sine/tt_part_0/post.log \
+		$(DATASHEET_RUN)/loop/tt/run.log $(DATASHEET_RUN)/startup/tt/run.log \
 		--output doc/power_blocks.png --title "power by block, tt, 1.2 V"
 
 # Run each block's shortest bench at the crossing corners, outside CI

@@ -203,7 +203,7 @@ Curves
 .. figure:: model_linearity.png
 
    DNL and INL of the median and the worst of the model's 200 instances at tt, ranked by their
-   larger of |INL| and |DNL|.
+   larger of the INL and DNL magnitudes.
 
 .. figure:: model_spectrum.png
 

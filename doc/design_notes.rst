@@ -468,9 +468,9 @@ Crossing runs
 CPU time
 --------
 
-CPU of one run as the bench printed it (cpu_s), from the whole run of commit e0c48fc, in which
-signoff ran eight benches side by side on 8 cores, so a run there costs about 10% more CPU than the
-same run alone. Every bench that holds a slice simulates the extracted slice there.
+CPU of one run as the bench printed it (cpu_s), from the whole run of commit 9219f76, in which
+signoff ran eight benches side by side on 8 cores, so a run there costs about 10% to 30% more CPU
+than the same run alone. Every bench that holds a slice simulates the extracted slice there.
 
 .. list-table::
    :header-rows: 1
@@ -479,32 +479,44 @@ same run alone. Every bench that holds a slice simulates the extracted slice the
      - CPU of one run
      - Target (plan)
    * - codes, one part
-     - 605 s to 628 s (tt), 576 s to 598 s (ss_cold), 644 s to 669 s (ff_hot)
+     - 635 s to 657 s (tt), 616 s to 642 s (ss_cold), 658 s to 684 s (ff_hot); 580 s for part 0
+       at ss_cold with the routed control's delay
      - 7 min, missed (converter_cpu in signoff/pending)
    * - sine, one part
-     - 689 s to 706 s (tt)
+     - 627 s to 664 s (tt)
      - 7 min, missed
    * - offset, one sample
-     - 82 s to 157 s with a 0.2 ns step limit; 111 s to 168 s with 50 ps (signoff sim, 90
-       samples, four side by side beside other work)
+     - 110 s to 148 s
      - 60 s, missed (offset_cpu)
    * - decision
-     - 65 s (ss_cold)
+     - 83 s (ss_cold); 64 s alone (signoff sim)
      - 60 s, missed (decision_cpu)
    * - held_charge
-     - 117 s (ff_hot)
+     - 106 s (ff_hot)
      - none in the plan; a row of the project
    * - sampling_ramp
-     - 113 s to 116 s
+     - 110 s to 112 s
      - none in the plan; a row of the project
    * - loop
-     - 0.8 s to 1.7 s
+     - 1.0 s to 2.6 s
      - 10 s
    * - startup
-     - 0.8 s to 1.3 s
+     - 0.8 s
      - 20 s
+   * - model
+     - 151 s to 207 s a corner and clock
+     - 5 min
+   * - agreement
+     - 719 s to 763 s, of which the model's block runs take 165 s to 214 s
+     - 15 min
+   * - logic
+     - 11 s with the Verilator and Icarus builds
+     - 1 min
+   * - flow
+     - 79 s
+     - 10 min
    * - phase
-     - 19 s to 24 s (signoff sim, before this delivery's bias change; not rerun)
+     - 19 s to 24 s (signoff sim, before the second delivery's bias change; not rerun)
      - design bench
    * - control
      - under 1 s (signoff sim)
@@ -512,27 +524,15 @@ same run alone. Every bench that holds a slice simulates the extracted slice the
    * - vrsettle
      - 7.9 s (ss_cold, signoff sim)
      - design bench
-   * - logic
-     - 12 s with the Verilator and Icarus builds, 0.3 s without (signoff sim)
-     - 1 min
-   * - flow
-     - 99 s (signoff sim)
-     - 10 min
-   * - model
-     - 168 s to 193 s a corner (signoff sim)
-     - 5 min
-   * - agreement
-     - 754 s (tt), 847 s (ss_cold), 804 s (ff_hot), of which the model's block runs take 165 s to
-       214 s (signoff sim, two runs side by side beside other work)
-     - 15 min
 
 Whole CI run
 ------------
 
-`.ci/run` on a clean clone of commit e0c48fc (2026-12-22, 8 cores, empty HOME) took 3,915 s of
-wall time, 65 minutes, inside CI's 120 minutes: package installs, the build and 34 tests, then
-`signoff run signoff/espsub.toml` (its spec group 3,746 s) and `signoff run
-signoff/comparator_slice.toml` (DRC, LVS, extraction and the decision bench, about 160 s). It ended
-with exit status 0: SIGNOFF OPEN for espsub, every failure on the pending list, and SIGNOFF PASS for
-the comparator slice. The specification aims CI at 30 minutes; this run misses that aim, which is
-listed as ci_time in signoff/pending.
+`.ci/run` on a clean clone of commit 9219f76 (2026-12-23, 8 cores, empty HOME) took 5,391 s of
+wall time, 90 minutes, inside CI's 120 minutes: package installs, the build and 140 tests, then
+`signoff run signoff/espsub.toml` (its spec group 4,915 s and its three planted faults 331 s) and
+`signoff run signoff/comparator_slice.toml` (DRC, LVS, extraction and the decision bench, about
+135 s). It ended with exit status 0: SIGNOFF OPEN for espsub, every failure on the pending list,
+and SIGNOFF PASS for the comparator slice. The specification aims CI at 30 minutes; this run misses
+that aim, which is listed as ci_time in signoff/pending. The run before it, on commit e0c48fc, took
+65 minutes without the model, agreement, logic and flow benches.

@@ -37,6 +37,7 @@ VIEWS = {
     "flow_routing": "routed layout",
     "linearity_40msps": "model",
     "sndr_stretch": "model",
+    "codes_routed_control": "transistors, extracted slice, routed control delay",
 }
 
 

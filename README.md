@@ -36,27 +36,31 @@ of its arrays. The phase driver's fine line then connects the groups to those re
 ## Results
 
 Each figure names the bench, corner and view that made it. "Whole run" is the whole sign-off run
-that CI made on a clean clone of commit e0c48fc on 2026-12-22 (`signoff run signoff/espsub.toml`
+that CI made on a clean clone of commit 9219f76 on 2026-12-23 (`signoff run signoff/espsub.toml`
 and `signoff run signoff/comparator_slice.toml`), in which every bench that holds a comparator
 slice simulates the drawn slice extracted (capacitance only) and the other blocks from their
 schematics; signoff's own table labels such results "schematic", because part of the circuit is.
-"signoff sim" is a run of one bench at one corner. An earlier whole run of the same day ran with a
-bias that had not started (see the design notes), and none of its figures stands here.
+Model figures come from the numpy model with its parameters taken from block runs of the same
+netlists at the same corner. `doc/datasheet.rst` holds the same figures by corner.
 
 | Figure | Specification | Result | Run and view |
 |---|---|---|---|
 | Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt and ff_hot; at ss_cold 0 in parts 0 and 7, 4 or 5 in the other six (not met) | codes, whole run, extracted slice |
 | Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | 2 LSB in parts 0, 2 and 7, 1 LSB in the other five; worst distance from the code centre 0.86 to 1.62 LSB (not met) | sine, tt, whole run, extracted slice |
-| Power, supply and string | 5 mW or less | 4.40 to 4.41 mW | sine, tt, whole run, extracted slice |
+| Power, supply and string | 5 mW or less | 4.40 to 4.41 mW; the control adds 286 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, whole run, extracted slice; flow bench |
 | Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 1.67 ns; tracking after a full-scale conversion of the other sign 1.91 ns, no wrong bit | decision, ss_cold, whole run, extracted slice |
-| Residual offset, \|mean\| + 3 sigma of 30 seeds | 4 mV or less | 2.07 mV (tt), 1.64 mV (ss_cold); at ff_hot seed 22 stops with 'timestep too small', so the row is not measured there (the other 29 seeds give 3.17 mV by the same statistic, computed from their logs) | offset, whole run, extracted slice |
+| Residual offset, magnitude of the mean plus 3 sigma of 30 seeds | 4 mV or less | 2.06 mV (tt), 1.67 mV (ss_cold), 3.17 mV (ff_hot) | offset, whole run, extracted slice |
 | Autozero loop phase margin, worse stage | 60 deg or more | 71.8 (tt), 69.8 (ss_cold), 79.6 (ff_hot) deg | loop, whole run, schematic preamplifiers |
-| Bias start-up | 2 us or less | 0.96 (tt), 0.96 (ss_cold), 0.95 (ff_hot) us | startup, whole run, schematic |
+| Bias start-up | 2 us or less | 0.97 (tt), 0.97 (ss_cold), 0.96 (ff_hot) us | startup, whole run, schematic |
+| Linearity yield, 200 model instances with INL and DNL within 0.5 LSB (best-fit INL) | 99% or more | 100% at tt, ss_cold and ff_hot, also at 40 MS/s; worst instance 0.15 to 0.28 LSB INL and 0.21 to 0.40 LSB DNL | model, whole run, block runs on the extracted slice |
+| SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.68 dB (tt), 36.90 dB (ss_cold), 36.41 dB (ff_hot) | model, whole run, block runs on the extracted slice |
+| Agreement of seven coarse and segment 4's seven fine transitions with the model | 0.25 LSB or less | 0.094 LSB (tt), 0.78 LSB (ss_cold, not met), 0.094 LSB (ff_hot) | agreement, whole run, extracted slice and model |
+| Logic bench and reset test | no failure, no unknown output | 0 failures, 0 unknown outputs | logic, whole run, RTL |
+| Routed control, slow and fast corners with a 5% derate | no negative slack, no routing violation | setup 0.090 ns, hold 0.044 ns, 0 violations | flow, whole run |
+| Codes part 0 with the routed control's 1.91 ns clock to output | every code in order | 0 wrong | codes, ss_cold, whole run, extracted slice |
 | Held charge over a conversion | 0.1 LSB or less | 0.0075 LSB | held_charge, ff_hot, whole run, extracted slice |
 | Sampling lag behind the az2 edge | 0.57 ns or less | 0.98 (tt), 2.97 (ss_cold), 0.66 (ff_hot) ns (not met) | sampling_ramp, whole run, extracted slice |
-| Linearity yield, 200 model instances with \|INL\| and \|DNL\| of 0.5 LSB or less (best-fit INL) | 99% or more | 100% at tt, ss_cold and ff_hot, also at 40 MS/s; worst instance 0.15 to 0.28 LSB INL and 0.21 to 0.40 LSB DNL | model, signoff sim, block runs on the extracted slice |
-| SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.68 dB (tt), 36.90 dB (ss_cold), 36.41 dB (ff_hot); at 40 MS/s 34.88 dB at ss_cold | model, signoff sim, block runs on the extracted slice |
-| Transitions on transistors against the nominal model, seven coarse and segment 4's seven fine, each bisected to 1/32 LSB | 0.25 LSB or less | 0.094 LSB (tt), 0.78 LSB (ss_cold, not met), 0.094 LSB (ff_hot) | agreement, signoff sim, extracted slice |
+| Stretch: SNDR 36 dB, linearity yield at 40 MS/s | printed, not gating | 36.41 dB worst corner at 25 MS/s; 100% at 40 MS/s, where the model's SNDR falls to 34.9 dB at ss_cold | model, whole run |
 | Slice layout | zero DRC errors, LVS match, decision time extracted | both; 1.67 ns extracted at ss_cold; 189.3 by 113.4 um (21,462 um2); SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
