@@ -183,6 +183,13 @@ listed with their reasons in signoff/pending.
 
 .. include:: performance.rst
 
+The control is synthesised to the kit's standard cells and placed and routed by the stock OpenROAD
+flow (flow bench, whole run of commit 9219f76). The power row counts the supply and the references of the transistor netlist, in
+which the control runs in d_cosim and draws nothing. The flow estimates the control's own power at
+286 uW at its typical corner with its inputs toggling at a quarter of the clock, which you add to
+the power row. Its routed clock to output is 1.91 ns for sel and 0.83 ns for the window enables at
+the slow corner.
+
 The model draws 200 instances with fixed seeds from the mismatch of every string segment, every
 unit capacitor and each slice's comparator offset, with sampled kT/C noise and the comparator noise.
 The comparator noise is an estimate from .noise with the autozero loops held open, because ngspice
