@@ -10,7 +10,7 @@ import numpy as np
 
 from . import linearity
 from .model import Instance, Parameters
-from .model_bench import INSTANCES, tone_record
+from .model_bench import evaluate, tone_record
 from .waveform import MeasurementError, read_table
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -57,12 +57,8 @@ def read_figures(path, names):
 
 def ranked_instances(parameters):
     """The model bench's instances with the seeds it uses, ordered by their worst |INL| or |DNL|."""
-    ranked = []
-    for seed in range(INSTANCES):
-        transitions = Instance(parameters, np.random.default_rng(seed)).transitions()
-        error = max(abs(linearity.worst(linearity.inl(transitions))[0]), abs(linearity.worst(linearity.dnl(transitions))[0]))
-        ranked.append((error, seed))
-    return sorted(ranked)
+    _, _, worst_inl, worst_dnl = evaluate(parameters)
+    return sorted((max(inl, dnl), seed) for seed, (inl, dnl) in enumerate(zip(worst_inl, worst_dnl)))
 
 
 def plot_linearity(parameters, target, title):
@@ -89,12 +85,10 @@ def plot_linearity(parameters, target, title):
 
 def plot_spectrum(parameters, target, title):
     cycles, frequency, vin, slope = tone_record(parameters)
-    results = []
-    for seed in range(INSTANCES):
-        _, _, codes = Instance(parameters, np.random.default_rng(seed)).convert(vin, np.random.default_rng(100000 + seed), slope)
-        results.append((linearity.sndr_db(codes, cycles), seed, codes))
-    results.sort(key=lambda result: result[0])
-    sndr, seed, codes = results[len(results) // 2]
+    _, every_sndr, _, _ = evaluate(parameters)
+    seed = sorted(range(len(every_sndr)), key=lambda index: (every_sndr[index], index))[len(every_sndr) // 2]
+    sndr = every_sndr[seed]
+    _, _, codes = Instance(parameters, np.random.default_rng(seed)).convert(vin, np.random.default_rng(100000 + seed), slope)
     values = np.asarray(codes, dtype=float)
     power = np.abs(np.fft.rfft(values - values.mean())) ** 2
     decibels = 10 * np.log10(np.maximum(power, 1e-12) / power[cycles])
