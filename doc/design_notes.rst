@@ -535,4 +535,6 @@ wall time, 90 minutes, inside CI's 120 minutes: package installs, the build and 
 135 s). It ended with exit status 0: SIGNOFF OPEN for espsub, every failure on the pending list,
 and SIGNOFF PASS for the comparator slice. The specification aims CI at 30 minutes; this run misses
 that aim, which is listed as ci_time in signoff/pending. The run before it, on commit e0c48fc, took
-65 minutes without the model, agreement, logic and flow benches.
+65 minutes without the model, agreement, logic and flow benches. The last whole run, on a clean
+clone of commit 2de27b6 (docs and the datasheet generator changed since 9219f76), took 5,747 s, 96
+minutes, with the same verdicts, the same four pending failures and 3 of 3 faults caught.
