@@ -2,9 +2,13 @@
 .include ../spice/espsub.spice
 
 * defaults for a hand run; signoff sets its own
-.param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8 part=0 control_delay=100p
+.param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8 part=0
 
 .include converter_frame.inc
+.include aperture.inc
+
+* stated aperture delay as a column of the table, in seconds
+vaperture aperture 0 dc {aperture_delay}
 
 * -1 dBFS tone near 4.9 MHz, continuous over the parts
 * Part p's lead-in samples conversion 8p-1 of one 64-conversion record, so the phase at time zero
@@ -19,10 +23,10 @@ bsignal signal 0 v=v(rise)*v(tone)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save signal xdut.az2 valid code0 code1 code2 code3 code4 code5 clk xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.sel4 xdut.sel5 xdut.sel6 xdut.sel7
+save signal aperture xdut.az2 valid code0 code1 code2 code3 code4 code5 clk xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.sel4 xdut.sel5 xdut.sel6 xdut.sel7
 save supply refhi reflo vsupply#branch vrefhi#branch vreflo#branch
 run
-wrdata sine.txt v(signal) v(xdut.az2) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(clk)
+wrdata sine.txt v(signal) v(aperture) v(xdut.az2) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(clk)
 + v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
 + v(supply) v(refhi) v(reflo) i(vsupply) i(vrefhi) i(vreflo)
 shell sh $ROOT/benches/cpu_time.sh

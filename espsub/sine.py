@@ -9,9 +9,18 @@ REFERENCES = ("refhi", "reflo")
 SOURCES = {"supply": "vsupply", "refhi": "vrefhi", "reflo": "vreflo"}
 
 
+def stated_aperture(table):
+    """The stated aperture delay in s, which the deck writes as a constant column."""
+    values = column(table, "v(aperture)")
+    if not np.all(np.isfinite(values)) or np.ptp(values) > 1e-15 or not 0 < values[0] < 5e-9:
+        raise MeasurementError("the aperture column must hold one delay between 0 and 5 ns")
+    return float(values[0])
+
+
 def worst_error(table, vdd, vrefp, vrefn):
-    """Largest |code - ideal code| in LSB over the part's conversions, with its instant and code."""
-    _, found = part_conversions(table, vdd)
+    """Largest |code - ideal code| in LSB over the part's conversions, with its instant and code.
+    Each conversion is judged against the input at its stated sampling instant."""
+    _, found = part_conversions(table, vdd, stated_aperture(table))
     errors = [(abs(code - ideal_code(input_at(table, instant), vrefp, vrefn)), instant, code) for instant, code in found]
     return max(errors)
 
@@ -19,7 +28,7 @@ def worst_error(table, vdd, vrefp, vrefn):
 def worst_distance(table, vdd, vrefp, vrefn):
     """Largest distance in LSB from the input at a sampling instant to the centre of the code returned.
     An ideal quantiser gives at most 0.5 inside the full scale."""
-    _, found = part_conversions(table, vdd)
+    _, found = part_conversions(table, vdd, stated_aperture(table))
     lsb = 2 * (vrefp - vrefn) / 2 ** BITS
     return max(abs(input_at(table, instant) / lsb + 2 ** (BITS - 1) - 0.5 - code) for instant, code in found)
 
@@ -59,6 +68,7 @@ def select_delay(table, vdd):
 
 
 def report(table, vdd, vrefp, vrefn):
+    print(f"aperture_delay_ns = {stated_aperture(table) * 1e9:.4f}")
     error, instant, code = worst_error(table, vdd, vrefp, vrefn)
     print(f"worst conversion: code {code} for {input_at(table, instant) * 1e3:.2f} mV sampled at {instant * 1e9:.3f} ns")
     print(f"worst_error_lsb = {error}")

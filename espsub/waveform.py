@@ -50,14 +50,17 @@ def crossings(time, value, level, rising=True):
     return time[starts] + fraction * (time[starts + 1] - time[starts])
 
 
-def conversions(table, vdd):
-    """(sampling instant, code) of each conversion: the code is read in the middle of its valid pulse,
-    and the input was taken at the last falling edge of az2 before valid rose."""
+def conversions(table, vdd, aperture=None):
+    """(sampling instant, code) of each conversion: the code is read in the middle of its valid pulse.
+    The input was taken at the last falling edge of az2 before valid rose or, given the stated aperture
+    delay, that long after the last falling clock edge before that az2 edge."""
     time = column(table, "time")
     half = vdd / 2
     rises = crossings(time, column(table, "v(valid)"), half, rising=True)
     falls = crossings(time, column(table, "v(valid)"), half, rising=False)
     samples = crossings(time, column(table, "v(xdut.az2)"), half, rising=False)
+    if aperture is not None:
+        clock_falls = crossings(time, column(table, "v(clk)"), half, rising=False)
     bits = [column(table, f"v(code{bit})") for bit in range(BITS)]
     found = []
     for rise in rises:
@@ -65,16 +68,22 @@ def conversions(table, vdd):
         before = samples[samples < rise]
         if not len(after) or not len(before):
             continue
+        instant = before[-1]
+        if aperture is not None:
+            edges = clock_falls[clock_falls < instant]
+            if not len(edges):
+                raise MeasurementError(f"no falling clock edge before the az2 edge at {instant:.4g} s")
+            instant = edges[-1] + aperture
         middle = (rise + after[0]) / 2
         code = sum(int(np.interp(middle, time, bits[bit]) > half) << bit for bit in range(BITS))
-        found.append((before[-1], code))
+        found.append((instant, code))
     return found
 
 
-def part_conversions(table, vdd):
+def part_conversions(table, vdd, aperture=None):
     """The lead-in conversion and the part's own conversions, the last PART + 1 that were decoded.
     Anything decoded before them came out of reset and is not judged."""
-    found = conversions(table, vdd)
+    found = conversions(table, vdd, aperture)
     if len(found) < PART + 1:
         raise MeasurementError(f"{len(found)} conversions were decoded, not a lead-in and {PART}")
     return found[-PART - 1], found[-PART:]

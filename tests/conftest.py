@@ -8,12 +8,16 @@ PERIOD = 10e-9
 FRAME = 4 * PERIOD
 
 
-def frames_table(inputs, codes, step=0.1e-9, vdd=VDD):
-    """A table as wrdata writes it: az2 falls 2.3 ns into state 1, valid is high in state 3 with the code.
-    Frame k starts at 2 PERIOD + k FRAME; the signal column follows the given inputs, held a frame each."""
+def frames_table(inputs, codes, step=0.1e-9, vdd=VDD, aperture=1.2e-9):
+    """A table as wrdata writes it: the clock falls half a period after each whole period, az2 falls
+    2.3 ns into state 1, valid is high in state 3 with the code, and the aperture column holds the
+    stated delay. Frame k starts at 2 PERIOD + k FRAME; the signal column follows the given inputs,
+    held a frame each."""
     end = 2 * PERIOD + FRAME * (len(inputs) + 1)
     time = np.arange(0, end, step)
     table = {"time": time}
+    table["v(clk)"] = np.where(np.mod(time, PERIOD) < PERIOD / 2, vdd, 0.0)
+    table["v(aperture)"] = np.full_like(time, aperture)
     table["v(signal)"] = np.zeros_like(time)
     table["v(xdut.az2)"] = np.full_like(time, vdd)
     table["v(valid)"] = np.zeros_like(time)

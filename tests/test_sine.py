@@ -35,7 +35,8 @@ def test_worst_is_the_largest_in_either_order(first, second):
     error, instant, _ = worst_error(frames_table(inputs, codes), VDD, VREFP, VREFN)
     assert error == 2
     frame = 2 if first == 2 else 7
-    assert instant == pytest.approx(2 * PERIOD + frame * FRAME + 2 * PERIOD + 2.3e-9, abs=0.2e-9)
+    # The clock falls 1.5 periods into the frame, the last fall before az2, and the input is taken 1.2 ns later.
+    assert instant == pytest.approx(2 * PERIOD + frame * FRAME + 1.5 * PERIOD + 1.2e-9, abs=0.2e-9)
 
 
 def test_error_below_the_code_counts():
@@ -51,6 +52,42 @@ def test_lead_in_error_is_not_counted():
     codes[0] = 0
     error, _, _ = worst_error(frames_table(inputs, codes), VDD, VREFP, VREFN)
     assert error == 0
+
+
+@pytest.mark.parametrize("aperture,expected", [(1.2e-9, 40), (4.2e-9, 41)])
+def test_input_taken_at_the_stated_instant(aperture, expected):
+    """A step of one LSB 3 ns after the clock edge is seen only with the longer aperture delay."""
+    inputs = [(40.5) * LSB - 0.5] * 9
+    table = frames_table(inputs, [expected] * 9, aperture=aperture)
+    time = table["time"]
+    for index in range(9):
+        edge = 2 * PERIOD + index * FRAME + 1.5 * PERIOD
+        table["v(signal)"][(time >= edge + 3e-9) & (time < edge + 5e-9)] += LSB
+    error, _, _ = worst_error(table, VDD, VREFP, VREFN)
+    assert error == 0
+
+
+@pytest.mark.parametrize("aperture", [0.0, -1e-9, 6e-9])
+def test_aperture_out_of_range_fails(aperture):
+    inputs = sine_inputs()
+    with pytest.raises(MeasurementError):
+        worst_error(frames_table(inputs, [ideal(vin) for vin in inputs], aperture=aperture), VDD, VREFP, VREFN)
+
+
+def test_aperture_must_be_constant():
+    inputs = sine_inputs()
+    table = frames_table(inputs, [ideal(vin) for vin in inputs])
+    table["v(aperture)"][100] = 2e-9
+    with pytest.raises(MeasurementError):
+        worst_error(table, VDD, VREFP, VREFN)
+
+
+def test_missing_clock_fails():
+    inputs = sine_inputs()
+    table = frames_table(inputs, [ideal(vin) for vin in inputs])
+    del table["v(clk)"]
+    with pytest.raises(MeasurementError):
+        worst_error(table, VDD, VREFP, VREFN)
 
 
 def test_distance_of_an_ideal_quantiser():
