@@ -2,9 +2,7 @@
 .include ../spice/espsub.spice
 
 * defaults for a hand run; signoff sets its own
-* control_delay is the d_cosim output delay of the control. One row replaces it with the routed
-* control's slow-corner clock to output of sel.
-.param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8 part=0 control_delay=100p
+.param vdd=1.2 vrefp=0.85 vrefn=0.35 vcm=0.6 fclk=1e8 part=0
 
 .include converter_frame.inc
 

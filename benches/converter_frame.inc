@@ -5,6 +5,11 @@
 * 8 periods (first_sample) and every later one a frame after it.
 
 .param period={1/fclk} frame={4/fclk} lsb={2*(vrefp-vrefn)/64}
+
+* Every control output leaves d_cosim at the routed control's clock to output of sel at its slow
+* corner (flow bench), at every corner, because a shorter delay moves sel before the arrays reach
+* the references and hides their second kick.
+.param control_delay=1.91n
 .param ramp=10n release={7*period+0.2n} first_sample={8*period}
 * The run ends after the last valid pulse, which the control's output delay moves later.
 .param conversions=9 stop={first_sample+(conversions-1)*frame+4.7*period+control_delay}
@@ -18,9 +23,10 @@ vreflo reflo 0 pwl(0 0 {ramp} {vrefn})
 rreflo reflo vrefn 2
 vcommon common 0 pwl(0 0 {ramp} {vcm})
 
-* clock with 100 ps edges through 50 ohm
+* clock with 100 ps edges through 50 ohm, high for the duty cycle's share of each period
 * The first rising edge comes half a period in, so no event of the control falls on the initial time point.
-vclock clocksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+.param duty=0.5
+vclock clocksource 0 pulse(0 {vdd} {period/2} 100p 100p {duty*period-100p} {period})
 rclock clocksource clk 50
 
 * reset released just after a falling edge
