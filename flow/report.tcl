@@ -36,3 +36,11 @@ set_power_activity -input -activity 0.25
 set_power_activity -input_ports [get_ports rst_n] -activity 0
 report_power -corner typical
 
+
+# Time the coarse decision with its strobe gate delay at 55% duty
+# The coarse strobe rises a gate delay after the falling edge (0.46 ns at ss_cold, phase bench), and
+# at 55% duty that edge comes 0.5 ns late. The constraints above leave both out, so this slack is
+# reported on its own and is not in the worst setup slack.
+set_input_delay -clock clk -clock_fall -max [expr {4.0 + 0.46 + 0.5}] [get_ports {dout[*]}]
+set path [find_timing_paths -from [get_ports {dout[*]}] -to [get_cells {coarse_*}] -path_delay max -corner slow]
+puts "figure coarse_setup_slack_55_ns [get_property $path slack]"

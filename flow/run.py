@@ -73,6 +73,9 @@ def summarise(found):
         delays[port] = found[key]
     summary["sel_clock_to_output_ns"] = max(delays[port] for port in delays if port.startswith("sel"))
     summary["enable_clock_to_output_ns"] = max(delays[port] for port in delays if port.startswith("enable"))
+    if "coarse_setup_slack_55_ns" not in found:
+        raise FlowError("the report gave no coarse setup slack at 55% duty")
+    summary["coarse_setup_slack_55_ns"] = found["coarse_setup_slack_55_ns"]
     return summary
 
 

@@ -13,6 +13,7 @@ REPORT = """figure setup_slack_slow_ns {setup_slow}
 figure hold_slack_slow_ns 0.3
 figure setup_slack_fast_ns {setup_fast}
 figure hold_slack_fast_ns 0.1
+figure coarse_setup_slack_55_ns -0.5
 """ + "".join(f"figure clock_to_output {port} {1.0 + index / 100}\n" for index, port in enumerate(flow.WINDOW_OUTPUTS))
 
 POWER = """Group                  Internal  Switching    Leakage      Total
@@ -42,6 +43,17 @@ def test_slowest_window_outputs_in_either_order(order):
 
 def test_missing_corner_fails():
     text = REPORT.format(setup_slow=1, setup_fast=1).replace("figure setup_slack_fast_ns 1\n", "")
+    with pytest.raises(flow.FlowError):
+        flow.summarise(flow.figures(text))
+
+
+def test_coarse_slack_at_55_percent_duty():
+    summary = flow.summarise(flow.figures(REPORT.format(setup_slow=1, setup_fast=1)))
+    assert summary["coarse_setup_slack_55_ns"] == -0.5
+
+
+def test_missing_coarse_slack_fails():
+    text = REPORT.format(setup_slow=1, setup_fast=1).replace("figure coarse_setup_slack_55_ns -0.5\n", "")
     with pytest.raises(flow.FlowError):
         flow.summarise(flow.figures(text))
 
