@@ -26,7 +26,8 @@ VIEWS = {
     "loop_stability": "transistors, schematic",
     "bias_startup": "transistors, schematic",
     "held_charge": "transistors, extracted slice",
-    "sampling_lag": "transistors, extracted slice",
+    "sampling_lag": "transistors, two extracted slices and five schematic arrays",
+    "sampling_spread": "transistors, two extracted slices and five schematic arrays",
     "linearity_yield": "model",
     "sndr": "model",
     "agreement": "transistors, extracted slice, and model",
@@ -37,7 +38,9 @@ VIEWS = {
     "flow_routing": "routed layout",
     "linearity_40msps": "model",
     "sndr_stretch": "model",
-    "codes_routed_control": "transistors, extracted slice, routed control delay",
+    "codes_duty_45": "transistors, extracted slice",
+    "codes_duty_55": "transistors, extracted slice",
+    "flow_coarse_setup": "routed netlist",
 }
 
 
