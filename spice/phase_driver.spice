@@ -102,6 +102,13 @@ xtrackslave track_master track track_b clock_n clock_p vdd vss pd_latch wn=1u wp
 xreferencemaster enable_reference reference_master reference_master_b clock_n clock_p vdd vss pd_latch
 xreferenceslave reference_master reference reference_b clock_p clock_n vdd vss pd_latch
 
+* open the window on the clock edge itself
+* The master's output gated by the clock leads the slave's output by its latch delay, and the slave
+* holds the window once the clock falls.
+xreferenceearly clock_p reference_master reference_early_n vdd vss pd_nand2 wn=1u wp=1u
+xreferencenow reference_early_n reference_b reference_now vdd vss pd_nand2 wn=2u wp=2u $ fanout of about 3
+xreferencenowb reference_now reference_now_b vdd vss pd_inv wn=1u wp=2u
+
 * open az1 as tracking ends
 * az1 closes only once sample has closed.
 xaz1gate track_b sample_b az1_on vdd vss pd_nor2 wn=1.5u wp=4.5u $ fanout of about 3
@@ -136,11 +143,14 @@ xsamplegate sample_hold fine sample_on vdd vss pd_nor2 wn=1u wp=4u $ fanout of a
 xsampleline sample_on sample sample_b vdd vss pd_line_pair wn=10u wp=30u $ 500 fF in 0.3 ns at ss_cold
 
 * connect the taps after sample, until the reference window
-xcoarsegate reference track sample coarse_on vdd vss pd_nor3 wn=0.75u wp=4.5u $ fanout of about 4
-xcoarseline coarse_on coarse coarse_b vdd vss pd_line_pair wn=10u wp=30u $ 500 fF in 0.3 ns at ss_cold
+xcoarsegate reference_now track sample coarse_on vdd vss pd_nor3 wn=1.5u wp=9u $ fanout of about 4 with the fine gate
+xcoarseline coarse_on coarse coarse_b vdd vss pd_line_pair wn=16u wp=48u $ 800 fF in 0.3 ns at ss_cold
 
 * connect vr1 and vr2 after coarse, until tracking
-xfinegate reference_b track coarse fine_on vdd vss pd_nor3 wn=0.75u wp=4.5u $ fanout of about 4
-xfineline fine_on fine fine_b vdd vss pd_line_pair wn=10u wp=30u $ 500 fF in 0.3 ns at ss_cold
+* The gate follows the coarse line's input, not its output, so the references get about 0.4 ns more.
+* The fine line is the same driver under a heavier load, and a switch turns off early in its gate's
+* edge and on late, so coarse is still off before fine is on.
+xfinegate reference_now_b track coarse_on fine_on vdd vss pd_nor3 wn=1.5u wp=9u $ fanout of about 4
+xfineline fine_on fine fine_b vdd vss pd_line_pair wn=16u wp=48u $ 800 fF in 0.3 ns at ss_cold
 
 .ends phase_driver
