@@ -23,7 +23,8 @@ UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
 
 # Array switches, width of the n device per group (the p device is twice as wide)
 SWITCH_WIDTH = {"4": 4.0, "2": 2.0, "1": 1.0, "t": 1.0}
-PRESET_FINGERS = {"4": 2, "2": 2, "1": 1}
+FINE_FINGERS = 2
+PRESET_FINGERS = {"4": 4, "2": 4, "1": 2}
 SWITCH_LENGTH = 0.13
 
 # Preset inverters
@@ -469,14 +470,15 @@ def array_switches(side, kind):
         w = SWITCH_WIDTH[group] * scale
         items.append((w, SWITCH_LENGTH, bottom, "sample_b" if pmos else "sample", "vin" + side, 1))
         items.append((w, SWITCH_LENGTH, bottom, "coarse_b" if pmos else "coarse", "tap" + side, 1))
-        items.append((w, SWITCH_LENGTH, bottom, "fine_b" if pmos else "fine", reference, 1))
+        items.append((w, SWITCH_LENGTH, bottom, "fine_b" if pmos else "fine", reference, FINE_FINGERS))
         if group == "t":
             continue
         bit = {"4": "preset2", "2": "preset1", "1": "preset0"}[group]
         fingers = PRESET_FINGERS[group]
         high, low = (bit + "_b", bit) if pmos else (bit, bit + "_b")
-        items.append((2 * w / fingers, SWITCH_LENGTH, reference, high, "vr2" + side, fingers))
-        items.append((2 * w / fingers, SWITCH_LENGTH, reference, low, "vr1" + side, fingers))
+        select = 2 * w * FINE_FINGERS / fingers
+        items.append((select, SWITCH_LENGTH, reference, high, "vr2" + side, fingers))
+        items.append((select, SWITCH_LENGTH, reference, low, "vr1" + side, fingers))
     return items
 
 
