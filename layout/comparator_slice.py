@@ -22,9 +22,11 @@ ARRAY_CORE = [["t", "4", "4", "2"],
 UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
 
 # Array switches, width of the n device per group (the p device is twice as wide)
+# The fine switch and its preset select are in series, so both are twice the input and tap switches.
 SWITCH_WIDTH = {"4": 4.0, "2": 2.0, "1": 1.0, "t": 1.0}
-FINE_FINGERS = 2
-PRESET_FINGERS = {"4": 4, "2": 4, "1": 2}
+FINE_SCALE = 2
+FINE_FINGERS = {"4": 2, "2": 1, "1": 1, "t": 1}
+PRESET_FINGERS = {"4": 4, "2": 2, "1": 1}
 SWITCH_LENGTH = 0.13
 
 # Preset inverters
@@ -470,13 +472,14 @@ def array_switches(side, kind):
         w = SWITCH_WIDTH[group] * scale
         items.append((w, SWITCH_LENGTH, bottom, "sample_b" if pmos else "sample", "vin" + side, 1))
         items.append((w, SWITCH_LENGTH, bottom, "coarse_b" if pmos else "coarse", "tap" + side, 1))
-        items.append((w, SWITCH_LENGTH, bottom, "fine_b" if pmos else "fine", reference, FINE_FINGERS))
+        fine = FINE_FINGERS[group]
+        items.append((FINE_SCALE * w / fine, SWITCH_LENGTH, bottom, "fine_b" if pmos else "fine", reference, fine))
         if group == "t":
             continue
         bit = {"4": "preset2", "2": "preset1", "1": "preset0"}[group]
         fingers = PRESET_FINGERS[group]
         high, low = (bit + "_b", bit) if pmos else (bit, bit + "_b")
-        select = 2 * w * FINE_FINGERS / fingers
+        select = 2 * FINE_SCALE * w / fingers
         items.append((select, SWITCH_LENGTH, reference, high, "vr2" + side, fingers))
         items.append((select, SWITCH_LENGTH, reference, low, "vr1" + side, fingers))
     return items

@@ -16,7 +16,8 @@ xct_1 top bottomt cap_cmim w=2.58u l=2.58u
 * Switch widths follow each group's capacitance, so every group settles with the same time constant.
 * A unit gate of 1u/2u is under 3 kohm at mid-range at tt.
 * The fine switch and its preset select are in series, and both sit near threshold at mid-range at
-* ss_cold, so each is drawn twice as wide as the input and tap switches (two fingers).
+* ss_cold, so the fine switch is twice as wide as the input and tap switches. Three times was
+* slower, because the off selects then load the vr buses.
 
 * group 4 to the input, its tap and its fine reference
 xin4n bottom4 sample vin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -36,33 +37,33 @@ xin2n bottom2 sample vin vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xin2p bottom2 sample_b vin vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtap2n bottom2 coarse tap vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtap2p bottom2 coarse_b tap vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xfine2n bottom2 fine reference2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xfine2p bottom2 fine_b reference2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xfine2n bottom2 fine reference2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfine2p bottom2 fine_b reference2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * preset: vr2 with the bit set, else vr1; twice the fine switch, as it is in series
-xvr22n reference2 preset1 vr2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xvr22p reference2 preset1_b vr2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xvr12n reference2 preset1_b vr1 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xvr12p reference2 preset1 vr1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xvr22n reference2 preset1 vr2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xvr22p reference2 preset1_b vr2 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xvr12n reference2 preset1_b vr1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xvr12p reference2 preset1 vr1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * group 1 to the input, its tap and its fine reference
 xin1n bottom1 sample vin vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin1p bottom1 sample_b vin vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtap1n bottom1 coarse tap vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtap1p bottom1 coarse_b tap vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfine1n bottom1 fine reference1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xfine1p bottom1 fine_b reference1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xfine1n bottom1 fine reference1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfine1p bottom1 fine_b reference1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * preset: vr2 with the bit set, else vr1; twice the fine switch, as it is in series
-xvr21n reference1 preset0 vr2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xvr21p reference1 preset0_b vr2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xvr11n reference1 preset0_b vr1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xvr11p reference1 preset0 vr1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xvr21n reference1 preset0 vr2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvr21p reference1 preset0_b vr2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xvr11n reference1 preset0_b vr1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvr11p reference1 preset0 vr1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * group t to the input, its tap and its fine reference
 xintn bottomt sample vin vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xintp bottomt sample_b vin vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtaptn bottomt coarse tap vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtaptp bottomt coarse_b tap vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfinetn bottomt fine vr1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xfinetp bottomt fine_b vr1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xfinetn bottomt fine vr1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfinetp bottomt fine_b vr1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends cap_array
