@@ -47,26 +47,28 @@ xinv_n7n gate_n7 gate_p7 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52
 xinv_n7p gate_n7 gate_p7 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * Transmission gates
-* Each gate is sized for the tap that it passes, for about 0.5 kohm at ss_cold.
+* Each gate is sized for the tap that it passes, for 0.25 to 0.46 kohm at ss_cold, so that with
+* the string every bus settles from the arrays' charge with a time constant near 1 ns. The end
+* taps and their neighbours are wide for the slew of a seven-segment step.
 * The PMOS wells of taps 3 to 8 are tied to their own tap to remove body effect
 * where the NMOS is weakest. A well junction forward-biases by at most 0.31 V
 * (vr2p at 0.85 V against tap 3), which passes negligible current.
 * The bus is on the inner shared diffusion to keep its junction load low.
 
 * Tap 0, NMOS carries the low taps
-xtg_vr1p_0n vr1p gate_n0 tap0 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xtg_vr1p_0n vr1p gate_n0 tap0 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xtg_vr1p_0p vr1p gate_p0 tap0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr2n_7n vr2n gate_n7 tap0 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xtg_vr2n_7n vr2n gate_n7 tap0 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xtg_vr2n_7p vr2n gate_p7 tap0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Tap 1
-xtg_vr1p_1n vr1p gate_n1 tap1 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xtg_vr1p_1n vr1p gate_n1 tap1 vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 xtg_vr1p_1p vr1p gate_p1 tap1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr2p_0n vr2p gate_n0 tap1 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xtg_vr2p_0n vr2p gate_n0 tap1 vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 xtg_vr2p_0p vr2p gate_p0 tap1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr1n_7n vr1n gate_n7 tap1 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xtg_vr1n_7n vr1n gate_n7 tap1 vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 xtg_vr1n_7p vr1n gate_p7 tap1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr2n_6n vr2n gate_n6 tap1 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xtg_vr2n_6n vr2n gate_n6 tap1 vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 xtg_vr2n_6p vr2n gate_p6 tap1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Tap 2
@@ -121,18 +123,18 @@ xtg_vr2n_1p vr2n gate_p1 tap6 tap6 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6
 
 * Tap 7
 xtg_vr1p_7n vr1p gate_n7 tap7 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr1p_7p vr1p gate_p7 tap7 tap7 sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xtg_vr1p_7p vr1p gate_p7 tap7 tap7 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xtg_vr2p_6n vr2p gate_n6 tap7 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr2p_6p vr2p gate_p6 tap7 tap7 sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xtg_vr2p_6p vr2p gate_p6 tap7 tap7 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xtg_vr1n_1n vr1n gate_n1 tap7 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr1n_1p vr1n gate_p1 tap7 tap7 sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xtg_vr1n_1p vr1n gate_p1 tap7 tap7 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xtg_vr2n_0n vr2n gate_n0 tap7 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr2n_0p vr2n gate_p0 tap7 tap7 sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xtg_vr2n_0p vr2n gate_p0 tap7 tap7 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * Tap 8
 xtg_vr2p_7n vr2p gate_n7 tap8 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr2p_7p vr2p gate_p7 tap8 tap8 sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xtg_vr2p_7p vr2p gate_p7 tap8 tap8 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xtg_vr1n_0n vr1n gate_n0 tap8 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtg_vr1n_0p vr1n gate_p0 tap8 tap8 sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xtg_vr1n_0p vr1n gate_p0 tap8 tap8 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 .ends tap_mux
