@@ -1,62 +1,232 @@
-* Fine reference settling after a coarse step
+* Fine reference settling with the fourteen arrays switching
 
 .include ../spice/ladder.spice
 .include ../spice/tap_mux.spice
+.include ../spice/cap_array.spice
+.include ../spice/phase_driver.spice
 
-* Supplies and references
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-vrefp_source refp_source 0 {vrefp}
-rrefp refp_source vrefp 5
-vrefn_source refn_source 0 {vrefn}
-rrefn refn_source vrefn 5
+.param period={1/fclk} lsb={2*(vrefp-vrefn)/64}
+.param duty=0.5 control_delay=1.91n
 
-xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
+* frame times
+* The first frame keeps code 6 (the arrays' own kick), the second steps from code 0 to code 7.
+.param first_edge=6n
+.param kick_edge={first_edge+3*period} step_edge={kick_edge+4*period}
+.param stop={step_edge+1.9*period}
 
-* Coarse code steps from 0 to 7 at 10 ns
-vsel0 sel0 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+* supplies and references from 0 V
+vsupply supply 0 pwl(0 0 2n {vdd})
+rsupply supply vdd 0.5
+vrefhi refhi 0 pwl(0 0 2n {vrefp})
+rrefhi refhi vrefp 2
+vreflo reflo 0 pwl(0 0 2n {vrefn})
+rreflo reflo vrefn 2
+vcommon common_source 0 pwl(0 0 2n {vcm})
+rcommon common_source common 10
+
+* clock through 50 ohm
+vclock clock_source 0 pulse(0 {vdd} {first_edge} 100p 100p {duty*period-100p} {period})
+rclock clock_source clk 50
+
+* control enables and selects at the routed control's delay after each rising edge
+* Tracking runs from the ramp, and the reference window is held open after the second frame,
+* so the buses settle with the arrays on them for their final values.
+.param track_end={first_edge+period+control_delay}
+.param kick_state1={kick_edge-period+control_delay} step_state1={step_edge-period+control_delay}
+vtrack track_source 0 pwl(0 {vdd} {track_end} {vdd} {track_end+100p} 0 {track_end+3*period} 0
++ {track_end+3*period+100p} {vdd} {track_end+4*period} {vdd} {track_end+4*period+100p} 0)
+vcoarse coarse_source 0 pwl(0 0 {kick_state1} 0 {kick_state1+100p} {vdd} {kick_state1+period} {vdd}
++ {kick_state1+period+100p} 0 {step_state1} 0 {step_state1+100p} {vdd} {step_state1+period} {vdd}
++ {step_state1+period+100p} 0)
+vfine fine_source 0 pwl(0 0 {kick_state1+2*period} 0 {kick_state1+2*period+100p} {vdd}
++ {kick_state1+3*period} {vdd} {kick_state1+3*period+100p} 0 {step_state1+2*period} 0
++ {step_state1+2*period+100p} {vdd} {step_state1+3*period} {vdd} {step_state1+3*period+100p} 0)
+vreference reference_source 0 pwl(0 0 {kick_state1} 0 {kick_state1+100p} {vdd} {kick_state1+2*period} {vdd}
++ {kick_state1+2*period+100p} 0 {step_state1} 0 {step_state1+100p} {vdd})
+rtrack track_source enable_track 50
+rcoarse coarse_source enable_coarse 50
+rfine fine_source enable_fine 50
+rreference reference_source enable_reference 50
+
+* sel holds code 6, moves to code 0 after the first frame, then to code 7 on the second frame's edge
+.param to_zero={kick_edge+1.6*period} to_seven={step_edge+control_delay}
+vsel6 sel6_source 0 pwl(0 {vdd} {to_zero} {vdd} {to_zero+100p} 0)
+vsel0 sel0_source 0 pwl(0 0 {to_zero} 0 {to_zero+100p} {vdd} {to_seven} {vdd} {to_seven+100p} 0)
+vsel7 sel7_source 0 pwl(0 0 {to_seven} 0 {to_seven+100p} {vdd})
+rsel6 sel6_source sel6 50
+rsel0 sel0_source sel0 50
+rsel7 sel7_source sel7 50
 vsel1 sel1 0 0
 vsel2 sel2 0 0
 vsel3 sel3 0 0
 vsel4 sel4 0 0
 vsel5 sel5 0 0
-vsel6 sel6 0 0
-vsel7 sel7 0 pwl(0 0 10n 0 10.1n {vdd})
 
+* input through 200 ohm, code 48 for the first frame and code 60 for the second
+.param kick_input={(48.5-32)*lsb} step_input={(60.5-32)*lsb} input_move={kick_edge+1.7*period}
+esourcep sourcep common signal 0 0.5
+esourcen sourcen common signal 0 -0.5
+vsignal signal 0 pwl(0 {kick_input} {input_move} {kick_input} {input_move+1n} {step_input})
+rsourcep sourcep vinp 200
+rsourcen sourcen vinn 200
+
+* string, mux and phase driver
+xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 xmux vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vrefp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + vr1p vr2p vr1n vr2n vdd 0 tap_mux
+xphase clk clk_buf enable_track enable_coarse enable_fine enable_reference
++ sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 phase_driver
 
-* Array and wire load
-cvr1p vr1p 0 0.35p
-cvr2p vr2p 0 0.35p
-cvr1n vr1n 0 0.35p
-cvr2n vr2n 0 0.35p
+* fourteen arrays, slice k on taps k and 8-k with preset k
+.subckt settle_slice vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b common preset2 preset2_b preset1 preset1_b preset0 preset0_b topp topn vdd
+xarrayp topp vinp tapp vr1p vr2p sample sample_b coarse coarse_b fine fine_b
++ preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd 0 cap_array
+xarrayn topn vinn tapn vr1n vr2n sample sample_b coarse coarse_b fine fine_b
++ preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd 0 cap_array
+* stage 1's input, about 55 fF for alpha near 0.6, and its autozero switch
+xloadp topp 0 cap_cmim w=6u l=6u
+xloadn topn 0 cap_cmim w=6u l=6u
+xazpn topp az1 common 0 sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xazpp topp az1_b common vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaznn topn az1 common 0 sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaznp topn az1_b common vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends settle_slice
+
+xslice1 vinp vinn tap1 tap7 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
++ 0 vdd 0 vdd vdd 0 top1p top1n vdd settle_slice
+xslice2 vinp vinn tap2 tap6 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
++ 0 vdd vdd 0 0 vdd top2p top2n vdd settle_slice
+xslice3 vinp vinn tap3 tap5 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
++ 0 vdd vdd 0 vdd 0 top3p top3n vdd settle_slice
+xslice4 vinp vinn tap4 tap4 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
++ vdd 0 0 vdd 0 vdd top4p top4n vdd settle_slice
+xslice5 vinp vinn tap5 tap3 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
++ vdd 0 0 vdd vdd 0 top5p top5n vdd settle_slice
+xslice6 vinp vinn tap6 tap2 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
++ vdd 0 vdd 0 0 vdd top6p top6n vdd settle_slice
+xslice7 vinp vinn tap7 tap1 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
++ vdd 0 vdd 0 vdd 0 top7p top7n vdd settle_slice
+
+* wiring along the row, as the top level estimates it
+* Each vr bus also carries about 38 fF of wiring inside each drawn slice (extracted).
+cwirevr1p vr1p 0 330f
+cwirevr2p vr2p 0 330f
+cwirevr1n vr1n 0 330f
+cwirevr2n vr2n 0 330f
+cwiresample sample 0 60f
+cwiresample_b sample_b 0 60f
+cwirecoarse coarse 0 60f
+cwirecoarse_b coarse_b 0 60f
+cwirefine fine 0 60f
+cwirefine_b fine_b 0 60f
+cwireaz1 az1 0 60f
+cwireaz1_b az1_b 0 60f
+cwiretap1 tap1 0 20f
+cwiretap2 tap2 0 20f
+cwiretap3 tap3 0 20f
+cwiretap4 tap4 0 20f
+cwiretap5 tap5 0 20f
+cwiretap6 tap6 0 20f
+cwiretap7 tap7 0 20f
+
+* the lines that only the preamplifiers and latches load
+caz2 az2 0 200f
+caz2b az2_b 0 200f
+cequalise equalise 0 200f
+cequaliseb equalise_b 0 200f
+cstrobe strobe 0 350f
+cclock clk_buf 0 20f
+
+.csparam kick_time={kick_edge}
+.csparam step_time={step_edge}
+.csparam period_time={period}
+.csparam stop_time={stop}
+.csparam vdd_value={vdd}
 
 .control
 set num_threads=1
-save v(vr1p) v(vr2p) v(vr1n) v(vr2n) i(vrefp_source)
-tran 5p 40n
-let last = length(v(vr1p)) - 1
-let worst_ns = 0
+save clk fine equalise vr1p vr2p vr1n vr2n tap1 tap2 tap6 tap7
++ top1p top1n top2p top2n top3p top3n top4p top4n top5p top5n top6p top6n top7p top7n
+echo "vrsettle: supply ramp, code 6 kept, then code 0 to code 7"
+tran 10p $&stop_time 0 50p uic
 
-* Time each bus into 1.56 mV of its final value
-* Times count from the middle of the select edge (10.05 ns).
-foreach bus vr1p vr2p vr1n vr2n
-  let outside = abs(v($bus) - v($bus)[last]) - 1.56m
-  meas tran exit_$bus when outside=0 cross=last
-  let settle_ns = (exit_$bus - 10.05n) * 1e9
-  echo settle_{$bus}_ns = $&settle_ns
-  let final_v = v($bus)[last]
-  echo final_{$bus}_v = $&final_v
-  if settle_ns > worst_ns
-    let worst_ns = settle_ns
+let half = 0.5 * $&vdd_value
+let kick_final = kick_time + 1.45 * period_time
+let step_final = step_time + 1.85 * period_time
+
+* fine close and equalise opening in each frame
+meas tran kick_fine when v(fine)=$&half rise=1 td=$&kick_time
+meas tran kick_open when v(equalise)=$&half fall=1 td=$&kick_time
+meas tran step_fine when v(fine)=$&half rise=1 td=$&step_time
+meas tran step_open when v(equalise)=$&half fall=1 td=$&step_time
+let kick_fine_ns = (kick_fine - kick_time) * 1e9
+let step_fine_ns = (step_fine - step_time) * 1e9
+print kick_fine_ns step_fine_ns
+
+* Time constant of each bus from the last times its error falls through two levels
+* The kick is timed from 2 mV to 0.5 mV, the step from 8 mV to 0.5 mV. A bus that never leaves the
+* upper level prints 0, and one that is still outside the lower level at the end prints -1.
+let step_eighteen = step_time + period_time - 2n
+foreach bus vr1p vr2p vr1n vr2n tap1 tap2 tap6 tap7
+  meas tran final_a find v($bus) at=$&kick_final
+  meas tran open_a find v($bus) at=$&kick_open
+  meas tran final_b find v($bus) at=$&step_final
+  meas tran late_b find v($bus) at=$&step_eighteen
+  let kick_error = abs(v($bus) - final_a)
+  let step_error = abs(v($bus) - final_b)
+  let kick_high = -1
+  let kick_low = -1
+  let step_high = -1
+  let step_low = -1
+  meas tran kick_high when kick_error=2m fall=last from=$&kick_fine to=$&kick_final
+  meas tran kick_low when kick_error=0.5m fall=last from=$&kick_fine to=$&kick_final
+  meas tran step_high when step_error=8m fall=last from=$&step_fine to=$&step_final
+  meas tran step_low when step_error=0.5m fall=last from=$&step_fine to=$&step_final
+  let kick_tau_ns = 0
+  let step_tau_ns = 0
+  if kick_high > 0
+    let kick_tau_ns = (kick_low - kick_high) / ln(4) * 1e9
+  end
+  if kick_low < 0
+    let kick_tau_ns = -1
+  end
+  if step_high > 0
+    let step_tau_ns = (step_low - step_high) / ln(16) * 1e9
+  end
+  if step_low < 0
+    let step_tau_ns = -1
+  end
+  let kick_open_mv = (open_a - final_a) * 1e3
+  let step_eighteen_mv = (late_b - final_b) * 1e3
+  echo kick_tau_{$bus}_ns = $&kick_tau_ns
+  echo kick_open_{$bus}_mv = $&kick_open_mv
+  echo step_tau_{$bus}_ns = $&step_tau_ns
+  echo step_eighteen_{$bus}_mv = $&step_eighteen_mv
+end
+
+* top plates against their final difference, worst slice
+let kick_top_mv = 0
+let step_top_mv = 0
+foreach slice 1 2 3 4 5 6 7
+  let difference = v(top{$slice}p) - v(top{$slice}n)
+  meas tran final_a find difference at=$&kick_final
+  meas tran open_a find difference at=$&kick_open
+  meas tran final_b find difference at=$&step_final
+  meas tran late_b find difference at=$&step_eighteen
+  let kick_residue = abs(open_a - final_a) * 1e3
+  let step_residue = abs(late_b - final_b) * 1e3
+  echo kick_top{$slice}_mv = $&kick_residue
+  echo step_top{$slice}_mv = $&step_residue
+  if kick_residue > kick_top_mv
+    let kick_top_mv = kick_residue
+  end
+  if step_residue > step_top_mv
+    let step_top_mv = step_residue
   end
 end
-echo settle_ns = $&worst_ns
-
-* Report string current
-let istring_ua = -i(vrefp_source)[last] * 1e6
-echo istring_ua = $&istring_ua
+echo kick_top_mv = $&kick_top_mv
+echo step_top_mv = $&step_top_mv
 
 shell sh $ROOT/benches/cpu_time.sh
 .endc
