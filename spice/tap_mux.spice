@@ -47,8 +47,8 @@ xinv_n7n gate_n7 gate_p7 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52
 xinv_n7p gate_n7 gate_p7 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * Transmission gates
-* Each gate is sized for the tap that it passes, for 0.25 to 0.46 kohm at ss_cold, so that with
-* the string every bus settles from the arrays' charge with a time constant near 1 ns. The end
+* Each gate is sized for the tap that it passes, so that with the string every bus settles from
+* the arrays' charge with a time constant near 1 ns at ss_cold (vrsettle). The end
 * taps and their neighbours are wide for the slew of a seven-segment step.
 * The PMOS wells of taps 3 to 8 are tied to their own tap to remove body effect
 * where the NMOS is weakest. A well junction forward-biases by at most 0.31 V
