@@ -10,30 +10,31 @@ vsense vdd vdd_bias 0
 xbias vbn vbp vdd_bias 0 bias
 
 * Preamplifier tails
-* Each slice holds 39 tail fingers in stage 1 and 17 in stage 2, each 8 um by 1 um as in the bias.
-xtail1 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
-xtail2 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
-xtail3 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
-xtail4 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
-xtail5 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
-xtail6 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
-xtail7 0 vbn 0 0 sg13_lv_nmos w=448u l=1u ng=56 as=87.52p ad=85.12p ps=485.88u pd=469.28u
+* Each slice holds 32 tail fingers in stage 1 and 14 in stage 2, each 9.71 um by 1 um as in the bias.
+xtail1 0 vbn 0 0 sg13_lv_nmos w=446.66u l=1u ng=46 as=87.78p ad=84.87p ps=484.16u pd=464.14u
+xtail2 0 vbn 0 0 sg13_lv_nmos w=446.66u l=1u ng=46 as=87.78p ad=84.87p ps=484.16u pd=464.14u
+xtail3 0 vbn 0 0 sg13_lv_nmos w=446.66u l=1u ng=46 as=87.78p ad=84.87p ps=484.16u pd=464.14u
+xtail4 0 vbn 0 0 sg13_lv_nmos w=446.66u l=1u ng=46 as=87.78p ad=84.87p ps=484.16u pd=464.14u
+xtail5 0 vbn 0 0 sg13_lv_nmos w=446.66u l=1u ng=46 as=87.78p ad=84.87p ps=484.16u pd=464.14u
+xtail6 0 vbn 0 0 sg13_lv_nmos w=446.66u l=1u ng=46 as=87.78p ad=84.87p ps=484.16u pd=464.14u
+xtail7 0 vbn 0 0 sg13_lv_nmos w=446.66u l=1u ng=46 as=87.78p ad=84.87p ps=484.16u pd=464.14u
 
 * Injection sources
-* Each slice holds 17 injection fingers a side in stage 1 and 8 in stage 2, each 4 um by 1 um.
-xinject1 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
-xinject2 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
-xinject3 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
-xinject4 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
-xinject5 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
-xinject6 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
-xinject7 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+* Each slice holds 68 um of injection a side in stage 1 and 32 um in stage 2, in 8 um by 1 um fingers
+* and one 4 um finger a side in stage 1.
+xinject1 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=26 as=40.31p ad=38p ps=225.86u pd=209.88u
+xinject2 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=26 as=40.31p ad=38p ps=225.86u pd=209.88u
+xinject3 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=26 as=40.31p ad=38p ps=225.86u pd=209.88u
+xinject4 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=26 as=40.31p ad=38p ps=225.86u pd=209.88u
+xinject5 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=26 as=40.31p ad=38p ps=225.86u pd=209.88u
+xinject6 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=26 as=40.31p ad=38p ps=225.86u pd=209.88u
+xinject7 vdd vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=26 as=40.31p ad=38p ps=225.86u pd=209.88u
 
 * Replica of rdeg, the same sixteen strips
 * The degeneration resistor is measured at the corner by this copy, so the branch
 * current can be read from the voltage across rdeg.
 iresistor 0 replica 10u
-xreplica replica 0 0 rppd w=16u l=38u
+xreplica replica 0 0 rppd w=16u l=38.53u
 
 .control
 set num_threads=1

@@ -31,14 +31,14 @@ PRESET_N = 0.3
 PRESET_P = 0.3
 
 # Preamplifier stages
-STAGE1 = {"wpair": 10.0, "lpair": 0.3, "tails": 39, "injects": 17, "loads": 4, "wload": 4.0, "lload": 0.5,
+STAGE1 = {"wpair": 10.0, "lpair": 0.3, "tails": 32, "injects": 17, "loads": 4, "wload": 4.0, "lload": 0.5,
           "wswitch": 1.0, "lswitch": 0.25}
-STAGE2 = {"wpair": 8.0, "lpair": 0.5, "tails": 17, "injects": 8, "loads": 1, "wload": 4.0, "lload": 0.5,
+STAGE2 = {"wpair": 8.0, "lpair": 0.5, "tails": 14, "injects": 8, "loads": 1, "wload": 4.0, "lload": 0.5,
           "wswitch": 2.0, "lswitch": 0.13}
 PAIR_FINGER = 2.0
-TAIL_FINGER = 8.0
+TAIL_FINGER = 9.71
 TAIL_LENGTH = 1.0
-INJECT_FINGER = 4.0
+INJECT_FINGER = 8.0
 INJECT_LENGTH = 1.0
 EQUALISE_N = 1.0
 EQUALISE_P = 2.0
@@ -519,14 +519,19 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
     nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails - tails // 2, True)
 
     # Place loads and injection
+    # injects counts 4u halves, so an odd count ends in one 4u finger beside the 8u ones.
     prow.add(wswitch, lswitch, inp, az_b, outn)
-    prow.add(INJECT_FINGER, INJECT_LENGTH, outp, "vbp", "vdd", injects)
+    prow.add(INJECT_FINGER, INJECT_LENGTH, outp, "vbp", "vdd", injects // 2)
+    if injects % 2:
+        prow.add(INJECT_FINGER / 2, INJECT_LENGTH, outp, "vbp", "vdd")
     prow.add(wload, lload, outp, outp, "vdd", loads)
     prow.add(EQUALISE_P / 2, MIN_LENGTH, outp, "equalise_b", outn)
     prow.gap(TWIST_GAP, axis=True)
     prow.add(EQUALISE_P / 2, MIN_LENGTH, outn, "equalise_b", outp, flip=True)
     prow.add(wload, lload, outn, outn, "vdd", loads, True)
-    prow.add(INJECT_FINGER, INJECT_LENGTH, outn, "vbp", "vdd", injects, True)
+    if injects % 2:
+        prow.add(INJECT_FINGER / 2, INJECT_LENGTH, outn, "vbp", "vdd", flip=True)
+    prow.add(INJECT_FINGER, INJECT_LENGTH, outn, "vbp", "vdd", injects // 2, True)
     prow.add(wswitch, lswitch, inn, az_b, outp, flip=True)
 
 

@@ -1,12 +1,14 @@
 * Offset-storing preamplifier stage
 
 .subckt preamp inp inn outp outn az az_b equalise equalise_b vbn vbp vdd vss
-+ wpair=8u lpair=0.15u tails=5 injects=2 loads=1 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u wtail=8u
++ wpair=8u lpair=0.15u tails=5 injects=2 loads=1 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u wtail=9.71u
 
 * junction areas of multi-finger devices, any finger count
 * The drain takes the odd outer diffusion and half of the inner ones, each inner one 0.38 um long.
 .param tailodd={tails-2*floor(tails/2)} tailhalf={floor(tails/2)}
 .param injectodd={injects-2*floor(injects/2)} injecthalf={floor(injects/2)}
+.param injectfingers={floor(injects/2)+injectodd} winject={4u*injects/injectfingers}
+.param injectfingerodd={injectfingers-2*floor(injectfingers/2)} injectfingerhalf={floor(injectfingers/2)}
 .param loadodd={loads-2*floor(loads/2)} loadhalf={floor(loads/2)}
 
 * input pair
@@ -19,13 +21,15 @@ xtail tail vbn vss vss sg13_lv_nmos w={wtail*tails} l=1u ng={tails}
 + ad={wtail*(tailodd*0.34u+tailhalf*0.38u)} as={wtail*((2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
 + pd={2*(wtail*(tailodd+tailhalf)+tailodd*0.34u+tailhalf*0.38u)} ps={2*(wtail*(tailhalf+1)+(2-tailodd)*0.34u+(tailhalf-1+tailodd)*0.38u)}
 
-* injection, fingers of the 4u x 1u replica load in the bias
-xinjectp outp vbp vdd vdd sg13_lv_pmos w={4u*injects} l=1u ng={injects}
-+ ad={4u*(injectodd*0.34u+injecthalf*0.38u)} as={4u*((2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
-+ pd={2*(4u*(injectodd+injecthalf)+injectodd*0.34u+injecthalf*0.38u)} ps={2*(4u*(injecthalf+1)+(2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
-xinjectn outn vbp vdd vdd sg13_lv_pmos w={4u*injects} l=1u ng={injects}
-+ ad={4u*(injectodd*0.34u+injecthalf*0.38u)} as={4u*((2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
-+ pd={2*(4u*(injectodd+injecthalf)+injectodd*0.34u+injecthalf*0.38u)} ps={2*(4u*(injecthalf+1)+(2-injectodd)*0.34u+(injecthalf-1+injectodd)*0.38u)}
+* injection, 8u x 1u fingers of the replica load in the bias
+* injects counts 4u halves, so stage 1's odd count draws one 4u finger beside its 8u fingers. The
+* schematic spreads the same width over the same finger count.
+xinjectp outp vbp vdd vdd sg13_lv_pmos w={4u*injects} l=1u ng={injectfingers}
++ ad={winject*(injectfingerodd*0.34u+injectfingerhalf*0.38u)} as={winject*((2-injectfingerodd)*0.34u+(injectfingerhalf-1+injectfingerodd)*0.38u)}
++ pd={2*(winject*(injectfingerodd+injectfingerhalf)+injectfingerodd*0.34u+injectfingerhalf*0.38u)} ps={2*(winject*(injectfingerhalf+1)+(2-injectfingerodd)*0.34u+(injectfingerhalf-1+injectfingerodd)*0.38u)}
+xinjectn outn vbp vdd vdd sg13_lv_pmos w={4u*injects} l=1u ng={injectfingers}
++ ad={winject*(injectfingerodd*0.34u+injectfingerhalf*0.38u)} as={winject*((2-injectfingerodd)*0.34u+(injectfingerhalf-1+injectfingerodd)*0.38u)}
++ pd={2*(winject*(injectfingerodd+injectfingerhalf)+injectfingerodd*0.34u+injectfingerhalf*0.38u)} ps={2*(winject*(injectfingerhalf+1)+(2-injectfingerodd)*0.34u+(injectfingerhalf-1+injectfingerodd)*0.38u)}
 
 * diode loads
 xloadp outp outp vdd vdd sg13_lv_pmos w={wload*loads} l={lload} ng={loads}
