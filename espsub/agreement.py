@@ -22,11 +22,14 @@ TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "agreement.sp"
 SEGMENT = 4
 
 # Window about the model's transition, and the largest error of a result
-WINDOW_LSB = 2.0
+# One LSB either side is four times the row's 0.25 LSB, so a transition outside it fails the row all
+# the same, and five halvings instead of six reach the same resolution.
+WINDOW_LSB = 1.0
 RESOLUTION_LSB = 1 / 32
 
-# The first two frames after reset still carry the start-up of the bias and both autozero loops.
-SETTLING_FRAMES = 2
+# The first frame after reset still carries the start-up of the bias and both autozero loops.
+# In the offset bench at ss_cold, frame 1 of a lone slice sat within 0.09 mV (0.006 LSB) of its settled threshold.
+SETTLING_FRAMES = 1
 
 
 class Bisection:
