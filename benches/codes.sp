@@ -28,8 +28,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save signal xdut.az2 valid code0 code1 code2 code3 code4 code5
+* stage 2 of every slice at the fine strobe, for the fine margin
+save xdut.strobe xdut.fine xdut.xslice1.out2p xdut.xslice1.out2n xdut.xslice2.out2p xdut.xslice2.out2n xdut.xslice3.out2p xdut.xslice3.out2n
+save xdut.xslice4.out2p xdut.xslice4.out2n xdut.xslice5.out2p xdut.xslice5.out2n xdut.xslice6.out2p xdut.xslice6.out2n xdut.xslice7.out2p xdut.xslice7.out2n
 run
 wrdata codes.txt v(signal) v(xdut.az2) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(xdut.strobe) v(xdut.fine) v(xdut.xslice1.out2p) v(xdut.xslice1.out2n) v(xdut.xslice2.out2p) v(xdut.xslice2.out2n) v(xdut.xslice3.out2p) v(xdut.xslice3.out2n)
++ v(xdut.xslice4.out2p) v(xdut.xslice4.out2n) v(xdut.xslice5.out2p) v(xdut.xslice5.out2n) v(xdut.xslice6.out2p) v(xdut.xslice6.out2n) v(xdut.xslice7.out2p) v(xdut.xslice7.out2n)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

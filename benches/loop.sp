@@ -7,9 +7,9 @@
 
 * stage sizes as in the slice
 .param first_wpair=10u first_lpair=0.3u first_tails=39 first_injects=17 first_loads=4 first_wload=4u first_lload=0.5u
-.param first_wswitch=0.3u first_lswitch=0.5u
+.param first_wswitch=1u first_lswitch=0.25u first_wsink=8u
 .param second_wpair=8u second_lpair=0.5u second_tails=17 second_injects=8 second_loads=1 second_wload=4u second_lload=0.5u
-.param second_wswitch=1u second_lswitch=0.13u
+.param second_wswitch=2u second_lswitch=0.13u second_wsink=4u
 .param couple_side=6u tail_width=8u
 
 * supplies, bias and the phase levels of autozero
@@ -32,11 +32,13 @@ xarrayn first_inp input input input input on off off on off on
 xfirst first_inp first_inn first_outp first_outn off on off on vbn vbp vdd 0 preamp
 + wpair={first_wpair} lpair={first_lpair} tails={first_tails} injects={first_injects} loads={first_loads}
 + wload={first_wload} lload={first_lload} wswitch={first_wswitch} lswitch={first_lswitch} wtail={tail_width}
++ wsink={first_wsink}
 xcouplep first_secondp first_outp cap_cmim w={couple_side} l={couple_side}
 xcouplen first_secondn first_outn cap_cmim w={couple_side} l={couple_side}
 xfirstload first_secondp first_secondn first_loadp first_loadn on off off on vbn vbp vdd 0 preamp
 + wpair={second_wpair} lpair={second_lpair} tails={second_tails} injects={second_injects} loads={second_loads}
 + wload={second_wload} lload={second_lload} wswitch={second_wswitch} lswitch={second_lswitch} wtail={tail_width}
++ wsink={second_wsink}
 
 * stage 1 feedback copies and the input copies they see
 xfirstfbpn first_retp on first_outn 0 sg13_lv_nmos w={first_wswitch} l={first_lswitch}
@@ -69,11 +71,13 @@ vfirstn first_stimn 0 dc 0 ac 0.5 180
 xdrive drive_inp drive_inn drive_outp drive_outn on off off on vbn vbp vdd 0 preamp
 + wpair={first_wpair} lpair={first_lpair} tails={first_tails} injects={first_injects} loads={first_loads}
 + wload={first_wload} lload={first_lload} wswitch={first_wswitch} lswitch={first_lswitch} wtail={tail_width}
++ wsink={first_wsink}
 xcouple2p second_inp drive_outp cap_cmim w={couple_side} l={couple_side}
 xcouple2n second_inn drive_outn cap_cmim w={couple_side} l={couple_side}
 xsecond second_inp second_inn second_outp second_outn off on off on vbn vbp vdd 0 preamp
 + wpair={second_wpair} lpair={second_lpair} tails={second_tails} injects={second_injects} loads={second_loads}
 + wload={second_wload} lload={second_lload} wswitch={second_wswitch} lswitch={second_lswitch} wtail={tail_width}
++ wsink={second_wsink}
 xlatch second_outp second_outn off second_dout vdd 0 latch
 csecondout second_dout 0 20f
 
@@ -132,8 +136,12 @@ let load1_share = @n.xfirst.xloadp.nsg13_lv_pmos[ids] / @n.xfirst.xpairp.nsg13_l
 let load2_share = @n.xsecond.xloadp.nsg13_lv_pmos[ids] / @n.xsecond.xpairp.nsg13_lv_nmos[ids]
 let tail1_ua = @n.xfirst.xtail.nsg13_lv_nmos[ids] * 1e6
 let tail2_ua = @n.xsecond.xtail.nsg13_lv_nmos[ids] * 1e6
+let load1_ua = @n.xfirst.xloadp.nsg13_lv_pmos[ids] * 1e6
+let load2_ua = @n.xsecond.xloadp.nsg13_lv_pmos[ids] * 1e6
+let bias_vbn = v(vbn)
+let bias_vbp = v(vbp)
 print gm1_us gds1_us gload1_us gdsinject1_us gm2_us gds2_us gload2_us gdsinject2_us
-print cm1 cm2 tail1_margin tail2_margin load1_share load2_share tail1_ua tail2_ua
+print cm1 cm2 tail1_margin tail2_margin load1_share load2_share tail1_ua tail2_ua load1_ua load2_ua bias_vbn bias_vbp
 
 echo loop: ac sweep
 ac dec 40 1e5 1e11

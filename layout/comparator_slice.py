@@ -32,9 +32,9 @@ PRESET_P = 0.3
 
 # Preamplifier stages
 STAGE1 = {"wpair": 10.0, "lpair": 0.3, "tails": 39, "injects": 17, "loads": 4, "wload": 4.0, "lload": 0.5,
-          "wswitch": 1.0, "lswitch": 0.25}
+          "wswitch": 1.0, "lswitch": 0.25, "wsink": 8.0, "lsink": 0.13}
 STAGE2 = {"wpair": 8.0, "lpair": 0.5, "tails": 17, "injects": 8, "loads": 1, "wload": 4.0, "lload": 0.5,
-          "wswitch": 2.0, "lswitch": 0.13}
+          "wswitch": 2.0, "lswitch": 0.13, "wsink": 4.0, "lsink": 0.13}
 PAIR_FINGER = 2.0
 TAIL_FINGER = 8.0
 TAIL_LENGTH = 1.0
@@ -58,6 +58,9 @@ LATCH_NOR_P = 1.0
 LATCH_NOR_N = 0.3
 LATCH_BUFFER_A = (0.5, 0.3)
 LATCH_BUFFER_B = (2.0, 1.0)
+LATCH_CLOCK_A = (2.0, 1.0)
+LATCH_CLOCK_B = (4.0, 4.0)
+LATCH_DUMMY_FINGER = 6.0
 MIN_LENGTH = 0.13
 
 # Layers
@@ -495,6 +498,7 @@ def switch_band(side, row):
 
 def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
     tail = name + "_tail"
+    sink = name + "_sink"
     tails, injects, loads = sizes["tails"], sizes["injects"], sizes["loads"]
     wload, lload = sizes["wload"], sizes["lload"]
     half = max(1, round(sizes["wpair"] / PAIR_FINGER / 2))
@@ -507,6 +511,8 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
 
     # Input pair in two interdigitated halves, the right half the mirror image of the left
     nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails // 2)
+    nrow.add(sizes["wsink"], MIN_LENGTH, sink, "equalise", "vss")
+    nrow.add(sizes["wsink"], sizes["lsink"], outp, outp, sink)
     nrow.add(wswitch, lswitch, inp, az, outn)
     nrow.add(CLAMP_N, MIN_LENGTH, outp, outp, outn)
     nrow.pair(finger, lpair, first, second, pattern)
@@ -516,6 +522,8 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
     nrow.pair(finger, lpair, second, first, pattern[::-1], True)
     nrow.add(CLAMP_N, MIN_LENGTH, outn, outn, outp, flip=True)
     nrow.add(wswitch, lswitch, inn, az, outp, flip=True)
+    nrow.add(sizes["wsink"], sizes["lsink"], outn, outn, sink, flip=True)
+    nrow.add(sizes["wsink"], MIN_LENGTH, sink, "equalise", "vss", flip=True)
     nrow.add(TAIL_FINGER, TAIL_LENGTH, tail, "vbn", "vss", tails - tails // 2, True)
 
     # Place loads and injection
@@ -531,22 +539,31 @@ def preamp(nrow, prow, name, inp, inn, outp, outn, az, az_b, sizes):
 
 
 def latch(nrow, prow):
-    net = {name: "latch_" + name for name in "tail nodep noden outp outn set reset setmid resetmid q qb qn".split()}
+    net = {name: "latch_" + name for name in
+           "tail nodep noden outp outn set reset setmid resetmid q qb qn clock strobe_b".split()}
     n, p = nrow, prow
     cross_n = ((net["outn"], net["outp"], net["nodep"]), (net["outp"], net["outn"], net["noden"]))
     cross_p = ((net["outn"], net["outp"], "vdd"), (net["outp"], net["outn"], "vdd"))
     pair = ((net["nodep"], "out2p", net["tail"]), (net["noden"], "out2n", net["tail"]))
+
+    # Place the strobe buffer at the set end
+    n.add(LATCH_CLOCK_A[1], MIN_LENGTH, net["strobe_b"], "strobe", "vss")
+    n.add(LATCH_CLOCK_B[1], MIN_LENGTH, net["clock"], net["strobe_b"], "vss")
+    p.add(LATCH_CLOCK_A[0], MIN_LENGTH, net["strobe_b"], "strobe", "vdd")
+    p.add(LATCH_CLOCK_B[0], MIN_LENGTH, net["clock"], net["strobe_b"], "vdd", 2)
 
     # Place the set side, then its mirror image as the reset side
     # The cross pairs, sense inverters and output resets sit at the axis, so the latch outputs stay short.
     for flip in (False, True):
         names = (("reset", "resetmid", "q", "qb", "outp", "noden") if flip
                  else ("set", "setmid", "qb", "q", "outn", "nodep"))
+        input_net = "out2n" if flip else "out2p"
         side = {key: net[name] for key, name in zip(("outside", "mid", "hold", "held", "out", "node"), names)}
         group_n = [
             lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["outside"], "vss", flip=flip),
             lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["held"], "vss", flip=flip),
-            lambda: n.add(LATCH_TAIL / 2, MIN_LENGTH, net["tail"], "strobe", "vss", flip=flip),
+            lambda: n.add(LATCH_DUMMY_FINGER, LATCH_LENGTH, net["clock"], input_net, net["clock"], 4, flip=flip),
+            lambda: n.add(LATCH_TAIL / 2, MIN_LENGTH, net["tail"], net["clock"], "vss", flip=flip),
             lambda: n.pair(LATCH_PAIR_FINGER, LATCH_LENGTH, pair[0], pair[1], LATCH_PAIR_PATTERN, flip),
             lambda: n.add(LATCH_SENSE_N, MIN_LENGTH, side["outside"], side["out"], "vss", flip=flip),
             lambda: n.pair(LATCH_CROSS_N / 2, LATCH_LENGTH, cross_n[0], cross_n[1], "ab", flip),
@@ -554,9 +571,9 @@ def latch(nrow, prow):
         group_p = [
             lambda: p.add(LATCH_NOR_P, MIN_LENGTH, side["mid"], side["outside"], "vdd", flip=flip),
             lambda: p.add(LATCH_NOR_P, MIN_LENGTH, side["hold"], side["held"], side["mid"], flip=flip),
-            lambda: p.add(LATCH_RESET, MIN_LENGTH, side["node"], "strobe", "vdd", flip=flip),
+            lambda: p.add(LATCH_RESET, MIN_LENGTH, side["node"], net["clock"], "vdd", flip=flip),
             lambda: p.add(LATCH_SENSE_P, MIN_LENGTH, side["outside"], side["out"], "vdd", flip=flip),
-            lambda: p.add(LATCH_RESET, MIN_LENGTH, side["out"], "strobe", "vdd", flip=flip),
+            lambda: p.add(LATCH_RESET, MIN_LENGTH, side["out"], net["clock"], "vdd", flip=flip),
             lambda: p.pair(LATCH_CROSS_P / 2, LATCH_LENGTH, cross_p[0], cross_p[1], "ab", flip),
         ]
         if flip:

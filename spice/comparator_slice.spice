@@ -30,8 +30,11 @@ xarrayn topn vinn tapn vr1n vr2n sample sample_b coarse coarse_b fine fine_b
 * 10 ns of tracking at ss_cold, where both devices sit near threshold at the 0.6 V common mode;
 * 0.3u by 0.5u left the next 3.9 mV decision wrong. Their charge is stored by stage 2, which still
 * autozeroes when az1 opens.
+* Its common-mode sink takes more than the 17 injection fingers at ss_cold, so a side whose pair
+* is cut off by the coarse overdrive still keeps its load on while equalise is closed.
 xstage1 topn topp first1p first1n az1 az1_b equalise equalise_b vbn vbp vdd vss preamp
 + wpair=10u lpair=0.3u tails=39 injects=17 loads=4 wload=4u lload=0.5u wswitch=1u lswitch=0.25u
++ wsink=8u lsink=0.13u
 
 * coupling, about 55 fF, so beta2 stays near 0.45 with the larger stage-2 pair
 xcouplep second2p first1p cap_cmim w=6u l=6u
@@ -43,6 +46,7 @@ xcouplen second2n first1n cap_cmim w=6u l=6u
 * between the az1 and az2 edges and clears a full-scale conversion within the tracking window.
 xstage2 second2p second2n out2p out2n az2 az2_b equalise equalise_b vbn vbp vdd vss preamp
 + wpair=8u lpair=0.5u tails=17 injects=8 loads=1 wload=4u lload=0.5u wswitch=2u lswitch=0.13u
++ wsink=4u lsink=0.13u
 
 * latch
 xlatch out2p out2n strobe dout vdd vss latch

@@ -2,6 +2,7 @@
 
 .subckt preamp inp inn outp outn az az_b equalise equalise_b vbn vbp vdd vss
 + wpair=8u lpair=0.15u tails=5 injects=2 loads=1 wload=4u lload=0.5u wswitch=0.3u lswitch=0.5u wtail=8u
++ wsink=2u lsink=0.13u
 
 * junction areas of multi-finger devices, any finger count
 * The drain takes the odd outer diffusion and half of the inner ones, each inner one 0.38 um long.
@@ -48,5 +49,13 @@ xeqp outp equalise_b outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.6
 * output clamp, wide so the injection of a starved side passes at about 0.25 V
 xclampp outp outp outn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xclampn outn outn outp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* common-mode sink, switched in while equalise is closed
+* The latch reset and a railed side leave the common mode above the loads' own level, where they
+* cut off and only the load current pulls it back. Two NMOS diodes to vss pull it down within about
+* a nanosecond and keep every load on while the stage is equalised.
+xsinkp outp outp sink vss sg13_lv_nmos w={wsink} l={lsink} as={wsink*0.34u} ad={wsink*0.34u} ps={2*(wsink+0.34u)} pd={2*(wsink+0.34u)}
+xsinkn outn outn sink vss sg13_lv_nmos w={wsink} l={lsink} as={wsink*0.34u} ad={wsink*0.34u} ps={2*(wsink+0.34u)} pd={2*(wsink+0.34u)}
+xsinkswitch sink equalise vss vss sg13_lv_nmos w={2*wsink} l=0.13u as={2*wsink*0.34u} ad={2*wsink*0.34u} ps={2*(2*wsink+0.34u)} pd={2*(2*wsink+0.34u)}
 
 .ends preamp

@@ -1,5 +1,6 @@
 """Decoding and wrong-code count of the code-centre bench."""
 
+import numpy as np
 import pytest
 
 from conftest import VDD, frames_table, write_table
@@ -129,9 +130,85 @@ def test_post_prints_the_figures(run_environment, centres, capsys):
 
     inputs, codes = part_inputs(centres, 6)
     codes[8] = 54
-    write_table(run_environment / "codes.txt", frames_table(inputs, codes))
+    write_table(run_environment / "codes.txt", add_fine_step(frames_table(inputs, codes), [{}, {1: -0.0125}]))
     run_post("codes.txt", report)
     printed = capsys.readouterr().out
     assert "wrong_codes = 1" in printed
+    assert "fine_margin_mv = -12.50" in printed
     assert "conversion 7 at" in printed
     assert "gave 54, not 55" in printed
+
+
+def add_fine_step(table, margins, vdd=VDD):
+    """Strobe, fine and stage-2 columns for the frames of a table: the coarse strobe 10 ns and the
+    fine strobe 25 ns after each sampling instant, the fine switch closed from 17 ns to 30 ns. At
+    the fine strobe, stage 2 of each slice holds margins[index][slice] with the sign that the right
+    decision needs, 300 mV for a slice not given; at the coarse strobe it holds 300 mV of the wrong
+    sign, which the measurement must not read."""
+    time = table["time"]
+    instants = [instant for instant, _ in conversions(table, vdd)]
+    table["v(xdut.strobe)"] = np.zeros_like(time)
+    table["v(xdut.fine)"] = np.zeros_like(time)
+    for number in range(1, 8):
+        table[f"v(xdut.xslice{number}.out2p)"] = np.full_like(time, 0.6)
+        table[f"v(xdut.xslice{number}.out2n)"] = np.full_like(time, 0.6)
+    for index, instant in enumerate(instants):
+        fine = ideal_code(float(np.interp(instant, time, table["v(signal)"])), VREFP, VREFN) % 8
+        for start in (10e-9, 25e-9):
+            table["v(xdut.strobe)"][(time >= instant + start) & (time < instant + start + 5e-9)] = vdd
+        table["v(xdut.fine)"][(time >= instant + 17e-9) & (time < instant + 30e-9)] = vdd
+        for number in range(1, 8):
+            sign = 1.0 if fine >= number else -1.0
+            given = margins[index].get(number, 0.3) if index < len(margins) else 0.3
+            coarse = (time >= instant) & (time < instant + 17e-9)
+            held = (time >= instant + 17e-9) & (time < instant + 30e-9)
+            for window, value in ((coarse, -0.3 * sign), (held, given * sign)):
+                table[f"v(xdut.xslice{number}.out2p)"][window] = 0.6 + value / 2
+                table[f"v(xdut.xslice{number}.out2n)"][window] = 0.6 - value / 2
+    return table
+
+
+def test_fine_margins_of_the_deciding_slices(centres):
+    from espsub.codes import fine_margins
+
+    inputs, codes = part_inputs(centres, 6)
+    # Code 48 is fine code 0 (slice 1 deciding), code 51 fine code 3 (slices 3 and 4).
+    margins = [{}, {1: 0.040}, {}, {}, {3: 0.025, 4: -0.012}]
+    table = add_fine_step(frames_table(inputs, codes), margins)
+    found = {(index, number): margin for index, number, margin in fine_margins(table, VDD, VREFP, VREFN)}
+    assert sorted(number for index, number in found if index == 0) == [1]
+    assert sorted(number for index, number in found if index == 3) == [3, 4]
+    assert sorted(number for index, number in found if index == 7) == [7]
+    assert found[(0, 1)] == pytest.approx(0.040, abs=1e-6)
+    assert found[(3, 3)] == pytest.approx(0.025, abs=1e-6)
+    assert found[(3, 4)] == pytest.approx(-0.012, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.020, 0.050), (0.050, 0.020)])
+def test_fine_margin_is_the_smallest_in_either_order(centres, capsys, order):
+    from espsub.codes import report
+
+    inputs, codes = part_inputs(centres, 2)
+    table = add_fine_step(frames_table(inputs, codes), [{}, {}, {2: order[0]}, {}, {}, {}, {6: order[1]}])
+    report(table, VDD, VREFP, VREFN)
+    assert "fine_margin_mv = 20.00" in capsys.readouterr().out
+
+
+def test_fine_margin_without_stage2_column_fails(centres):
+    from espsub.codes import fine_margins
+
+    inputs, codes = part_inputs(centres, 1)
+    table = add_fine_step(frames_table(inputs, codes), [])
+    del table["v(xdut.xslice4.out2n)"]
+    with pytest.raises(MeasurementError):
+        fine_margins(table, VDD, VREFP, VREFN)
+
+
+def test_fine_margin_without_fine_strobe_fails(centres):
+    from espsub.codes import fine_margins
+
+    inputs, codes = part_inputs(centres, 1)
+    table = add_fine_step(frames_table(inputs, codes), [])
+    table["v(xdut.fine)"][:] = 0
+    with pytest.raises(MeasurementError):
+        fine_margins(table, VDD, VREFP, VREFN)
