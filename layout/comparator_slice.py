@@ -63,7 +63,6 @@ LATCH_BUFFER_A = (0.5, 0.3)
 LATCH_BUFFER_B = (2.0, 1.0)
 LATCH_CLOCK_A = (2.0, 1.0)
 LATCH_CLOCK_B = (4.0, 4.0)
-LATCH_DUMMY_FINGER = 6.0
 MIN_LENGTH = 0.13
 
 # Layers
@@ -567,12 +566,10 @@ def latch(nrow, prow):
     for flip in (False, True):
         names = (("reset", "resetmid", "q", "qb", "outp", "noden") if flip
                  else ("set", "setmid", "qb", "q", "outn", "nodep"))
-        input_net = "out2n" if flip else "out2p"
         side = {key: net[name] for key, name in zip(("outside", "mid", "hold", "held", "out", "node"), names)}
         group_n = [
             lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["outside"], "vss", flip=flip),
             lambda: n.add(LATCH_NOR_N, MIN_LENGTH, side["hold"], side["held"], "vss", flip=flip),
-            lambda: n.add(LATCH_DUMMY_FINGER, LATCH_LENGTH, net["clock"], input_net, net["clock"], 4, flip=flip),
             lambda: n.add(LATCH_TAIL / 2, MIN_LENGTH, net["tail"], net["clock"], "vss", flip=flip),
             lambda: n.pair(LATCH_PAIR_FINGER, LATCH_LENGTH, pair[0], pair[1], LATCH_PAIR_PATTERN, flip),
             lambda: n.add(LATCH_SENSE_N, MIN_LENGTH, side["outside"], side["out"], "vss", flip=flip),

@@ -3,18 +3,10 @@
 .subckt latch inp inn strobe dout vdd vss
 
 * local strobe buffer
-* The tail, the resets and the charge dummies all switch on this one node, so the dummies' charge
-* meets the input pair's at the same instant.
 xclockap strobe_b strobe vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclockan strobe_b strobe vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclockbp clock strobe_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xclockbn clock strobe_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* charge dummies on the latch inputs, half the input pair's area
-* Their channels form as the input pair's vanish and the reverse, so the latch reset no longer lifts
-* stage 2's common mode (about 0.4 V at ss_cold without them) and cuts off its loads.
-xdummyp clock inp clock vss sg13_lv_nmos w=24u l=0.25u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.72u
-xdummyn clock inn clock vss sg13_lv_nmos w=24u l=0.25u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.72u
 
 * clocked tail, two fingers of 8u
 xtail tail clock vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
