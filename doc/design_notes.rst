@@ -410,6 +410,130 @@ vr settling at 40 MS/s
    is judged at 25 MS/s. The design bench vrsettle loads the buses with 0.35 pF and no switching
    arrays, so it misses the arrays' charge.
 
+Fourth delivery
+---------------
+
+Sampling instant taken at the az2 edge
+   The sine bench judged each conversion against the input at the falling edge of az2, while the
+   converter takes the input about 1 ns before that edge, because stage 1's output pole and stage
+   2's autozero loop lag the input. Three of eight parts at tt gave 2 LSB of worst error (whole run
+   of commit 9219f76). The instant is now stated as an aperture delay from the falling clock edge
+   at the clk pin that ends tracking, typical 1.25 ns at tt, written once in
+   `benches/aperture.inc`, and the sine bench judges every conversion at that edge plus the stated
+   delay. Part 0 at tt then gives 1 LSB of worst error and 0.77 LSB of worst distance from the
+   code centre, against 2 LSB and 1.58 LSB at the az2 edge (sine, tt, part 0, signoff sim, with the
+   routed control's 1.91 ns delay).
+
+Sampling-ramp bench by Newton steps
+   The sampling-ramp bench now holds slices 1 and 4 (extracted) and the arrays of the other five
+   slices (schematic, their top plates held at the common mode, as their own autozeroing stage 1
+   holds them), all on one 200 ohm input as in the converter, and it finds ten thresholds (still,
+   and ramps of 6.85 and 13.7 mV/ns of both signs, at each slice). Bisection would need about 80
+   frames. Stage 2's output at the coarse strobe is linear within a few millivolts of the
+   threshold, so each frame gives a Newton step instead, and a case ends at the frame whose step is
+   under 0.5 mV: 15 frames at tt and ff_hot, 21 at ss_cold. The first version took one frame a
+   ramp with the gain of the still case. At ss_cold its first ramp frame was 29 mV from the
+   threshold, where stage 2 clips at 0.15 V, and the first frame at slice 1's threshold, after a
+   375 mV step of the input, read 4.5 mV lower than the next at the same level, so each case now
+   iterates, and that frame is repeated.
+
+Aperture delay at ss_cold
+   The aperture delay is 1.22 ns to 1.29 ns at tt (spread 0.075 ns, signoff sim) and 1.16 ns to
+   1.17 ns at ff_hot (spread 0.011 ns), but at ss_cold it is -0.07 ns to 0.17 ns at slice 4 and
+   1.15 ns to 1.27 ns at slice 1, a spread of 1.34 ns (sampling_ramp, signoff sim, before the
+   slice changes of this delivery). The spread follows the input level, not the slope. At slice
+   4 both inputs sit near 0.6 V, where the arrays' input transmission gates conduct least at
+   1.08 V and -40 C (the NMOS has 0.48 V of gate drive and the PMOS 0.6 V, both near threshold), so
+   the bottom plates lag the input by about 1.3 ns more than at slice 1, where each side has one
+   strong device. Twice wider gates would halve that lag. Only gate drive above the supply (a
+   bootstrapped input switch) would bring it within 0.1 ns, and that is not built, so
+   sampling_spread and sampling_lag stay open at ss_cold.
+
+Fine step at ss_cold: the reference path
+   Hand runs of codes part 6 at ss_cold (code 48, slice 1, one-segment select step, extracted
+   slice, control delay 1.91 ns) put slice 1's top plates 26.3 mV from their final difference
+   when equalise opened and 3.4 mV at 18 ns, with stage 2 284 mV of the wrong sign at the fine
+   strobe. The fine switches closed 1.91 ns after the rising edge in state 2, because the fine
+   gate waited for the whole coarse line. The taps of the mid-range mux gates measured 864 ohm and
+   1,115 ohm at ss_cold, with the string's 330 ohm to 435 ohm on top, and the n-side bottom plate
+   sat 16 mV behind vr1n through the fine switch and preset select in series. Each change below
+   was added to the ones before it (hand runs, top plates at equalise opening and at 18 ns, stage 2
+   at the fine strobe, positive when wrong):
+
+   - reference window opened straight off the clock and the fine gate started from the coarse
+     line's input (fine switches close 1.12 ns after the edge): -19.8 mV, +211 mV;
+   - mux gates of taps 1 to 5 wider: -13.3 mV and -1.08 mV, +114 mV;
+   - eight rppd strips a segment (100 ohm): -8.45 mV and -0.50 mV, +58 mV;
+   - fine switches and preset selects twice as wide: -7.42 mV and -0.49 mV, +38 mV (three times
+     as wide was worse, -11.1 mV, because the off selects load the buses);
+   - mux gates of taps 0, 1, 7 and 8 wider for the slew of the step from code 0 to code 7:
+     -4.43 mV and -0.19 mV, -2.7 mV (right, but small).
+
+   Codes parts 6 and 1 at ss_cold then returned every code (signoff sim, extracted slice, before
+   the slice changes below), against 4 wrong in part 6. The vrsettle bench now holds the string,
+   mux, phase driver and the fourteen arrays, and gives 0.36 mV for the arrays' own kick at
+   equalise opening and 0.22 mV at 18 ns after the step from code 0 to code 7 (schematic, hand
+   run), against 4.71 mV and 3.55 mV before. Line drivers of 16u/48u alone made the fine switch
+   later (1.13 ns to 1.24 ns), because they overloaded the NOR3 gates, which were widened with
+   them. The string now draws twice its former current.
+
+Fine step at ss_cold: the preamplifiers
+   When the coarse strobe falls the latch reset lifts stage 2's common mode by about 0.4 V at
+   ss_cold, and the overloaded side of each stage has its diode load cut off. Each stage now has
+   two NMOS diodes from its outputs to a node switched to vss while equalise is closed (8u in stage
+   1, whose 68u of injection needs more than 2u, and 4u in stage 2), so no load stays cut off while
+   the stages are equalised (stage 1 at least 7.3 uA, stage 2 at least 1.4 uA, spliced hand run of
+   part 6). The latch's tail and resets are driven by a local strobe buffer. Charge dummies on the
+   latch inputs, half the input pair's area, took the reset kick on stage 2's common mode down to
+   about 27 mV (decision, ss_cold, schematic), but they load stage 2, and its autozero loop then
+   had 56.1 deg of phase margin at ss_cold (58.2 deg with half-size dummies, 61.7 deg without;
+   loop, ss_cold). The loop row is locked, so the dummies are left out, and the kick condition
+   stays open. On their own, in spliced hand runs of part 6 at ss_cold before the reference
+   changes, the sinks moved stage 2 at the fine strobe from -289 mV to -47 mV (negative wrong) and
+   the dummies to -40 mV; the top plates, still 33 mV off at equalise opening, set the rest, which
+   the reference path above addressed.
+
+Loop bench sizes
+   The loop bench carried stage 1's feedback switches at 0.3u by 0.5u and stage 2's at 1u, while
+   the slice has 1u by 0.25u and 2u by 0.13u since the second delivery. With the slice's own sizes
+   the phase margin of stage 2 at ss_cold is lower, 61.7 deg with the sinks. The bench's load shares
+   (12.6% and 9.1% at ss_cold) still come from its own DC operating point, while in a converter run
+   stage 2's common mode sits about 54 mV higher at the end of tracking and its loads carry 0.6 uA
+   to 0.9 uA, because its common mode settles with a 5 ns to 8 ns time constant at that current.
+   The loop bench does not yet sit at the converter's operating point.
+
+Fewer, wider fingers
+   The tails are now 9.71u fingers (32 in stage 1, 14 in stage 2, 13 in the bias reference) and the
+   injection 8u fingers, with the widths and ratios kept, so the extracted slice holds 278 MOS
+   before the other changes of this delivery, against 312. A shortened copy of codes part 0 at tt
+   (reset, lead-in and two conversions, run side by side before and after) took 247.5 s against
+   269.8 s of CPU, 8.3% less, in line with the 9% fewer devices. The loop bench's load shares moved
+   by under 2% and its gains by under 1% at every corner.
+
+Offset bench search
+   The offset bench spent 12 frames on a sample. It now reads stage 2's output at the strobe, which
+   brackets the latch's own switching level between two measured outputs, aims each later frame at
+   the middle of the bracket and stops after six frames, about 156 uV at the input: 50 s to 68 s
+   of CPU a sample, against 110 s to 148 s (signoff sim). At ss_cold four seeds of 30 end with a
+   wider bracket (342 uV to 731 uV), because the gain taken from the first two frames is too high
+   when the first frame has not settled.
+
+Coarse setup at 55% duty
+   At 55% duty the falling edge in state 1 comes 0.5 ns late, and the coarse strobe rises 0.46 ns
+   after it at ss_cold (phase bench), so a decision at the 4 ns of the decision row reaches dout
+   9.96 ns after the rising edge that starts state 1. The routed control then misses setup on its
+   coarse registers by 0.53 ns at its slow corner (flow bench, figure coarse_setup_slack_55_ns;
+   0.09 ns of setup slack at 50% duty without the gate delay). A transparent select latch was
+   tried: open in the high half of state 2 through a clock gated by a falling-edge window, with
+   the whole count of ones ahead of it. The coarse decision then had about 3.4 ns of margin to the
+   latch's closing edge, and sel followed a decision made before the rising edge 1.15 ns after it,
+   but a decision at its 4 ns limit moved sel 2.97 ns after the edge (latch D to sel, slow
+   corner), against the 2 ns that the vr buses' budget allows, and the latch's hold check at the
+   falling edge in state 1 failed by 0.02 ns at the fast corner. The count of ones alone takes
+   1.7 ns to 2.5 ns at the slow corner, so neither a register nor a latch meets both the 4 ns
+   decision at 55% duty and the 2 ns select budget. The control is unchanged, and the row
+   flow_coarse_setup is open.
+
 Agreement bench
 ---------------
 
