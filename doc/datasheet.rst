@@ -148,8 +148,8 @@ state 1.
      - Event
    * - -5 ns
      - fall, state 0
-     - tracking ends: az1 opens, az2 opens a gate chain later (the sampling instant), then sample
-       opens and the arrays go to their taps
+     - tracking ends: az1 opens, az2 opens a gate chain later, then sample opens and the arrays
+       go to their taps; the input is taken the aperture delay after this edge
    * - 5 ns
      - fall, state 1
      - coarse strobe rises
@@ -170,8 +170,45 @@ state 1.
      - rise, state 0
      - the control registers the fine thermometer; code = 8c + f and valid are output
 
-The code appears 35 ns after its sampling instant and stays until the next valid. Inputs beyond
-full scale give 0 or 63.
+The code appears about 34 ns after its sampling instant and stays until the next valid. Inputs
+beyond full scale give 0 or 63. The clock may run at 45% to 55% duty, which moves every falling
+edge by up to 0.5 ns.
+
+Sampling instant
+----------------
+
+The input is taken a fixed aperture delay after the falling clock edge at the clk pin that ends
+tracking, not at the az2 edge itself, because stage 1's output pole and stage 2's autozero loop lag
+the input. The stated aperture delay is 1.22 ns, the mean at tt. The sampling-ramp bench measures
+it with slices 1 and 4 extracted and the other five slices' arrays on the same 200 ohm input, for
+ramps of 6.85 and 13.7 mV/ns of both signs (sampling_ramp, signoff sim, extracted slice of this
+release except where noted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Aperture delay, slice 4 (mid-range)
+     - Aperture delay, slice 1 (-375 mV)
+     - Spread
+   * - tt
+     - 1.18 ns to 1.19 ns
+     - 1.25 ns to 1.26 ns
+     - 0.080 ns
+   * - ss_cold
+     - -0.07 ns to 0.17 ns
+     - 1.15 ns to 1.27 ns
+     - 1.34 ns (before the slice changes of this release)
+   * - ff_hot
+     - 1.16 ns to 1.17 ns (both slices)
+     -
+     - 0.011 ns (before the slice changes of this release)
+
+At ss_cold the delay follows the input level: near mid-range both devices of the arrays' input
+transmission gates are close to threshold at 1.08 V and -40 C, so the bottom plates lag the input
+by about 1.3 ns more than near the ends of the range. For a full-scale tone this is a distortion,
+which by estimate alone limits the SNDR to about 34 dB at ss_cold. The rows sampling_lag and
+sampling_spread are open there.
 
 Performance
 -----------
@@ -188,7 +225,11 @@ flow (flow bench, whole run of commit 9219f76). The power row counts the supply 
 which the control runs in d_cosim and draws nothing. The flow estimates the control's own power at
 286 uW at its typical corner with its inputs toggling at a quarter of the clock, which you add to
 the power row. Its routed clock to output is 1.91 ns for sel and 0.83 ns for the window enables at
-the slow corner.
+the slow corner, and every converter bench delays the control's outputs by the 1.91 ns of sel. The
+coarse registers have 0.09 ns of setup slack at the slow corner for a decision that ends 4 ns after
+the falling edge at 50% duty, and -0.53 ns when the strobe gate delay (0.46 ns) and a 55% duty
+cycle are added, so at 55% duty a coarse decision that takes the full 4 ns of the decision row can
+be missed. The decision row's measured 1.83 ns leaves over 2 ns.
 
 The model draws 200 instances with fixed seeds from the mismatch of every string segment, every
 unit capacitor and each slice's comparator offset, with sampled kT/C noise and the comparator noise.

@@ -189,3 +189,97 @@ the landed netlists for sizes, added S4 to S6.
      - The part split is in the locked rows, and the targets follow the measured costs.
      - The part split is in the locked rows and signoff runs the parts side by side. The CPU table
        and the wall time of the last whole CI run are in the design notes.
+
+Third round
+-----------
+
+The third delivery left the fine step at ss_cold, the sine at tt and agreement at ss_cold open, and
+CI at 90 to 96 minutes. Review runs on copies of the decks that signoff wrote, and a second reading
+of the revised plan, gave T1 to T11. "This delivery's run" is the whole `.ci/run` named in the
+design notes' last section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Sine at tt. Three parts of eight give 2 LSB, judged against the input at the az2 edge,
+       while the converter takes the input about 1 ns before that edge as a pure delay.
+     - high
+     - The sampling instant is an aperture delay from the falling clock edge at the clk pin,
+       stated as 1.22 ns from the sampling_ramp bench at tt, and the sine bench judges at it.
+     - function_typical in eight parts; sampling_lag at every corner (open at ss_cold).
+   * - T2
+     - Codes part 6 at ss_cold, code 48. The arrays' own kick leaves the top plates 15 mV off when
+       equalise opens, and stages with cut-off loads integrate it into a wrong fine decision.
+     - high
+     - Reference window on the clock edge, earlier fine switches, wider mux gates and reference
+       switches, a string of half the impedance, and common-mode sinks in both stages while
+       equalise is closed.
+     - codes_every_corner, codes_duty_45 and codes_duty_55 at ss_cold; fine_margin; the decision
+       bench's kick and load currents; vrsettle. The kick condition is open (latch_reset_kick).
+   * - T3
+     - ss_cold. The loop bench's load shares are about twice the converter's.
+     - medium
+     - The loop bench carries the slice's own switch sizes; it does not yet sit at the converter's
+       operating point.
+     - loop_stability at every corner; open as loop_operating_point.
+   * - T4
+     - ss_cold with the routed control. sel moves after the fine switch has closed, which the
+       benches' 100 ps delay hid.
+     - medium
+     - Every converter bench runs with the routed 1.91 ns at every corner and part.
+     - codes, sine and the duty rows.
+   * - T5
+     - CI took 90 to 96 of its 120 minutes; a busier machine passed the 20-minute time-outs.
+     - high
+     - Fewer extracted devices, shorter offset and agreement searches, and time-outs of three
+       times each bench's wall time.
+     - The CPU table and the wall time in the design notes; ci_time and the CPU rows in
+       signoff/pending.
+   * - T6
+     - Slow corner, 55% duty. The coarse thermometer misses the control's setup, with the strobe
+       gate delay not counted.
+     - medium
+     - Not fixed: neither a register nor a time-borrowing latch meets the 4 ns decision at 55% duty
+       and the 2 ns select budget with the present count of ones.
+     - flow_coarse_setup (open); codes_duty_55.
+   * - T7
+     - ss_cold, 45% duty, a seven-segment select step with the routed delay. No bus time constant
+       settles the top plates to 1 mV by the time equalise opens.
+     - high
+     - 1 mV at equalise opening is asked only for the arrays' own kick; after the worst step the
+       top plates must settle by 2 ns before the fine strobe.
+     - vrsettle (0.36 mV for the kick at equalise opening, 0.22 mV at 18 ns after the step);
+       codes_duty_45, part 0.
+   * - T8
+     - A 16 mV floor at the fine strobe asks less than the decision row's own input.
+     - high
+     - The floor is stage 2's output for the decision row's 3.9 mV at the same corner.
+     - fine_margin (22.47 mV at ss_cold, decision bench on the extracted slice).
+   * - T9
+     - Keeping every slice's loads on through the fine step needs a load share near 0.7.
+     - high
+     - No-cut-off is asked of every slice only while equalise is closed, and of deciding slices
+       afterwards.
+     - The decision bench's min_load_ua and deciding_load_ua; offset at every corner.
+   * - T10
+     - The named CPU levers could not reach 5 minutes a part.
+     - high
+     - Targets of 6 minutes a part, 60 s an offset sample, 8 minutes an agreement run and 3
+       minutes a sampling-ramp run.
+     - The CPU table in the design notes; converter_cpu, offset_cpu, decision_cpu and
+       sampling_ramp_cpu in signoff/pending.
+   * - T11
+     - A sampling_lag row re-based at tt reads zero there, and the pure delay was shown at tt only.
+     - high
+     - The aperture delay is a stated constant; the sampling-ramp bench measures two slopes of
+       both signs at two slices at every corner, and sampling_spread holds the spread within
+       0.1 ns.
+     - sampling_lag and sampling_spread at every corner (both open at ss_cold, where the spread
+       is 1.34 ns).

@@ -99,7 +99,7 @@ order the switches inside a window. Times run from the rising edge that starts s
 
 | Time | Edge | Event |
 |---|---|---|
-| -5 ns | fall, state 0 | tracking ends: az1 opens, az2 opens a gate chain later (the sampling instant), then sample opens and the arrays go to their taps |
+| -5 ns | fall, state 0 | tracking ends: az1 opens, az2 opens a gate chain later, then sample opens and the arrays go to their taps; the input is taken the aperture delay (1.22 ns at tt) after this edge at the clk pin |
 | 5 ns | fall, state 1 | coarse strobe rises |
 | 10 ns | rise, state 2 | coarse strobe falls and the SR latch holds dout; the control registers the coarse thermometer and moves sel; the arrays go to vr1 and vr2 by preset; equalise closes |
 | 15 ns | fall, state 2 | equalise opens |
@@ -126,8 +126,13 @@ value until the first valid.
 | clock to output of the window enables, slow corner | 0.83 ns |
 | power at the typical corner, inputs toggling at a quarter of the clock | 286 uW |
 
-Part 0 of the codes bench at ss_cold, with every control output delayed by the 1.91 ns of sel in
-place of 100 ps, returns every code (row codes_routed_control, signoff sim, 604 s of CPU).
+Every converter bench delays every control output by the 1.91 ns of sel in place of 100 ps, at every
+corner and part, because a shorter delay moves sel before the arrays reach the references and hides
+their second kick.
+
+At 55% duty the falling edge in state 1 comes 0.5 ns late and the coarse strobe rises 0.46 ns after
+it at ss_cold, so a decision at its 4 ns limit leaves the coarse registers -0.53 ns of setup at the
+flow's slow corner (row flow_coarse_setup, open). A decision at the measured 1.8 ns leaves over 2 ns.
 
 The constraints are in `flow/espsub_control.sdc`. dout is launched from both clock edges, because
 the coarse strobe opens at the falling edge and the fine strobe at the rising edge, and each register
@@ -153,16 +158,16 @@ on the same clock within 2 ns.
 
 | Bench | Purpose |
 |---|---|
-| codes | the whole converter from a supply ramp, reset, one lead-in conversion and eight conversions at code centres, in eight parts |
+| codes | the whole converter from a supply ramp, reset, one lead-in conversion and eight conversions at code centres, in eight parts; also the smallest right-sign stage-2 output of a deciding slice at the fine strobe, and part 0 at ss_cold with the clock at 45% and 55% duty |
 | sine | the same frame with a -1 dBFS sine near 4.9 MHz through 200 ohm; worst error, worst distance from the code centre, power and tap select delay, in eight parts |
-| offset | slice, phase driver and bias; bisection of the input that flips the latch after autozero, with G, alpha, A1, beta2 and A2 |
-| decision | slice, phase driver and bias; 3.9 mV of both signs after autozero, the overdrive recovery case and the tracking case after a full-scale conversion of the other sign |
+| offset | slice, phase driver and bias; the input that flips the latch after autozero, found in six frames from stage 2's output at the strobe, with G, alpha, A1, beta2 and A2 |
+| decision | slice, phase driver and bias; 3.9 mV of both signs after autozero, the overdrive recovery case and the tracking case after a full-scale conversion of the other sign, at 45%, 50% and 55% duty; also the latch-reset kick on stage 2's common mode, the smallest load current while equalise is closed and stage 2's output at the strobe |
 | loop | each preamplifier's autozero loop opened at its feedback switch, with its real loads; tail saturation margin and load share |
 | startup | bias with its loads from 0 V and a 1 us supply ramp |
 | held_charge | a full-scale coarse overdrive held through a whole conversion at ff_hot; shift of the fine threshold |
-| sampling_ramp | lag of a 13.7 mV/ns ramp's transition against the DC one on one slice |
+| sampling_ramp | aperture delay from the falling clock edge at the clk pin, for ramps of 6.85 and 13.7 mV/ns of both signs at slices 1 and 4 (extracted) with the other five slices' arrays on the same 200 ohm input; stage 2's output at the coarse strobe gives one Newton step a frame |
 | phase | phase driver edges against their clock edges, with the duty cycle at 45%, 50% and 55% (design bench) |
-| vrsettle | string and tap mux settling for the code 0 to 7 step (design bench) |
+| vrsettle | string, tap mux, phase driver and the fourteen arrays at the routed select delay; each bus's time constant and the top plates' residue for the arrays' own kick and for the step from code 0 to 7 (design bench) |
 | control | the control alone through d_cosim (design bench) |
 | logic | the control's Verilator testbench around the model, driving two converters' slices frame by frame, and its Icarus reset test |
 | flow | the control through the stock OpenROAD flow of ihp-sg13g2 at its slow and fast corners with a 5% derate; slack, routing violations, power and the clock to output of sel and the window enables |
