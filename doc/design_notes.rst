@@ -652,13 +652,12 @@ than the same run alone. Every bench that holds a slice simulates the extracted 
 Whole CI run
 ------------
 
-`.ci/run` on a clean clone of commit 9219f76 (2026-12-23, 8 cores, empty HOME) took 5,391 s of
-wall time, 90 minutes, inside CI's 120 minutes: package installs, the build and 140 tests, then
-`signoff run signoff/espsub.toml` (its spec group 4,915 s and its three planted faults 331 s) and
-`signoff run signoff/comparator_slice.toml` (DRC, LVS, extraction and the decision bench, about
-135 s). It ended with exit status 0: SIGNOFF OPEN for espsub, every failure on the pending list,
-and SIGNOFF PASS for the comparator slice. The specification aims CI at 30 minutes; this run misses
-that aim, which is listed as ci_time in signoff/pending. The run before it, on commit e0c48fc, took
-65 minutes without the model, agreement, logic and flow benches. The last whole run, on a clean
-clone of commit 2de27b6 (docs and the datasheet generator changed since 9219f76), took 5,747 s, 96
-minutes, with the same verdicts, the same four pending failures and 3 of 3 faults caught.
+`.ci/run` on a clean clone of commit 3c3e72f (2026-12-23, 8 cores, empty HOME) took about 4,600 s
+of wall time, 77 minutes, against 90 and 96 minutes for the third delivery; its espsub spec group
+took 4,168 s. Every codes part at every corner, both duty-cycle parts, the sine at tt, agreement,
+offset and decision were met. The run ended SIGNOFF FAIL for espsub for three reasons, each mended
+after it: the power row missed by 0.3 uW in sine part 3 (5.0003 mW, now listed in signoff/pending),
+the pending row fine_margin covered nothing (every ss_cold part kept 26.5 mV or more against
+22.47 mV), and the ladder fault patch no longer applied to the eight-strip string (regenerated).
+The comparator slice gave SIGNOFF PASS. CI was not rerun whole after those three changes; the
+faults group was rerun alone. The specification's 30-minute aim is missed and listed as ci_time.

@@ -36,32 +36,34 @@ of its arrays. The phase driver's fine line then connects the groups to those re
 ## Results
 
 Each figure names the bench, corner and view that made it. "Whole run" is the whole sign-off run
-that CI made on a clean clone of commit 9219f76 on 2026-12-23 (`signoff run signoff/espsub.toml`
-and `signoff run signoff/comparator_slice.toml`), in which every bench that holds a comparator
-slice simulates the drawn slice extracted (capacitance only) and the other blocks from their
-schematics; signoff's own table labels such results "schematic", because part of the circuit is.
-Model figures come from the numpy model with its parameters taken from block runs of the same
-netlists at the same corner. `doc/datasheet.rst` holds the same figures by corner.
+that `.ci/run` made on a clean clone of commit 3c3e72f on 2026-12-23 (`signoff run
+signoff/espsub.toml` and `signoff run signoff/comparator_slice.toml`), in which every bench that
+holds a comparator slice simulates the drawn slice extracted (capacitance only) and the other blocks
+from their schematics; signoff's own table labels such results "schematic", because part of the
+circuit is. Model figures come from the numpy model with its parameters taken from block runs of
+the same netlists at the same corner. `doc/datasheet.rst` holds more figures by corner.
 
 | Figure | Specification | Result | Run and view |
 |---|---|---|---|
-| Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt and ff_hot; at ss_cold 0 in parts 0 and 7, 4 or 5 in the other six (not met) | codes, whole run, extracted slice |
-| Worst error of a -1 dBFS 4.9 MHz sine | 1 LSB or less | 2 LSB in parts 0, 2 and 7, 1 LSB in the other five; worst distance from the code centre 0.86 to 1.62 LSB (not met) | sine, tt, whole run, extracted slice |
-| Power, supply and string | 5 mW or less | 4.40 to 4.41 mW; the control adds 286 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, whole run, extracted slice; flow bench |
-| Decision time, 3.9 mV after autozero | 4 ns or less at ss_cold | 1.67 ns; tracking after a full-scale conversion of the other sign 1.91 ns, no wrong bit | decision, ss_cold, whole run, extracted slice |
-| Residual offset, magnitude of the mean plus 3 sigma of 30 seeds | 4 mV or less | 2.06 mV (tt), 1.67 mV (ss_cold), 3.17 mV (ff_hot) | offset, whole run, extracted slice |
-| Autozero loop phase margin, worse stage | 60 deg or more | 71.8 (tt), 69.8 (ss_cold), 79.6 (ff_hot) deg | loop, whole run, schematic preamplifiers |
-| Bias start-up | 2 us or less | 0.97 (tt), 0.97 (ss_cold), 0.96 (ff_hot) us | startup, whole run, schematic |
-| Linearity yield, 200 model instances with INL and DNL within 0.5 LSB (best-fit INL) | 99% or more | 100% at tt, ss_cold and ff_hot, also at 40 MS/s; worst instance 0.15 to 0.28 LSB INL and 0.21 to 0.40 LSB DNL | model, whole run, block runs on the extracted slice |
-| SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.68 dB (tt), 36.90 dB (ss_cold), 36.41 dB (ff_hot) | model, whole run, block runs on the extracted slice |
-| Agreement of seven coarse and segment 4's seven fine transitions with the model | 0.25 LSB or less | 0.094 LSB (tt), 0.78 LSB (ss_cold, not met), 0.094 LSB (ff_hot) | agreement, whole run, extracted slice and model |
+| Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt, ss_cold and ff_hot, and in part 0 at ss_cold with 45% and 55% duty | codes, whole run, extracted slice |
+| Worst error of a -1 dBFS 4.9 MHz sine, judged at the stated sampling instant | 1 LSB or less | 0 LSB in four parts, 1 LSB in the other four | sine, tt, whole run, extracted slice |
+| Power, supply and string | 5 mW or less | 4.995 to 5.0003 mW, part 3 over by 0.3 uW (not met); the control adds 286 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, whole run, extracted slice; flow bench |
+| Decision time, 3.9 mV after autozero, at 45%, 50% and 55% duty | 4 ns or less at ss_cold | 1.84 ns | decision, ss_cold, whole run, extracted slice |
+| Residual offset, magnitude of the mean plus 3 sigma of 30 seeds | 4 mV or less | 2.34 mV at the worst corner (ff_hot) | offset, whole run, extracted slice |
+| Autozero loop phase margin, worse stage | 60 deg or more | 77.4 (tt), 61.7 (ss_cold), 78.4 (ff_hot) deg | loop, whole run, schematic preamplifiers |
+| Bias start-up | 2 us or less | 0.96 to 0.97 us | startup, whole run, schematic |
+| Linearity yield, 200 model instances with INL and DNL within 0.5 LSB (best-fit INL) | 99% or more | 100% at every corner, also at 40 MS/s | model, whole run, block runs on the extracted slice |
+| SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.41 dB at the worst corner (ff_hot); the model leaves out the level-dependent aperture delay at ss_cold (model_aperture_level in signoff/pending) | model, whole run |
+| Agreement of seven coarse and segment 4's seven fine transitions with the model | 0.25 LSB or less | 0.156 (tt), 0.219 (ss_cold), 0.156 (ff_hot) LSB | agreement, whole run, extracted slice and model |
 | Logic bench and reset test | no failure, no unknown output | 0 failures, 0 unknown outputs | logic, whole run, RTL |
 | Routed control, slow and fast corners with a 5% derate | no negative slack, no routing violation | setup 0.090 ns, hold 0.044 ns, 0 violations | flow, whole run |
-| Codes part 0 with the routed control's 1.91 ns clock to output | every code in order | 0 wrong | codes, ss_cold, whole run, extracted slice |
-| Held charge over a conversion | 0.1 LSB or less | 0.0075 LSB | held_charge, ff_hot, whole run, extracted slice |
-| Sampling lag behind the az2 edge | 0.57 ns or less | 0.98 (tt), 2.97 (ss_cold), 0.66 (ff_hot) ns (not met) | sampling_ramp, whole run, extracted slice |
-| Stretch: SNDR 36 dB, linearity yield at 40 MS/s | printed, not gating | 36.41 dB worst corner at 25 MS/s; 100% at 40 MS/s, where the model's SNDR falls to 34.9 dB at ss_cold | model, whole run |
-| Slice layout | zero DRC errors, LVS match, decision time extracted | both; 1.67 ns extracted at ss_cold; 189.3 by 113.4 um (21,462 um2); SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
+| Coarse registers' setup with the strobe gate delay at 55% duty | no negative slack | -0.532 ns (not met) | flow, whole run |
+| Stage 2 at the fine strobe, deciding slices | 22.47 mV or more at ss_cold | 26.5 mV | codes, ss_cold, whole run, extracted slice |
+| Held charge over a conversion | 0.1 LSB or less | 0.0025 LSB | held_charge, ff_hot, whole run, extracted slice |
+| Sampling instant against the stated one (clock edge plus 1.22 ns) | 0.57 ns or less | within 0.07 ns at tt and ff_hot, -1.33 ns at ss_cold (not met) | sampling_ramp, whole run, two extracted slices |
+| Spread of the sampling instant over slopes and levels | 0.1 ns or less | 0.080 ns (tt), 1.36 ns (ss_cold, not met), 0.011 ns (ff_hot) | sampling_ramp, whole run |
+| Stretch: SNDR 36 dB, linearity yield at 40 MS/s | printed, not gating | 36.41 dB worst corner at 25 MS/s; 100% at 40 MS/s | model, whole run |
+| Slice layout | zero DRC errors, LVS match, decision time extracted | both, decision 1.83 ns extracted at ss_cold; SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
 listed with their reasons in `signoff/pending`. CI prints that list after each run.
