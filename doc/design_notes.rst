@@ -659,5 +659,7 @@ offset and decision were met. The run ended SIGNOFF FAIL for espsub for three re
 after it: the power row missed by 0.3 uW in sine part 3 (5.0003 mW, now listed in signoff/pending),
 the pending row fine_margin covered nothing (every ss_cold part kept 26.5 mV or more against
 22.47 mV), and the ladder fault patch no longer applied to the eight-strip string (regenerated).
-The comparator slice gave SIGNOFF PASS. CI was not rerun whole after those three changes; the
-faults group was rerun alone. The specification's 30-minute aim is missed and listed as ci_time.
+The comparator slice gave SIGNOFF PASS. CI was not rerun whole after those three changes. The
+regenerated ladder fault, one strip of eight open in segment 5, was run alone through its row: the
+linearity yield falls to 94.5% at ff_hot (99.5% at tt, 100% at ss_cold), so it is still caught,
+at one corner where the four-strip fault was caught at three. The specification's 30-minute aim is missed and listed as ci_time.
