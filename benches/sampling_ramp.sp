@@ -61,7 +61,7 @@ xarray7n loadtop vinn tap1 tap4 tap3 sample sample_b coarse coarse_b fine fine_b
 
 .control
 set num_threads=1
-save vdd clk strobe dout4 dout1 xslice4.out2p xslice4.out2n xslice1.out2p xslice1.out2n
+save vdd clk strobe xslice4.out2p xslice4.out2n xslice1.out2p xslice1.out2n
 
 * find each threshold from stage 2's output at the coarse strobe, one frame a step
 * Near its threshold stage 2 follows the input linearly, so each frame gives a Newton step on the

@@ -7,7 +7,7 @@
 * junction areas of multi-finger devices, any finger count
 * The drain takes the odd outer diffusion and half of the inner ones, each inner one 0.38 um long.
 .param tailodd={tails-2*floor(tails/2)} tailhalf={floor(tails/2)}
-.param injectodd={injects-2*floor(injects/2)} injecthalf={floor(injects/2)}
+.param injectodd={injects-2*floor(injects/2)}
 .param injectfingers={floor(injects/2)+injectodd} winject={4u*injects/injectfingers}
 .param injectfingerodd={injectfingers-2*floor(injectfingers/2)} injectfingerhalf={floor(injectfingers/2)}
 .param loadodd={loads-2*floor(loads/2)} loadhalf={floor(loads/2)}
