@@ -649,6 +649,14 @@ than the same run alone. Every bench that holds a slice simulates the extracted 
      - 7.9 s (ss_cold, signoff sim)
      - design bench
 
+CPU of this delivery
+   From the whole run of commit 3c3e72f (eight runs side by side on 8 cores, extracted slice): a
+   codes part 596 s to 653 s, including the two duty-cycle parts, and a sine part 609 s to 632 s,
+   against the 6-minute target; an offset sample 57 s to 67 s (target 60 s); decision 212 s at
+   ss_cold with its three duty cycles (target 60 s); sampling_ramp 282 s to 406 s (target
+   3 minutes); agreement 645 s to 672 s (target 8 minutes); model 116 s to 193 s; held_charge
+   134 s; startup under 1 s. The table above holds the third delivery's figures.
+
 Whole CI run
 ------------
 
