@@ -73,12 +73,18 @@ sim: control layout
 	python3 -m espsub.plot $(SINE_RUN)/sine.txt doc/sine_tt.png "sine bench, tt, part 0, extracted slice"
 
 # Run the tests, then the whole sign-off of every configuration, and show what is still open
+# The slice's own run is mostly one decision bench, so it runs beside the converter's run and its
+# output follows once both have ended.
 test: control layout
 	python3 -m pytest -q tests
+	mkdir -p build
 	status=0; \
-	for config in signoff/espsub.toml signoff/comparator_slice.toml; do \
-		echo "== signoff run $$config"; signoff run $$config || status=1; \
-	done; \
+	echo "== signoff run signoff/comparator_slice.toml (beside the next run)"; \
+	signoff run signoff/comparator_slice.toml > build/signoff_comparator_slice.log 2>&1 & slice=$$!; \
+	echo "== signoff run signoff/espsub.toml"; \
+	signoff run signoff/espsub.toml || status=1; \
+	wait $$slice || status=1; \
+	echo "== signoff run signoff/comparator_slice.toml"; cat build/signoff_comparator_slice.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Write the datasheet's tables and curves from the whole run that `make test` leaves

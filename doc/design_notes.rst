@@ -518,6 +518,18 @@ Offset bench search
    wider bracket (342 uV to 731 uV), because the gain taken from the first two frames is too high
    when the first frame has not settled.
 
+Power at tt
+   The string of half the impedance and the common-mode sinks took sine part 3 to 5.0003 mW at tt
+   against 5 mW (whole run of commit 3c3e72f). The bias's injection replica ran 28 tail fingers into
+   17 load fingers of 8u, about 226 uA at tt, for speed at start-up alone. It now runs 14 tail
+   fingers into 17 load fingers of 4u, the same ratio, which gives 4.8451 mW in sine part 3 with the
+   same codes (signoff sim, tt, extracted slice). vbp moves by 3 mV at tt, and after a 10 ns supply
+   ramp it settles within 2 mV at 141 ns to 153 ns against 119 ns to 137 ns (copy of the startup
+   bench with the converter's ramp), so the lead-in at 80 ns and a part's first conversion at
+   120 ns see vbp a few millivolts high. Codes parts 0 and 6 at ss_cold still return every code at 45%, 50% and 55% duty, with
+   fine margins of 30.7, 34.1 and 27.1 mV (part 0) and 33.3, 36.0 and 30.1 mV (part 6, against
+   34.2, 34.0 and 30.9 mV before; signoff sim, extracted slice).
+
 Coarse setup at 55% duty
    At 55% duty the falling edge in state 1 comes 0.5 ns late, and the coarse strobe rises 0.46 ns
    after it at ss_cold (phase bench), so a decision at the 4 ns of the decision row reaches dout
