@@ -46,12 +46,6 @@ module control_bench;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  function automatic int count_ones(logic [6:0] bits);
-    int total = 0;
-    for (int i = 0; i < 7; i++) total += int'(bits[i]);
-    return total;
-  endfunction
-
   task automatic fail(string message);
     failures++;
     if (failures <= 20) $display("FAIL at %0.1f ns: %s", $realtime, message);
@@ -177,8 +171,9 @@ module control_bench;
     if (valid !== (state == 0 && frame > 0)) fail($sformatf("%s: valid %b in state %0d of frame %0d", name, valid, state, frame));
     if ($countones(sel) != 1) fail($sformatf("%s: sel %b is not one-hot", name, sel));
     if (state == 2 || state == 3) begin
-      if (sel !== 8'(1 << count_ones(slices.current.coarse)))
-        fail($sformatf("%s: sel %b for coarse thermometer %b", name, sel, slices.current.coarse));
+      if (sel !== 8'(1 << (slices.current.code / 8)))
+        fail($sformatf("%s: sel %b for coarse thermometer %b, model code %0d", name, sel,
+                       slices.current.coarse, slices.current.code));
     end
     if (frame == 0 && code !== 6'd0) fail($sformatf("%s: code %0d before the first conversion", name, code));
     if (state == 0 && frame > 0) begin

@@ -6,7 +6,7 @@
 .include ../spice/phase_driver.spice
 
 .param period={1/fclk} lsb={2*(vrefp-vrefn)/64}
-.param duty=0.5 control_delay=1.91n
+.param duty=0.5 control_delay=1.84n
 
 * frame times
 * The first frame keeps code 6 (the arrays' own kick), the second steps from code 0 to code 7.

@@ -31,7 +31,8 @@ def thermometer(decisions):
 
 def conversions(parameters):
     """(coarse, fine, code) for the model's conversions: every code centre up and down, inputs beyond
-    full scale, a mismatch instance with noise, and an instance whose large offsets leave bubbles."""
+    full scale, a mismatch instance with noise, an instance whose large offsets leave bubbles, and every
+    coarse thermometer with a single bubble."""
     lsb = (parameters.vrefp - parameters.vrefn) * 2 / 64
     centres = [(code + 0.5) * lsb - 32 * lsb for code in range(64)]
     nominal = model.Instance.nominal(parameters)
@@ -43,6 +44,26 @@ def conversions(parameters):
 
     bubbly = model.Instance(dataclasses.replace(parameters, sigma_offset=1.5 * lsb), rng)
     rows += [bubbly.decide(vin, rng) for vin in rng.uniform(-33 * lsb, 33 * lsb, 64)]
+    rows += single_bubbles(rng)
+    return rows
+
+
+def single_bubbles(rng):
+    """Every coarse thermometer with one slice wrong that is no longer a thermometer, each with a
+    fine thermometer drawn from rng and the code that the control's decoding gives."""
+    thermometers = [tuple([1] * count + [0] * (model.SLICES - count)) for count in range(model.SEGMENTS)]
+    bubbles = []
+    for decisions in thermometers:
+        for wrong in range(model.SLICES):
+            flipped = list(decisions)
+            flipped[wrong] ^= 1
+            if tuple(flipped) not in thermometers and flipped not in bubbles:
+                bubbles.append(flipped)
+    rows = []
+    for coarse in bubbles:
+        fine = np.array(thermometers[int(rng.integers(0, model.SEGMENTS))])
+        code = model.SEGMENTS * int(model.coarse_segment(coarse)) + int(fine.sum())
+        rows.append((np.array(coarse), fine, code))
     return rows
 
 

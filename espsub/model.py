@@ -18,6 +18,29 @@ UNIT_BITS = (4, 4, 4, 4, 2, 2, 1, 0)
 ARRAY_SHARE = 0.6
 
 
+def coarse_segment(decisions):
+    """Segment that the control selects for coarse decisions of slices 1 to 7 (shape (..., 7)).
+
+    As in the control, each slice's decision is replaced by the majority of itself and its two
+    neighbours, with an always-set slice below slice 1 and a never-set one above slice 7, and the
+    select bit c is set where the mended decision of slice c is set and that of slice c+1 is not. A
+    single bubble is mended. A wider one sets more than one select bit, and the segment is then the
+    bitwise OR of their numbers, as the code reports it, while the mux joins those taps.
+    """
+    decisions = np.asarray(decisions, dtype=int)
+    if decisions.shape[-1] != SLICES or np.any((decisions != 0) & (decisions != 1)):
+        raise ValueError("coarse decisions need seven values of 0 or 1")
+    ends = np.ones(decisions.shape[:-1] + (1,), dtype=int)
+    thermometer = np.concatenate((ends, decisions, 0 * ends), axis=-1)
+    votes = thermometer[..., :-2] + thermometer[..., 1:-1] + thermometer[..., 2:]
+    mended = np.concatenate((ends, (votes >= 2).astype(int), 0 * ends), axis=-1)
+    selected = (mended[..., :-1] == 1) & (mended[..., 1:] == 0)
+    segment = np.zeros(decisions.shape[:-1], dtype=int)
+    for number in range(SEGMENTS):
+        segment = segment | np.where(selected[..., number], number, 0)
+    return segment
+
+
 @dataclasses.dataclass(frozen=True)
 class Parameters:
     """Mismatch and noise figures of one corner, all referred to the array input.
@@ -251,7 +274,7 @@ class Instance:
 
         # Decide coarse on the tap pairs
         coarse_decisions = (seen + coarse_noise > self.coarse_thresholds).astype(int)
-        coarse = coarse_decisions.sum(axis=1)
+        coarse = coarse_segment(coarse_decisions)
 
         # Decide fine on the selected segment
         before = np.concatenate(([coarse[0] if previous is None else previous], coarse[:-1]))
@@ -266,7 +289,7 @@ class Instance:
         The vr buses start from the coarse count of the previous call on this instance.
         """
         coarse, fine, codes = self.convert([vin], rng, slope, self.previous_coarse)
-        self.previous_coarse = int(coarse[0].sum())
+        self.previous_coarse = int(coarse_segment(coarse[0]))
         return coarse[0], fine[0], int(codes[0])
 
     def transitions(self):

@@ -9,8 +9,8 @@ export SDC_FILE = $(ESPSUB_ROOT)/flow/espsub_control.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Give ABC its delay target
-# The flow reads the period from the SDC's text, where it is a variable, and the coarse decision
-# leaves the decode about 1 ns of the 10 ns period.
+# The flow reads the period from the SDC's text, where it is a variable, and sel must settle within
+# 2 ns of the rising edge through the clock gate, the coarse latches and their decode.
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
 # Repair both corners

@@ -29,10 +29,21 @@ set_input_delay -clock clk -max 4.0 -add_delay $dout
 set_input_delay -clock clk -min 0.0 -add_delay $dout
 
 # Load each decision into its own registers only
-# The coarse registers load at the end of state 1, after the coarse strobe, and the code registers at
-# the end of state 3, after the fine strobe. Their enables hold them at every other edge.
+# The coarse latches are open only while the clock is high in state 2, after the coarse strobe, and
+# the code registers load at the end of state 3, after the fine strobe. Their enables hold them at
+# every other edge.
 set_false_path -rise_from [get_clocks clk] -through $dout -to [get_cells {coarse_*}]
 set_false_path -fall_from [get_clocks clk] -through $dout -to [get_cells {code*}]
+
+# Drop the hold checks on the edge that launches each decision
+# The timer closes the coarse latches at every falling edge and loads the code registers at every
+# rising edge. The latches' gate is low in state 1, when the coarse decision is launched, and they
+# close at the falling edge in state 2, 5 ns before the fine strobe moves dout. The code registers'
+# enable is low in state 3, when the fine decision is launched, and they load at the rising edge in
+# state 0, 5 ns before the coarse strobe moves dout. Hold buffers on dout would also delay the
+# coarse latches' data past their opening edge.
+set_false_path -hold -fall_from [get_clocks clk] -through $dout -to [get_cells {coarse_*}]
+set_false_path -hold -rise_from [get_clocks clk] -through $dout -to [get_cells {code*}]
 
 # Release reset synchronously
 # rst_n comes from a register on the same clock, whose own clock to output is held under 2 ns, so

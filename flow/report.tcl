@@ -44,3 +44,13 @@ report_power -corner typical
 set_input_delay -clock clk -clock_fall -max [expr {4.0 + 0.46 + 0.5}] [get_ports {dout[*]}]
 set path [find_timing_paths -from [get_ports {dout[*]}] -to [get_cells {coarse_*}] -path_delay max -corner slow]
 puts "figure coarse_setup_slack_55_ns [get_property $path slack]"
+report_checks -from [get_ports {dout[*]}] -to [get_cells {coarse_*}] -path_delay max -corner slow -format full_clock_expanded
+
+# Time sel with the same late decision
+# A decision that reaches a coarse latch after it opens borrows time, and sel moves that much later.
+foreach port [get_ports {sel[*]}] {
+  set name [get_full_name $port]
+  set path [find_timing_paths -to $port -path_delay max -corner slow]
+  set points [get_property $path points]
+  puts "figure clock_to_output_55 $name [get_property [lindex $points end] arrival]"
+}

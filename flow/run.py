@@ -16,8 +16,8 @@ WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "espsub_control" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "espsub_control" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "espsub_control" / "base"
-WINDOW_OUTPUTS = [f"sel[{bit}]" for bit in range(8)] + [
-    "enable_track", "enable_coarse", "enable_fine", "enable_reference"]
+SELECT_OUTPUTS = [f"sel[{bit}]" for bit in range(8)]
+WINDOW_OUTPUTS = SELECT_OUTPUTS + ["enable_track", "enable_coarse", "enable_fine", "enable_reference"]
 
 
 class FlowError(Exception):
@@ -56,7 +56,8 @@ def total_power(text):
 
 
 def summarise(found):
-    """Worst slacks over both corners, and the slowest window output at the slow corner."""
+    """Worst slacks over both corners, and the slowest window output at the slow corner, also with
+    the coarse decision at its latest at 55% duty."""
     summary = {}
     for kind in ("setup", "hold"):
         names = [f"{kind}_slack_{corner}_ns" for corner in ("slow", "fast")]
@@ -76,6 +77,13 @@ def summarise(found):
     if "coarse_setup_slack_55_ns" not in found:
         raise FlowError("the report gave no coarse setup slack at 55% duty")
     summary["coarse_setup_slack_55_ns"] = found["coarse_setup_slack_55_ns"]
+    late = {}
+    for port in SELECT_OUTPUTS:
+        key = f"clock_to_output_55 {port}"
+        if key not in found:
+            raise FlowError(f"the report gave no clock to output for {port} at 55% duty")
+        late[port] = found[key]
+    summary["sel_clock_to_output_55_ns"] = max(late.values())
     return summary
 
 

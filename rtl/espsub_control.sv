@@ -15,10 +15,11 @@ module espsub_control (
 
   logic [1:0] state;
   logic [1:0] state_next;
-  logic [2:0] coarse_low;
-  logic [2:0] coarse_middle;
-  logic [2:0] coarse_high;
-  logic       coarse_top;
+  logic       capture_window;
+  logic       capture_gate;
+  logic [6:0] coarse_thermometer;
+  logic [8:0] thermometer;
+  logic [8:1] mended;
   logic [7:0] fine_count;
   logic       converted;
 
@@ -81,26 +82,45 @@ module espsub_control (
     end
   end
 
-  // Register the coarse decision in pairs
-  // Only the pair counts stand between dout and these registers, because the
-  // coarse decision arrives late in state 1. The rest of the count lies
-  // between them and sel, inside the 2 ns clock-to-output budget.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Open the coarse latches in the high half of state 2
+  // The coarse decision may reach dout only just before the rising edge that starts state 2, so the
+  // latches take it while the clock is high in state 2 and close at the falling edge, 5 ns before
+  // the fine strobe can move dout. The window comes from a falling-edge register, so the gate never
+  // changes while the clock is high.
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      coarse_low    <= 3'b001;
-      coarse_middle <= 3'b001;
-      coarse_high   <= 3'b001;
-      coarse_top    <= 1'b0;
-    end else if (state_next == 2'd2) begin
-      coarse_low    <= count_pair(dout[1:0]);
-      coarse_middle <= count_pair(dout[3:2]);
-      coarse_high   <= count_pair(dout[5:4]);
-      coarse_top    <= dout[6];
+      capture_window <= 1'b0;
+    end else begin
+      capture_window <= (state == 2'd1);
     end
   end
 
-  // Select the taps
-  assign sel = count_slices(coarse_low, coarse_middle, coarse_high, coarse_top);
+  assign capture_gate = clk & capture_window;
+
+  // Hold the coarse thermometer
+  // The latches have no reset, because a reset on a latch enable would let rst_n reach sel through
+  // them. The select ignores them until the first coarse decision instead.
+  always_latch begin
+    if (capture_gate) begin
+      coarse_thermometer = dout;
+    end
+  end
+
+  // Mend single bubbles by a vote of three neighbours
+  // Slice 0 below the string is always above and slice 8 above it never is. A bubble of two or more
+  // slices is not mended and leaves more than one select bit set.
+  assign thermometer = {1'b0, coarse_thermometer, 1'b1};
+  assign mended[8] = 1'b0;
+  for (genvar k = 1; k < 8; k++) begin : vote
+    assign mended[k] = (thermometer[k - 1] & thermometer[k]) | (thermometer[k - 1] & thermometer[k + 1])
+                     | (thermometer[k] & thermometer[k + 1]);
+  end
+
+  // Select the taps at the top of the mended thermometer
+  assign sel[0] = ~(mended[1] & converted);
+  for (genvar c = 1; c < 8; c++) begin : select
+    assign sel[c] = mended[c] & ~mended[c + 1] & converted;
+  end
 
   // Encode the fine decision
   // valid and code wait for the first coarse decision, because the state 0

@@ -14,7 +14,8 @@ figure hold_slack_slow_ns 0.3
 figure setup_slack_fast_ns {setup_fast}
 figure hold_slack_fast_ns 0.1
 figure coarse_setup_slack_55_ns -0.5
-""" + "".join(f"figure clock_to_output {port} {1.0 + index / 100}\n" for index, port in enumerate(flow.WINDOW_OUTPUTS))
+""" + "".join(f"figure clock_to_output {port} {1.0 + index / 100}\n" for index, port in enumerate(flow.WINDOW_OUTPUTS)) \
+  + "".join(f"figure clock_to_output_55 {port} {1.5 - index / 100}\n" for index, port in enumerate(flow.SELECT_OUTPUTS))
 
 POWER = """Group                  Internal  Switching    Leakage      Total
                           Power      Power      Power      Power (Watts)
@@ -71,3 +72,14 @@ def test_power_in_watts():
 def test_missing_power_table_fails():
     with pytest.raises(flow.FlowError):
         flow.total_power("no table here\n")
+
+
+def test_latest_select_at_55_percent_duty():
+    summary = flow.summarise(flow.figures(REPORT.format(setup_slow=1, setup_fast=1)))
+    assert summary["sel_clock_to_output_55_ns"] == pytest.approx(1.5)
+
+
+def test_missing_select_at_55_percent_duty_fails():
+    text = REPORT.format(setup_slow=1, setup_fast=1).replace("figure clock_to_output_55 sel[7] 1.43\n", "")
+    with pytest.raises(flow.FlowError):
+        flow.summarise(flow.figures(text))
