@@ -521,18 +521,72 @@ Offset bench search
 Coarse setup at 55% duty
    At 55% duty the falling edge in state 1 comes 0.5 ns late, and the coarse strobe rises 0.46 ns
    after it at ss_cold (phase bench), so a decision at the 4 ns of the decision row reaches dout
-   9.96 ns after the rising edge that starts state 1. The routed control then misses setup on its
-   coarse registers by 0.53 ns at its slow corner (flow bench, figure coarse_setup_slack_55_ns;
-   0.09 ns of setup slack at 50% duty without the gate delay). A transparent select latch was
-   tried: open in the high half of state 2 through a clock gated by a falling-edge window, with
-   the whole count of ones ahead of it. The coarse decision then had about 3.4 ns of margin to the
-   latch's closing edge, and sel followed a decision made before the rising edge 1.15 ns after it,
-   but a decision at its 4 ns limit moved sel 2.97 ns after the edge (latch D to sel, slow
-   corner), against the 2 ns that the vr buses' budget allows, and the latch's hold check at the
-   falling edge in state 1 failed by 0.02 ns at the fast corner. The count of ones alone takes
-   1.7 ns to 2.5 ns at the slow corner, so neither a register nor a latch meets both the 4 ns
-   decision at 55% duty and the 2 ns select budget. The control is unchanged, and the row
-   flow_coarse_setup is open.
+   9.96 ns after the rising edge that starts state 1. With the pair counts registered at the next
+   rising edge, the routed control missed setup by 0.53 ns at its slow corner (flow bench, figure
+   coarse_setup_slack_55_ns). A register with no logic ahead of it would still have had only
+   0.04 ns, less its own setup time. A select latch with the whole count of ones ahead of it moved
+   sel 2.97 ns after the edge, against the 2 ns that the vr buses' budget allows, and missed its
+   hold check at the fast corner by 0.02 ns.
+
+   The raw coarse thermometer now goes into seven latches that are open only while the clock is
+   high in state 2. Their gate is the clock ANDed with a window from a falling-edge register, so it
+   never changes while the clock is high. A decision that arrives before the rising edge leaves the
+   latch at its gate delay after the edge, and a later one passes straight through until the
+   falling edge in state 2. The count of ones behind the old registers is replaced by a two-level
+   decoder. Each slice's decision is replaced by the majority of itself and its two neighbours,
+   and sel[c] is set where the mended decision c is set and c+1 is not. A single bubble is mended,
+   and the logic bench now converts all 36 coarse thermometers with one wrong slice besides the
+   model's conversions. A bubble two or more slices wide sets more than one select bit, so the mux
+   joins those taps for that conversion and the code's coarse bits are the OR of their numbers.
+   The coarse thresholds lie 125 mV apart, so no real offset gives such a bubble. The model's
+   coarse segment follows the same rule.
+
+   Two traps were met on the way. Yosys builds a reset on a latch into its enable and data, and
+   rst_n then reached sel through the latches' data inputs (3.24 ns after the edge at the slow
+   corner). The latches therefore have no reset, and sel ignores them until the first coarse
+   decision, as the code already did. The timer also closes the latches at every falling edge and
+   loads the code registers at every rising edge, so it checked the coarse decision's hold at the
+   falling edge that launches it and the fine decision's at the rising edge that launches it, where
+   neither loads. The hold repair's delay cells on dout then held the latches' data back past their
+   opening edge (0.16 ns borrowed and sel 1.99 ns after the edge at 55% duty). The constraints drop
+   those two hold checks. The real margin is 5 ns in both cases: the latches close at the falling
+   edge in state 2, a clock half before the fine strobe moves dout, and the code registers load at
+   the rising edge in state 0, a clock half before the coarse strobe moves it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (flow bench, routed control, signoff sim of commit fd1d5bd)
+        - Before
+        - Now
+      * - coarse setup slack at 55% duty, slow corner
+        - -0.532 ns
+        - 0.385 ns, nothing borrowed
+      * - worst setup slack, slow and fast corners
+        - 0.090 ns
+        - 0.162 ns
+      * - worst hold slack
+        - 0.044 ns
+        - 0.144 ns
+      * - clock to output of sel, slow corner, at 50% and at 55% duty
+        - 1.91 ns
+        - 1.84 ns
+      * - clock to output of the window enables, slow corner
+        - 0.83 ns
+        - 1.07 ns
+      * - routing violations
+        - 0
+        - 0
+      * - power at the typical corner
+        - 286 uW
+        - 219 uW
+
+   The converter benches now delay the control's outputs by 1.84 ns (control_delay). Codes part 0 at
+   ss_cold with 55% duty returned every code with 27.73 mV of stage-2 output at the fine strobe
+   (codes, extracted slice, signoff sim of commit fd1d5bd, 633 s of CPU). The flow bench took 389 s
+   of CPU against 79 s before, 330 s of it in the detailed router, which spent ten iterations on a
+   short between clk and VDD on Metal3 at the clock pin before it ended with no violation; the
+   same figures came from two runs.
 
 Agreement bench
 ---------------

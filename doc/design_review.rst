@@ -233,7 +233,8 @@ design notes' last section.
      - ss_cold with the routed control. sel moves after the fine switch has closed, which the
        benches' 100 ps delay hid.
      - medium
-     - Every converter bench runs with the routed 1.91 ns at every corner and part.
+     - Every converter bench runs with the routed control's delay of sel at every corner and part
+       (1.84 ns since the coarse latches).
      - codes, sine and the duty rows.
    * - T5
      - CI took 90 to 96 of its 120 minutes; a busier machine passed the 20-minute time-outs.
@@ -246,9 +247,10 @@ design notes' last section.
      - Slow corner, 55% duty. The coarse thermometer misses the control's setup, with the strobe
        gate delay not counted.
      - medium
-     - Not fixed: neither a register nor a time-borrowing latch meets the 4 ns decision at 55% duty
-       and the 2 ns select budget with the present count of ones.
-     - flow_coarse_setup (open); codes_duty_55.
+     - The raw coarse thermometer goes through latches open while the clock is high in state 2,
+       and a two-level decoder that mends single bubbles by a vote of three replaces the count of
+       ones behind them.
+     - flow_coarse_setup; codes_duty_55.
    * - T7
      - ss_cold, 45% duty, a seven-segment select step with the routed delay. No bus time constant
        settles the top plates to 1 mV by the time equalise opens.

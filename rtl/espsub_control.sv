@@ -107,8 +107,9 @@ module espsub_control (
   end
 
   // Mend single bubbles by a vote of three neighbours
-  // Slice 0 below the string is always above and slice 8 above it never is. A bubble of two or more
-  // slices is not mended and leaves more than one select bit set.
+  // The vote takes a set decision below slice 1 and a clear one above slice 7. A bubble two or more
+  // slices wide is not mended, so more than one select bit is set and the mux joins those taps for
+  // that conversion.
   assign thermometer = {1'b0, coarse_thermometer, 1'b1};
   assign mended[8] = 1'b0;
   for (genvar k = 1; k < 8; k++) begin : vote
