@@ -549,9 +549,9 @@ Coarse setup at 55% duty
    falling edge that launches it and the fine decision's at the rising edge that launches it, where
    neither loads. The hold repair's delay cells on dout then held the latches' data back past their
    opening edge (0.16 ns borrowed and sel 1.99 ns after the edge at 55% duty). The constraints drop
-   those two hold checks. The real margin is 5 ns in both cases: the latches close at the falling
-   edge in state 2, a clock half before the fine strobe moves dout, and the code registers load at
-   the rising edge in state 0, a clock half before the coarse strobe moves it.
+   those two hold checks. The latches really close at the falling edge in state 2, 5 ns before the
+   fine strobe moves dout, and the code registers load at the rising edge in state 0, 15 ns before
+   the coarse strobe moves it.
 
    .. list-table::
       :header-rows: 1

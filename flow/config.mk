@@ -34,3 +34,8 @@ export FASTROUTE_TCL = $(ESPSUB_ROOT)/flow/fastroute.tcl
 
 # Fill gaps without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Space the pins 2 um apart
+# At the default spacing clk sat two tracks beside rst_n at the right edge, and the detailed router
+# spent about 300 s of CPU on a short between clk and VDD next to its pin before it cleared it.
+export PLACE_PINS_ARGS = -min_distance 2

@@ -40,7 +40,7 @@ set_false_path -fall_from [get_clocks clk] -through $dout -to [get_cells {code*}
 # rising edge. The latches' gate is low in state 1, when the coarse decision is launched, and they
 # close at the falling edge in state 2, 5 ns before the fine strobe moves dout. The code registers'
 # enable is low in state 3, when the fine decision is launched, and they load at the rising edge in
-# state 0, 5 ns before the coarse strobe moves dout. Hold buffers on dout would also delay the
+# state 0, 15 ns before the coarse strobe moves dout. Hold buffers on dout would also delay the
 # coarse latches' data past their opening edge.
 set_false_path -hold -fall_from [get_clocks clk] -through $dout -to [get_cells {coarse_*}]
 set_false_path -hold -rise_from [get_clocks clk] -through $dout -to [get_cells {code*}]
