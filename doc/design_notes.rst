@@ -556,18 +556,18 @@ Coarse setup at 55% duty
    .. list-table::
       :header-rows: 1
 
-      * - Figure (flow bench, routed control, signoff sim of commit fd1d5bd)
-        - Before
-        - Now
+      * - Figure (flow bench, routed control)
+        - Before (whole run of commit 3c3e72f)
+        - Now (signoff sim of commit f4c8ae3)
       * - coarse setup slack at 55% duty, slow corner
         - -0.532 ns
-        - 0.385 ns, nothing borrowed
+        - 0.428 ns, nothing borrowed
       * - worst setup slack, slow and fast corners
         - 0.090 ns
-        - 0.162 ns
+        - 0.158 ns
       * - worst hold slack
         - 0.044 ns
-        - 0.144 ns
+        - 0.142 ns
       * - clock to output of sel, slow corner, at 50% and at 55% duty
         - 1.91 ns
         - 1.84 ns
@@ -582,11 +582,12 @@ Coarse setup at 55% duty
         - 219 uW
 
    The converter benches now delay the control's outputs by 1.84 ns (control_delay). Codes part 0 at
-   ss_cold with 55% duty returned every code with 27.73 mV of stage-2 output at the fine strobe
-   (codes, extracted slice, signoff sim of commit fd1d5bd, 633 s of CPU). The flow bench took 389 s
-   of CPU against 79 s before, 330 s of it in the detailed router, which spent ten iterations on a
-   short between clk and VDD on Metal3 at the clock pin before it ended with no violation; the
-   same figures came from two runs.
+   ss_cold returned every code at 55% duty, with 27.73 mV of stage-2 output at the fine strobe, and
+   at 45% duty, with 35.24 mV (codes, extracted slice, signoff sim with the control of commit
+   fd1d5bd, whose logic later commits keep, 633 s and 733 s of CPU). The first routed runs took 389 s to 554 s of CPU, against 79 s
+   before, because the detailed router spent up to ten iterations on a short between clk and VDD
+   beside the clk pin, which sat two tracks from rst_n at the right edge. With the pins spaced 2 um
+   apart the flow bench takes 106 s, and the figures above moved by under 0.05 ns.
 
 Agreement bench
 ---------------
