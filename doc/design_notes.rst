@@ -584,10 +584,11 @@ Coarse setup at 55% duty
    The converter benches now delay the control's outputs by 1.84 ns (control_delay). Codes part 0 at
    ss_cold returned every code at 55% duty, with 27.73 mV of stage-2 output at the fine strobe, and
    at 45% duty, with 35.24 mV (codes, extracted slice, signoff sim with the control of commit
-   fd1d5bd, whose logic later commits keep, 633 s and 733 s of CPU). The first routed runs took 389 s to 554 s of CPU, against 79 s
-   before, because the detailed router spent up to ten iterations on a short between clk and VDD
-   beside the clk pin, which sat two tracks from rst_n at the right edge. With the pins spaced 2 um
-   apart the flow bench takes 106 s, and the figures above moved by under 0.05 ns.
+   fd1d5bd, whose logic later commits keep, 633 s and 733 s of CPU). The first routed runs took 389
+   s to 554 s of CPU, against 79 s before, because the detailed router spent up to ten iterations on
+   a short between clk and VDD beside the clk pin, which sat two tracks from rst_n at the right
+   edge. With the pins spaced 2 um apart the flow bench takes 106 s, and the figures above moved by
+   under 0.05 ns.
 
 Agreement bench
 ---------------
