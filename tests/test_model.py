@@ -5,7 +5,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from espsub import linearity
+from espsub import linearity, model
 from espsub.model import Instance, Parameters, budget_parameters
 
 LSB = 1.0 / 64
@@ -142,3 +142,27 @@ def test_from_blocks():
         Parameters.from_blocks(dict(figures, taps=np.linspace(0.85, 0.35, 9)))
     with pytest.raises(ValueError):
         Parameters.from_blocks(dict(figures, offset_sigma=float("nan")))
+
+
+@pytest.mark.parametrize("decisions, segment", [
+    ([0, 0, 0, 0, 0, 0, 0], 0),
+    ([1, 1, 1, 0, 0, 0, 0], 3),
+    ([1, 1, 1, 1, 1, 1, 1], 7),
+    ([1, 0, 1, 1, 0, 0, 0], 4),
+    ([1, 1, 0, 1, 0, 0, 0], 3),
+    ([0, 1, 0, 0, 0, 0, 0], 1),
+    ([0, 1, 1, 1, 1, 1, 1], 7),
+])
+def test_coarse_segment_mends_a_single_bubble(decisions, segment):
+    assert model.coarse_segment(decisions) == segment
+
+
+def test_coarse_segment_reports_a_wide_bubble_as_the_code_does():
+    assert model.coarse_segment([1, 0, 0, 1, 1, 0, 0]) == 1 | 5
+
+
+def test_coarse_segment_refuses_garbled_decisions():
+    with pytest.raises(ValueError):
+        model.coarse_segment([1, 1, 0])
+    with pytest.raises(ValueError):
+        model.coarse_segment([1, 2, 0, 0, 0, 0, 0])
