@@ -1,8 +1,10 @@
 """Tests of the logic bench's vectors and figures."""
 
+import numpy as np
 import pytest
 
-from espsub.logic import LogicError, figure, thermometer, write_vectors
+from espsub import model
+from espsub.logic import LogicError, figure, single_bubbles, thermometer, write_vectors
 
 
 def test_thermometer_puts_slice_seven_first():
@@ -36,3 +38,12 @@ def test_figure_reads_one_count():
 def test_figure_refuses_missing_repeated_or_garbled(text):
     with pytest.raises(LogicError):
         figure(text, "failures")
+
+
+def test_single_bubbles_cover_every_one_slice_error():
+    rows = single_bubbles(np.random.default_rng(1))
+    assert len(rows) == 36
+    for coarse, fine, code in rows:
+        assert any(coarse[k] < coarse[k + 1] for k in range(6))
+        assert code % 8 == fine.sum()
+        assert code // 8 == model.coarse_segment(coarse)
