@@ -9,8 +9,8 @@ export SDC_FILE = $(ESPSUB_ROOT)/flow/espsub_control.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Give ABC its delay target
-# The flow reads the period from the SDC's text, where it is a variable, and the coarse decision
-# leaves the decode about 1 ns of the 10 ns period.
+# The flow reads the period from the SDC's text, where it is a variable, and sel must settle within
+# 2 ns of the rising edge through the clock gate, the coarse latches and their decode.
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
 # Repair both corners
@@ -34,3 +34,8 @@ export FASTROUTE_TCL = $(ESPSUB_ROOT)/flow/fastroute.tcl
 
 # Fill gaps without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Space the pins 2 um apart
+# At the default spacing clk sat two tracks beside rst_n at the right edge, and the detailed router
+# spent about 300 s of CPU on a short between clk and VDD next to its pin before it cleared it.
+export PLACE_PINS_ARGS = -min_distance 2
