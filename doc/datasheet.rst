@@ -155,8 +155,8 @@ state 1.
      - coarse strobe rises
    * - 10 ns
      - rise, state 2
-     - coarse strobe falls and the SR latch holds dout; the control registers the coarse
-       thermometer and moves sel; the arrays go to vr1 and vr2 by preset; equalise closes
+     - coarse strobe falls and the SR latch holds dout; the control's coarse latches open and
+       sel moves; the arrays go to vr1 and vr2 by preset; equalise closes
    * - 15 ns
      - fall, state 2
      - equalise opens
@@ -221,15 +221,16 @@ listed with their reasons in signoff/pending.
 .. include:: performance.rst
 
 The control is synthesised to the kit's standard cells and placed and routed by the stock OpenROAD
-flow (flow bench, whole run of commit 9219f76). The power row counts the supply and the references of the transistor netlist, in
-which the control runs in d_cosim and draws nothing. The flow estimates the control's own power at
-286 uW at its typical corner with its inputs toggling at a quarter of the clock, which you add to
-the power row. Its routed clock to output is 1.91 ns for sel and 0.83 ns for the window enables at
-the slow corner, and every converter bench delays the control's outputs by the 1.91 ns of sel. The
-coarse registers have 0.09 ns of setup slack at the slow corner for a decision that ends 4 ns after
-the falling edge at 50% duty, and -0.53 ns when the strobe gate delay (0.46 ns) and a 55% duty
-cycle are added, so at 55% duty a coarse decision that takes the full 4 ns of the decision row can
-be missed. The decision row's measured 1.83 ns leaves over 2 ns.
+flow (flow bench, signoff sim of the control's change, before the whole run). The power row counts
+the supply and the references of the transistor netlist, in which the control runs in d_cosim and
+draws nothing. The flow estimates the control's own power at 219 uW at its typical corner with its
+inputs toggling at a quarter of the clock, which you add to the power row. Its routed clock to
+output is 1.842 ns for sel and 1.064 ns for the window enables at the slow corner, and every
+converter bench delays the control's outputs by the 1.84 ns of sel. The coarse thermometer passes
+through latches that are open while the clock is high in state 2, so a coarse decision that ends
+4 ns after a falling edge made 0.96 ns late by a 55% duty cycle and the strobe's gate delay still
+has 0.428 ns of setup to their closing edge at the slow corner, and sel still follows it within
+1.842 ns.
 
 The model draws 200 instances with fixed seeds from the mismatch of every string segment, every
 unit capacitor and each slice's comparator offset, with sampled kT/C noise and the comparator noise.

@@ -103,7 +103,7 @@ order the switches inside a window. Times run from the rising edge that starts s
 |---|---|---|
 | -5 ns | fall, state 0 | tracking ends: az1 opens, az2 opens a gate chain later, then sample opens and the arrays go to their taps; the input is taken the aperture delay (1.22 ns at tt) after this edge at the clk pin |
 | 5 ns | fall, state 1 | coarse strobe rises |
-| 10 ns | rise, state 2 | coarse strobe falls and the SR latch holds dout; the control registers the coarse thermometer and moves sel; the arrays go to vr1 and vr2 by preset; equalise closes |
+| 10 ns | rise, state 2 | coarse strobe falls and the SR latch holds dout; the control's coarse latches open and sel moves; the arrays go to vr1 and vr2 by preset; equalise closes |
 | 15 ns | fall, state 2 | equalise opens |
 | 20 ns | rise, state 3 | fine strobe rises |
 | 25 ns | fall, state 3 | fine strobe falls; the arrays go back to the input and both stages autozero |
@@ -113,28 +113,35 @@ The control's clock-to-output delay only has to settle an enable within half a c
 select moves at that delay after 10 ns, so the routed control must keep it under 2 ns at its slow
 corner to leave the vr buses 8 ns before the fine strobe.
 
-The coarse decision reaches dout up to 4 ns after the falling edge in state 1, which leaves the
-control about 1 ns before the rising edge. The control therefore registers the coarse thermometer as
-three pair counts and the top slice, and decodes sel from those registers. Both thermometers are
-decoded by counting ones, so a single bubble moves the code by one at most. The code keeps its reset
-value until the first valid.
+The coarse decision reaches dout up to 4 ns after the falling edge in state 1, which at 55% duty,
+with the strobe's gate delay, is just before the rising edge that starts state 2. The control
+therefore takes the coarse thermometer through seven latches that are open while the clock is high
+in state 2 and close at its falling edge, 5 ns before the fine strobe can move dout. A late decision
+passes straight through to sel. Each coarse bit is mended by a vote of itself and its two
+neighbours, and sel marks the top of the mended thermometer, so a single bubble is mended. A bubble
+two or more slices wide sets more than one bit of sel, and the mux joins those taps for that
+conversion; with the coarse thresholds 125 mV apart, offsets cannot cause one. The fine thermometer
+is decoded by counting ones, so a single bubble moves the code by one at most. sel holds tap 0 and
+the code keeps its reset value until the first coarse decision.
 
 | Figure of the routed control (flow bench) | Value |
 |---|---|
-| worst setup slack, slow and fast corners, 5% derate | 0.090 ns |
-| worst hold slack | 0.044 ns |
+| worst setup slack, slow and fast corners, 5% derate | 0.158 ns |
+| worst hold slack | 0.142 ns |
 | detailed-routing violations | 0 |
-| clock to output of sel, slow corner | 1.91 ns |
-| clock to output of the window enables, slow corner | 0.83 ns |
-| power at the typical corner, inputs toggling at a quarter of the clock | 286 uW |
+| clock to output of sel, slow corner | 1.842 ns |
+| clock to output of the window enables, slow corner | 1.064 ns |
+| power at the typical corner, inputs toggling at a quarter of the clock | 219 uW |
+| coarse latches' setup at 55% duty, decision 4.46 ns after the falling edge, slow corner | 0.428 ns |
 
-Every converter bench delays every control output by the 1.91 ns of sel in place of 100 ps, at every
+Every converter bench delays every control output by the 1.84 ns of sel in place of 100 ps, at every
 corner and part, because a shorter delay moves sel before the arrays reach the references and hides
 their second kick.
 
 At 55% duty the falling edge in state 1 comes 0.5 ns late and the coarse strobe rises 0.46 ns after
-it at ss_cold, so a decision at its 4 ns limit leaves the coarse registers -0.53 ns of setup at the
-flow's slow corner (row flow_coarse_setup, open). A decision at the measured 1.8 ns leaves over 2 ns.
+it at ss_cold, so a decision at its 4 ns limit reaches dout 9.96 ns after the rising edge of state 1.
+The coarse latches still have 0.428 ns of setup to their closing edge at the flow's slow corner
+(row flow_coarse_setup), and sel follows such a late decision within the 2 ns budget.
 
 The constraints are in `flow/espsub_control.sdc`. dout is launched from both clock edges, because
 the coarse strobe opens at the falling edge and the fine strobe at the rising edge, and each register
