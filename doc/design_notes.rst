@@ -449,6 +449,65 @@ Aperture delay at ss_cold
    bootstrapped input switch) would bring it within 0.1 ns, and that is not built, so
    sampling_spread and sampling_lag stay open at ss_cold.
 
+Input switch gate boost
+   The NMOS input switches of every array now take their gate from one generator a side
+   (spice/input_boost.spice, placed once in spice/espsub.spice and in each slice bench). While
+   sample is low it charges 2 pF of cap_cmim to vdd. While sample is high it puts the capacitor
+   between its input and the gate line of that side's seven arrays, so the gate sits 0.84 vdd to
+   0.99 vdd above the input and no oxide sees more than vdd. The slice has the ports boostp and
+   boostn in place of sample, and the PMOS halves stay on sample_b. At ss_cold the bottom plates
+   now follow the input within 0.02 ns at both slices' thresholds (hand run of the sampling-ramp
+   deck, schematic), against about 1.3 ns more at slice 4 before. Each gate line falls 1.9 ns to
+   2.8 ns after az1 opens, so az1 still sets the sampling instant, and the tap switches close
+   0.21 ns (ss_cold), 0.11 ns (tt) and 0.07 ns (ff_hot) after the line is below 0.45 V of drive
+   (hand runs of the generators with fourteen arrays). The two generators draw 15.8 uW at ss_cold,
+   20.2 uW at tt and 26.1 uW at ff_hot from vdd (same hand runs).
+
+   The sampling-ramp bench then stopped with 'timestep too small' at tt, at a coarse strobe whose
+   latch sat within 0.1 mV of its threshold, so its step limit is now 0.1 ns. Results
+   (sampling_ramp, schematic slice, signoff sim unless stated):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Aperture delay
+        - Spread
+        - Lag
+      * - ss_cold, plain input gates
+        - 1.056 ns
+        - 0.714 ns
+        - -0.518 ns
+      * - ss_cold, boosted
+        - 1.340 ns
+        - 0.262 ns
+        - +0.246 ns
+      * - tt, boosted (hand run of the deck signoff wrote, 0.1 ns limit)
+        - 1.489 ns
+        - 0.026 ns
+        - +0.282 ns
+      * - ff_hot, boosted (0.2 ns limit)
+        - 1.336 ns
+        - 0.008 ns
+        - +0.121 ns
+      * - ss_cold, boosted, extracted slice
+        - 0.947 ns
+        - 0.869 ns
+        - -0.762 ns
+
+   The lag row now holds at every corner on the schematic, but the spread at ss_cold is still
+   0.26 ns, and with the extracted slice 0.87 ns and -0.76 ns of lag (against 1.36 ns and
+   -1.33 ns in the last whole run). The rest no longer comes from the input switches. Slice 4
+   (inputs near 0.6 V) takes the input 1.20 ns to 1.25 ns after the clock edge and slice 1
+   1.42 ns to 1.46 ns, with the same top-plate difference in both slices at az1 and az2 in a
+   still and a ramp frame at each level (hand runs, schematic). Two hand runs of the ss_cold deck
+   left it in place: tap switches four times wider gave 0.227 ns, and NMOS-only input switches,
+   the PMOS halves removed, gave 0.243 ns (slice 4 at 1.26 ns, slice 1 at 1.48 ns). The typical
+   aperture delay moves from the stated 1.22 ns to about 1.49 ns on the schematic, which is a
+   datasheet change. With the boost, codes part 6 at ss_cold returned every code at 50%, 45% and
+   55% duty with 46.3 mV to 48.8 mV of fine margin, sine part 3 at tt gave 1 LSB of worst error
+   and 4.80 mW, and the offset at tt was 1.71 mV over 5 seeds (signoff sim, schematic slice).
+
 Fine step at ss_cold: the reference path
    Hand runs of codes part 6 at ss_cold (code 48, slice 1, one-segment select step, extracted
    slice, control delay 1.91 ns) put slice 1's top plates 26.3 mV from their final difference
