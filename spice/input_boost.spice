@@ -1,8 +1,7 @@
 * Input switch gate boost
 
-* While sample is low the capacitor is charged to vdd between vss and top. While sample is high it
-* sits between the input and the gate line, so the input switches see about 0.87 vdd of gate drive
-* at every input level, and no device sees more than vdd across its oxide.
+* While the input is tracked the gate line sits 0.84 vdd to vdd above it, and no device sees more
+* than vdd across its oxide.
 .subckt input_boost vin sample sample_b gate vdd vss
 
 * boost capacitor, 2 pF against about 0.3 pF of gate line and top node
