@@ -58,9 +58,10 @@ xarray6n loadtop vinn tap2 tap4 tap3 boostn sample_b coarse coarse_b fine fine_b
 xarray7p loadtop vinp tap7 tap4 tap5 boostp sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 vdd 0 vdd 0 cap_array
 xarray7n loadtop vinn tap1 tap4 tap3 boostn sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 vdd 0 vdd 0 cap_array
 
-* A 0.2 ns step limit stopped with 'timestep too small' at a coarse strobe whose latch sat within
-* 0.1 mV of its threshold, which is where the search ends every case.
-.tran 20p {first_frame+64*frame} 0 0.1n uic
+* Limit the step to 50 ps, as the converter benches do. With 0.2 ns and with 0.1 ns the run stopped
+* with 'timestep too small' at a coarse strobe whose latch sat within 0.1 mV of its threshold, which
+* is where the search ends every case.
+.tran 20p {first_frame+64*frame} 0 50p uic
 
 .control
 set num_threads=1

@@ -464,8 +464,11 @@ Input switch gate boost
    20.2 uW at tt and 26.1 uW at ff_hot from vdd (same hand runs).
 
    The sampling-ramp bench then stopped with 'timestep too small' at tt, at a coarse strobe whose
-   latch sat within 0.1 mV of its threshold, so its step limit is now 0.1 ns. Results
-   (sampling_ramp, schematic slice, signoff sim unless stated):
+   latch sat within 0.1 mV of its threshold, where the search ends every case: with the schematic
+   slice at a 0.2 ns step limit, and with the extracted slice at 0.1 ns. Hand runs of the extracted
+   deck at tt went through with a 50 ps limit (532 s of CPU) and with 0.1 ns and 1 nF of supply
+   decoupling (457 s), so the bench now takes the converter benches' 50 ps. Results (sampling_ramp,
+   signoff sim unless stated, step limit as given):
 
    .. list-table::
       :header-rows: 1
@@ -474,39 +477,53 @@ Input switch gate boost
         - Aperture delay
         - Spread
         - Lag
-      * - ss_cold, plain input gates
+      * - ss_cold, plain input gates, schematic, 0.2 ns
         - 1.056 ns
         - 0.714 ns
         - -0.518 ns
-      * - ss_cold, boosted
+      * - ss_cold, boosted, schematic, 0.1 ns
         - 1.340 ns
         - 0.262 ns
         - +0.246 ns
-      * - tt, boosted (hand run of the deck signoff wrote, 0.1 ns limit)
+      * - tt, boosted, schematic, 0.1 ns (hand run of the deck signoff wrote)
         - 1.489 ns
         - 0.026 ns
         - +0.282 ns
-      * - ff_hot, boosted (0.2 ns limit)
+      * - ff_hot, boosted, schematic, 0.2 ns
         - 1.336 ns
         - 0.008 ns
         - +0.121 ns
-      * - ss_cold, boosted, extracted slice
-        - 0.947 ns
-        - 0.869 ns
-        - -0.762 ns
+      * - ss_cold, boosted, extracted, 50 ps
+        - 0.916 ns
+        - 0.842 ns
+        - -0.780 ns
+      * - tt, boosted, extracted, 50 ps (hand run of the deck signoff wrote)
+        - 1.210 ns
+        - 0.026 ns
+        - -0.022 ns
+      * - ff_hot, boosted, extracted, 50 ps
+        - 1.098 ns
+        - 0.007 ns
+        - -0.125 ns
 
-   The lag row now holds at every corner on the schematic, but the spread at ss_cold is still
-   0.26 ns, and with the extracted slice 0.87 ns and -0.76 ns of lag (against 1.36 ns and
-   -1.33 ns in the last whole run). The rest no longer comes from the input switches. Slice 4
-   (inputs near 0.6 V) takes the input 1.20 ns to 1.25 ns after the clock edge and slice 1
-   1.42 ns to 1.46 ns, with the same top-plate difference in both slices at az1 and az2 in a
-   still and a ramp frame at each level (hand runs, schematic). Two hand runs of the ss_cold deck
-   left it in place: tap switches four times wider gave 0.227 ns, and NMOS-only input switches,
-   the PMOS halves removed, gave 0.243 ns (slice 4 at 1.26 ns, slice 1 at 1.48 ns). The typical
-   aperture delay moves from the stated 1.22 ns to about 1.49 ns on the schematic, which is a
-   datasheet change. With the boost, codes part 6 at ss_cold returned every code at 50%, 45% and
-   55% duty with 46.3 mV to 48.8 mV of fine margin, sine part 3 at tt gave 1 LSB of worst error
-   and 4.80 mW, and the offset at tt was 1.71 mV over 5 seeds (signoff sim, schematic slice).
+   On the schematic the lag row now holds at every corner, but the spread at ss_cold is still
+   0.26 ns. With the extracted slice ss_cold gives 0.84 ns of spread and -0.78 ns of lag, against
+   1.36 ns and -1.33 ns in the last whole run, so both rows stay open there. The rest no longer
+   comes from the input switches. On the schematic slice 4 (inputs near 0.6 V) takes the input
+   1.20 ns to 1.25 ns after the clock edge and slice 1 1.42 ns to 1.46 ns, and a still and a ramp
+   frame at each level give the same top-plate difference, ramp less still, within 0.15 mV at az1
+   and az2 (hand runs). Two hand runs of the ss_cold deck left it in place: tap switches four
+   times wider gave 0.227 ns, and NMOS-only input switches, the PMOS halves removed, gave 0.243 ns
+   (slice 4 at 1.26 ns, slice 1 at 1.48 ns), so the PMOS halves are kept. The extracted aperture
+   delay at tt stays near the stated 1.22 ns. The 50 ps limit costs CPU: 713 s at ss_cold and
+   552 s at ff_hot with the extracted slice, against 282 s to 406 s in the last whole run.
+
+   With the boost, codes part 6 at ss_cold returned every code at 50%, 45% and 55% duty with
+   46.3 mV to 48.8 mV of fine margin, sine part 3 at tt gave 1 LSB of worst error and 4.80 mW, and
+   the offset at tt was 1.71 mV over 5 seeds (signoff sim, schematic slice). The model at ss_cold
+   kept 100% linearity yield and 36.90 dB, and agreement at tt gave 0.156 LSB in 871 s of CPU,
+   against 645 s to 672 s, because its fourteen inputs need fourteen generators (signoff sim,
+   extracted slice).
 
 Fine step at ss_cold: the reference path
    Hand runs of codes part 6 at ss_cold (code 48, slice 1, one-segment select step, extracted
