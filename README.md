@@ -29,7 +29,8 @@ Solid-State Circuits, April 1989, sections IV to VI, scaled to a 3+3 split.
 
 Each slice holds two arrays (4C, 2C, C and a terminating C of 10 fF units), two capacitively
 coupled preamplifiers with diode loads and PMOS current injection, a regenerative latch and an SR
-hold. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k, wired
+hold. Two input_boost generators, one a side, drive the gates of the arrays' NMOS input switches
+(slice ports boostp and boostn) about the supply above the input while it is tracked. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k, wired
 at its preset pins and decoded inside the slice into a static choice of vr1 or vr2 for each group
 of its arrays. The phase driver's fine line then connects the groups to those references.
 
@@ -85,7 +86,7 @@ The picture is written by the layout script itself (`layout/comparator_slice.py 
 | vinp, vinn | input | analog input, 1.0 Vpp differential around 0.6 V, from a 200 ohm source |
 | vrefp, vrefn | input | string ends, 0.85 V and 0.35 V |
 | clk | input | 100 MHz clock, duty cycle 45% to 55% |
-| rst_n | input | active-low reset, asserted asynchronously, held low over at least one rising clock edge; it must be released synchronously to clk, meeting the setup and hold of the control's registers, so that the I and Q macros leave reset on the same edge. After power-up it stays low until the bias has settled: the benches release it seven clocks after a 10 ns supply ramp, when vbn and vbp are within 2 mV of their values at every corner (a bias-only deck with the slices' gate loads), and with a 1 us ramp the bias settles 0.96 us after the ramp starts (startup, whole run) |
+| rst_n | input | active-low reset, asserted asynchronously, held low over at least one rising clock edge; it must be released synchronously to clk, meeting the setup and hold of the control's registers, so that the I and Q macros leave reset on the same edge. After power-up it stays low until the bias has settled, 0.96 us after the start of a 1 us supply ramp (startup, whole run). The benches release it seven clocks after a 10 ns ramp for run time, when vbn has settled within 2% and vbp is still a few millivolts high; vbp is within 2 mV 141 ns to 153 ns after that ramp at every corner (a copy of the startup deck with a 10 ns ramp) |
 | code[5:0] | output | output code, offset binary, held from one valid to the next |
 | valid | output | data-valid strobe, high for one clock in four |
 | vdd, vss | supply | 1.08 V to 1.32 V |
