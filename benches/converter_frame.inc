@@ -51,5 +51,12 @@ ccode4 code4 0 20f
 ccode5 code5 0 20f
 cvalid valid 0 20f
 
-* A 50 ps step limit keeps the latch regeneration and the control's events from stalling the solver.
-.tran 20p {stop} 0 0.05n uic
+* solver settings of the converter benches
+* Device evaluation takes nine tenths of the CPU, so these settings cut time points and iterations.
+* A charge tolerance of 0.1 fC (SPICE's default is 0.01 fC) stops the step control from rejecting
+* points on the small gate and wiring nodes, and the wider current and voltage tolerances save
+* Newton iterations on the many off switches. KLU factors the matrix faster than Sparse. Together
+* with a 100 ps step limit they moved stage 2's output at the fine strobe by under 1 mV on
+* codes part 6 at ss_cold and tt. KLU is set here only, because it breaks .noise.
+.options klu chgtol=1e-13 abstol=1e-10 vntol=1e-5
+.tran 20p {stop} 0 0.1n uic

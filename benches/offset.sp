@@ -34,7 +34,7 @@ cdout dout 0 20f
 .csparam settling_time={settling_frames}
 .csparam frame_count={frames}
 
-* The converter benches' 50 ps step limit carries the latch through its regeneration at the strobe,
+* A 50 ps step limit carries the latch through its regeneration at the strobe,
 * where 0.2 ns stopped ff_hot seed 22 and 0.1 ns tt seed 15 with 'timestep too small'.
 .tran 20p {first_frame+(settling_frames+frames)*frame} 0 0.05n uic
 
