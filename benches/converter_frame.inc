@@ -52,11 +52,10 @@ ccode5 code5 0 20f
 cvalid valid 0 20f
 
 * solver settings of the converter benches
-* Device evaluation takes nine tenths of the CPU, so these settings cut time points and iterations.
-* A charge tolerance of 0.1 fC (SPICE's default is 0.01 fC) stops the step control from rejecting
-* points on the small gate and wiring nodes, and the wider current and voltage tolerances save
-* Newton iterations on the many off switches. KLU factors the matrix faster than Sparse. Together
-* with a 100 ps step limit they moved stage 2's output at the fine strobe by under 1 mV on
-* codes part 6 at ss_cold and tt. KLU is set here only, because it breaks .noise.
-.options klu chgtol=1e-13 abstol=1e-10 vntol=1e-5
+* Device evaluation takes nine tenths of the CPU. A charge tolerance ten times SPICE's default stops
+* the step control from rejecting points on the small gate and wiring nodes. KLU is set here and not
+* globally, because it breaks .noise. abstol=1e-10 and vntol=1e-5 saved more, but stopped sine part 2
+* at tt with 'timestep too small'. A 200 ps step limit, or chgtol=1e-12, moved the sine's power by
+* 10 uW to 30 uW.
+.options klu chgtol=1e-13
 .tran 20p {stop} 0 0.1n uic

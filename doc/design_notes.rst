@@ -657,6 +657,115 @@ CPU of this delivery
    3 minutes); agreement 645 s to 672 s (target 8 minutes); model 116 s to 193 s; held_charge
    134 s; startup under 1 s. The table above holds the third delivery's figures.
 
+Solver settings of the converter benches
+   A codes part spends nine tenths of its CPU evaluating devices. ngspice's rusage on a shortened
+   copy of codes part 6 at ss_cold (reset, the lead-in and codes 48 and 49, KLU) gave 204 s of
+   225 s in matrix load, 3.2 Newton iterations a time point, and 369 of 5,183 time points
+   rejected. Each setting below was tried on that copy, run by hand from the deck that signoff wrote
+   at commit 25e6589 (extracted slice, beside other runs on the machine). The last column is stage 2's
+   output at the fine strobe for slice 1 in code 48, and for slices 1 and 2 in code 49.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - CPU
+        - Time points
+        - Iterations
+        - Stage 2 at the fine strobe
+      * - as landed (Sparse, 50 ps step limit)
+        - 266 s
+        - not counted
+        - not counted
+        - 34.8, 50.1, 43.6 mV
+      * - KLU
+        - 227 s
+        - 5,183
+        - 16,706
+        - 34.8, 50.1, 43.6 mV
+      * - chgtol=1e-13
+        - 216 s
+        - 4,507
+        - 14,308
+        - 34.7, 50.1, 43.5 mV
+      * - abstol=1e-10 vntol=1e-5
+        - 226 s
+        - 5,181
+        - 15,371
+        - 34.8, 50.1, 43.6 mV
+      * - all three
+        - 182 s
+        - 4,507
+        - 12,989
+        - 34.7, 50.1, 43.5 mV
+      * - all three, 100 ps step limit
+        - 124 s
+        - 2,580
+        - 8,799
+        - 34.1, 50.0, 43.3 mV
+      * - all three, 200 ps step limit
+        - 111 s
+        - 1,756
+        - 7,290
+        - 34.1, 49.7, 43.2 mV
+      * - chgtol=1e-12 with the rest, 200 ps step limit
+        - 101 s
+        - 1,454
+        - 6,482
+        - 33.5, 49.1, 42.4 mV
+
+   The same copy at tt with all three and a 100 ps limit gave 28.8, 33.3 and 34.2 mV, against 28.9,
+   33.6 and 34.3 mV in the landed part. The sine bench is more sensitive to the step, because its
+   input never rests. Sine part 0 at tt, run in full by hand, gave a worst error of 1 LSB and a worst
+   distance of 0.584 LSB with every setting below, except the first, and power as follows: 4.9998 mW
+   as landed, 4.9991 mW with all three and 100 ps, 4.9950 mW with 150 ps, 5.0107 mW with
+   chgtol=1e-12 and 100 ps, and 5.0298 mW with chgtol=1e-12 and 200 ps (where the worst distance
+   was 0.745 LSB). KLU stays out of the global options, because it breaks .noise.
+
+Converter parts with the solver settings
+   With KLU, chgtol=1e-13, abstol=1e-10, vntol=1e-5 and a 100 ps step limit, codes part 6 at
+   ss_cold took 270.5 s of CPU against 594.4 s as landed, with every code right and a fine margin of
+   34.08 mV against 34.24 mV, and no stage-2 output of a deciding slice moved by more than 0.7 mV
+   (signoff sim, extracted slice, commits 7abb790 and 25e6589). Every codes part at ss_cold, with
+   both duty-cycle parts, returned every code at 273 s to 313 s, the smallest fine margin 26.39 mV
+   in part 2. Sine parts 0, 1, 3, 4 and 5 at tt took 344 s to 380 s, with worst errors of 1, 0, 0, 0
+   and 1 LSB and 4.9946 mW to 4.9998 mW (5.0003 mW for part 3 in the whole run of commit 3c3e72f).
+   Sine part 2 at tt stopped with 'timestep too small' at 345.5 ns, twice (signoff sim, commit
+   7abb790). Without KLU it stopped at the same instant. Without abstol and vntol it ran through with
+   a worst error of 1 LSB and 4.9942 mW in 393 s (hand run of the same deck, on a busy machine), so
+   the converter benches now set KLU and chgtol=1e-13 only, with the 100 ps step limit. A 150 ps
+   limit took sine part 0 from 365 s to 322 s, but codes parts 0 to 3 at ss_cold took 315 s to 363 s
+   against 273 s to 280 s, with fine margins 0.2 mV to 0.3 mV lower (signoff sim, abstol and vntol
+   set). The load of the machine changed between those runs, so that comparison is not clean.
+   With those settings, codes part 2 at ss_cold returned every code with a fine margin of 26.41 mV in
+   354 s, the duty-cycle part at 55% every code with 27.58 mV in 351 s, and sine part 3 at tt a
+   worst error of 0 LSB and 4.9995 mW in 357 s (hand runs of the decks that signoff wrote, with the
+   options line changed). Those three runs shared the machine with other work, so their CPU is an
+   upper figure. The other parts and ff_hot were not rerun with the final settings.
+
+Offset bench with the solver settings
+   The offset bench takes the same KLU and tolerances and keeps its 50 ps step limit. Five seeds at tt
+   moved by under 1 uV (from -0.0770, 0.1023, -0.2184, -0.3895 and -0.0721 mV) and took 45 s to
+   54 s of CPU against 59 s to 64 s (signoff sim of commit 25e6589 and hand runs of its decks). All
+   30 seeds at ff_hot, where seed 22 once stalled, converged, with |mean| plus 3 sigma of 2.36 mV,
+   at 47 s to 81 s a sample on a busy machine (signoff sim, commit 0d54209). Two of those seeds run
+   by hand without the new settings moved by under 0.5 uV and took 84 s and 75 s against 47 s and
+   81 s, so the saving at ff_hot is within the scatter of a shared machine.
+
+Fewer, wider fingers in the kit model
+   The planned lever was fewer, wider fingers, the tails and injection sources first. The kit's PSP
+   model does not scale a single finger's current with its width: at tt, 0.28 V of gate voltage and
+   0.2 V on the drain, one 19.42u by 1u NMOS finger carries 1.37 times the current of two 9.71u
+   fingers, and one 38.84u finger 1.80 times that of four fingers, while a 19.42u device with ng=2 carries
+   exactly twice a 9.71u finger (DC runs of single devices). Over 0.22 V to 0.36 V of gate voltage
+   the ratio for 19.42u is 1.24 to 1.52 at tt, 1.47 to 2.03 at ss and 1.15 to 1.27 at ff, and a
+   16u PMOS finger carries 5% to 9% less per micron than an 8u one at tt. Magic extracts every drawn finger as a device
+   of its own width, so a wider drawn finger is a different current source in the extracted slice
+   and the tails and injection would no longer copy the bias reference. The tail fingers stay at
+   9.71u and the injection fingers at 8u. The pairs and stage 1's loads could be drawn in fewer
+   fingers under 10 um, which would remove 20 of the slice's 311 devices, about 6%, and was not
+   tried.
+
 Whole CI run
 ------------
 
