@@ -744,10 +744,10 @@ Converter parts with the solver settings
    upper figure. The other parts and ff_hot were not rerun with the final settings.
 
 Offset bench with the solver settings
-   The offset bench takes the same KLU and tolerances and keeps its 50 ps step limit. Five seeds at tt
+   The offset bench takes KLU, chgtol=1e-13, abstol=1e-10 and vntol=1e-5 and keeps its 50 ps step limit. Five seeds at tt
    moved by under 1 uV (from -0.0770, 0.1023, -0.2184, -0.3895 and -0.0721 mV) and took 45 s to
    54 s of CPU against 59 s to 64 s (signoff sim of commit 25e6589 and hand runs of its decks). All
-   30 seeds at ff_hot, where seed 22 once stalled, converged, with |mean| plus 3 sigma of 2.36 mV,
+   30 seeds at ff_hot, where seed 22 once stalled, converged, with a magnitude of the mean plus 3 sigma of 2.36 mV,
    at 47 s to 81 s a sample on a busy machine (signoff sim, commit 0d54209). Two of those seeds run
    by hand without the new settings moved by under 0.5 uV and took 84 s and 75 s against 47 s and
    81 s, so the saving at ff_hot is within the scatter of a shared machine.
