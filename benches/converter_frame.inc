@@ -51,5 +51,11 @@ ccode4 code4 0 20f
 ccode5 code5 0 20f
 cvalid valid 0 20f
 
-* A 50 ps step limit keeps the latch regeneration and the control's events from stalling the solver.
-.tran 20p {stop} 0 0.05n uic
+* solver settings of the converter benches
+* Device evaluation takes nine tenths of the CPU. A charge tolerance ten times SPICE's default stops
+* the step control from rejecting points on the small gate and wiring nodes. KLU is set here and not
+* globally, because it breaks .noise. abstol=1e-10 and vntol=1e-5 saved more, but stopped sine part 2
+* at tt with 'timestep too small'. A 200 ps step limit, or chgtol=1e-12, moved the sine's power by
+* 10 uW to 30 uW.
+.options klu chgtol=1e-13
+.tran 20p {stop} 0 0.1n uic
