@@ -39,9 +39,9 @@ cdout dout 0 20f
 .csparam settling_time={settling_frames}
 .csparam frame_count={frames}
 
-* The converter benches' solver settings (converter_frame.inc) moved no offset of five seeds at tt by
-* more than 1 uV and save about a fifth of the CPU.
-.options klu chgtol=1e-13 abstol=1e-10 vntol=1e-5
+* The converter benches' solver settings (converter_frame.inc). abstol and vntol are left at their
+* defaults, as there, because the wider pair stalled a sine part.
+.options klu chgtol=1e-13
 
 * A 50 ps step limit carries the latch through its regeneration at the strobe,
 * where 0.2 ns stopped ff_hot seed 22 and 0.1 ns tt seed 15 with 'timestep too small'.

@@ -895,6 +895,10 @@ Offset bench with the solver settings
    at 47 s to 81 s a sample on a busy machine (signoff sim, commit 0d54209). Two of those seeds run
    by hand without the new settings moved by under 0.5 uV and took 84 s and 75 s against 47 s and
    81 s, so the saving at ff_hot is within the scatter of a shared machine.
+   abstol and vntol were then taken out of the offset bench as well, because they stalled sine
+   part 2 in the converter benches and the offset bench was not run with them at ss_cold; the
+   offset bench keeps KLU and chgtol=1e-13 only. That setting was not run on its own before the
+   whole CI run.
 
 Fewer, wider fingers in the kit model
    The planned lever was fewer, wider fingers, the tails and injection sources first. The kit's PSP
