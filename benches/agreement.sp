@@ -119,39 +119,23 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 xmux vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vrefp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vr1p vr2p vr1n vr2n vdd 0 tap_mux
 
 * slice k compares against taps k and 8-k, and its fine preset is k
-xslice1 vinp1 vinn1 tap1 tap7 vr1p vr2p vr1n vr2n boostp1 boostn1 sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice1 vinp1 vinn1 tap1 tap7 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + 0 0 vdd vbn vbp dout1 vdd 0 comparator_slice
-xslice2 vinp2 vinn2 tap2 tap6 vr1p vr2p vr1n vr2n boostp2 boostn2 sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice2 vinp2 vinn2 tap2 tap6 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + 0 vdd 0 vbn vbp dout2 vdd 0 comparator_slice
-xslice3 vinp3 vinn3 tap3 tap5 vr1p vr2p vr1n vr2n boostp3 boostn3 sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice3 vinp3 vinn3 tap3 tap5 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + 0 vdd vdd vbn vbp dout3 vdd 0 comparator_slice
-xslice4 vinp4 vinn4 tap4 tap4 vr1p vr2p vr1n vr2n boostp4 boostn4 sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice4 vinp4 vinn4 tap4 tap4 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vdd 0 0 vbn vbp dout4 vdd 0 comparator_slice
-xslice5 vinp5 vinn5 tap5 tap3 vr1p vr2p vr1n vr2n boostp5 boostn5 sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice5 vinp5 vinn5 tap5 tap3 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vdd 0 vdd vbn vbp dout5 vdd 0 comparator_slice
-xslice6 vinp6 vinn6 tap6 tap2 vr1p vr2p vr1n vr2n boostp6 boostn6 sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice6 vinp6 vinn6 tap6 tap2 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vdd vdd 0 vbn vbp dout6 vdd 0 comparator_slice
-xslice7 vinp7 vinn7 tap7 tap1 vr1p vr2p vr1n vr2n boostp7 boostn7 sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice7 vinp7 vinn7 tap7 tap1 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vdd vdd vdd vbn vbp dout7 vdd 0 comparator_slice
 
 * bias and timing
 xbias vbn vbp vdd 0 bias
-
-* input switch gate lines, one pair a slice because each slice has its own input
-xboostp1 vinp1 sample sample_b boostp1 vdd 0 input_boost
-xboostn1 vinn1 sample sample_b boostn1 vdd 0 input_boost
-xboostp2 vinp2 sample sample_b boostp2 vdd 0 input_boost
-xboostn2 vinn2 sample sample_b boostn2 vdd 0 input_boost
-xboostp3 vinp3 sample sample_b boostp3 vdd 0 input_boost
-xboostn3 vinn3 sample sample_b boostn3 vdd 0 input_boost
-xboostp4 vinp4 sample sample_b boostp4 vdd 0 input_boost
-xboostn4 vinn4 sample sample_b boostn4 vdd 0 input_boost
-xboostp5 vinp5 sample sample_b boostp5 vdd 0 input_boost
-xboostn5 vinn5 sample sample_b boostn5 vdd 0 input_boost
-xboostp6 vinp6 sample sample_b boostp6 vdd 0 input_boost
-xboostn6 vinn6 sample sample_b boostn6 vdd 0 input_boost
-xboostp7 vinp7 sample sample_b boostp7 vdd 0 input_boost
-xboostn7 vinn7 sample sample_b boostn7 vdd 0 input_boost
 xphase clk clk_buf enable_track enable_coarse enable_fine enable_reference
 + sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 phase_driver
 
@@ -179,22 +163,6 @@ cwirevbn vbn 0 60f
 cwirevbp vbp 0 60f
 cwiresample sample 0 60f
 cwiresample_b sample_b 0 60f
-* Each gate line also carries six more arrays' input switch gates and the row's wiring, so its
-* boost is the converter's.
-cgatesp1 boostp1 0 180f
-cgatesn1 boostn1 0 180f
-cgatesp2 boostp2 0 180f
-cgatesn2 boostn2 0 180f
-cgatesp3 boostp3 0 180f
-cgatesn3 boostn3 0 180f
-cgatesp4 boostp4 0 180f
-cgatesn4 boostn4 0 180f
-cgatesp5 boostp5 0 180f
-cgatesn5 boostn5 0 180f
-cgatesp6 boostp6 0 180f
-cgatesn6 boostn6 0 180f
-cgatesp7 boostp7 0 180f
-cgatesn7 boostn7 0 180f
 cwirecoarse coarse 0 60f
 cwirecoarse_b coarse_b 0 60f
 cwirefine fine 0 60f

@@ -56,6 +56,7 @@ cvalid valid 0 20f
 * the step control from rejecting points on the small gate and wiring nodes. KLU is set here and not
 * globally, because it breaks .noise. abstol=1e-10 and vntol=1e-5 saved more, but stopped sine part 2
 * at tt with 'timestep too small'. A 200 ps step limit, or chgtol=1e-12, moved the sine's power by
-* 10 uW to 30 uW.
+* 10 uW to 30 uW. A 100 ps step limit stopped sine part 0 at tt with 'timestep too small' at the
+* lead-in's fine strobe, so the step limit stays at 50 ps.
 .options klu chgtol=1e-13
-.tran 20p {stop} 0 0.1n uic
+.tran 20p {stop} 0 0.05n uic

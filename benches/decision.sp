@@ -2,7 +2,6 @@
 .include ../spice/comparator_slice.spice
 .include ../spice/ladder.spice
 .include ../spice/bias.spice
-.include ../spice/input_boost.spice
 .include ../spice/phase_driver.spice
 .include slice_frame.inc
 
@@ -49,12 +48,8 @@ rpreset1 preset1source preset1 1k
 rpreset0 preset0source preset0 1k
 
 * middle slice
-xdut vinp vinn tap4 tap4 vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b
+xdut vinp vinn tap4 tap4 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b
 + az1 az1_b az2 az2_b equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd 0 comparator_slice
-
-* input switch gates of the other six slices on the gate lines
-cgatesp boostp 0 120f
-cgatesn boostn 0 120f
 cdout dout 0 20f
 
 * diode-load replicas, sized as in the slice, on a slow sweep of their source-gate voltage

@@ -2,7 +2,6 @@
 .include ../spice/comparator_slice.spice
 .include ../spice/ladder.spice
 .include ../spice/bias.spice
-.include ../spice/input_boost.spice
 .include ../spice/phase_driver.spice
 .include slice_frame.inc
 
@@ -47,12 +46,8 @@ cvr1n vr1n 0 300f
 cvr2n vr2n 0 300f
 
 * slice with preset 1, so its fine threshold is one LSB above the bottom of the range
-xdut vinp vinn tapp tapn vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b
+xdut vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b
 + az1 az1_b az2 az2_b equalise equalise_b strobe 0 0 vdd vbn vbp dout vdd 0 comparator_slice
-
-* input switch gates of the other six slices on the gate lines
-cgatesp boostp 0 120f
-cgatesn boostn 0 120f
 cdout dout 0 20f
 
 .tran 20p {first_frame+16*frame} 0 0.2n uic

@@ -2,7 +2,6 @@
 .include ../spice/comparator_slice.spice
 .include ../spice/ladder.spice
 .include ../spice/bias.spice
-.include ../spice/input_boost.spice
 .include ../spice/phase_driver.spice
 .include slice_frame.inc
 
@@ -23,12 +22,8 @@ rsourcep sourcep vinp 200
 rsourcen sourcen vinn 200
 
 * middle slice, fine references at their code-32 taps
-xdut vinp vinn tap4 tap4 tap4 tap5 tap4 tap3 boostp boostn sample_b coarse coarse_b fine fine_b
+xdut vinp vinn tap4 tap4 tap4 tap5 tap4 tap3 sample sample_b coarse coarse_b fine fine_b
 + az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 0 vbn vbp dout vdd 0 comparator_slice
-
-* input switch gates of the other six slices on the gate lines
-cgatesp boostp 0 120f
-cgatesn boostn 0 120f
 cdout dout 0 20f
 
 * search settings

@@ -2,7 +2,6 @@
 .include ../spice/comparator_slice.spice
 .include ../spice/ladder.spice
 .include ../spice/bias.spice
-.include ../spice/input_boost.spice
 .include ../spice/phase_driver.spice
 .include slice_frame.inc
 .include aperture.inc
@@ -36,9 +35,9 @@ rsourcep sourcep vinp 200
 rsourcen sourcen vinn 200
 
 * slices 4 and 1 under test, fine references at their code-32 taps
-xslice4 vinp vinn tap4 tap4 tap4 tap5 tap4 tap3 boostp boostn sample_b coarse coarse_b fine fine_b
+xslice4 vinp vinn tap4 tap4 tap4 tap5 tap4 tap3 sample sample_b coarse coarse_b fine fine_b
 + az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 0 vbn vbp dout4 vdd 0 comparator_slice
-xslice1 vinp vinn tap1 tap7 tap4 tap5 tap4 tap3 boostp boostn sample_b coarse coarse_b fine fine_b
+xslice1 vinp vinn tap1 tap7 tap4 tap5 tap4 tap3 sample sample_b coarse coarse_b fine fine_b
 + az1 az1_b az2 az2_b equalise equalise_b strobe 0 0 vdd vbn vbp dout1 vdd 0 comparator_slice
 cdout4 dout4 0 20f
 cdout1 dout1 0 20f
@@ -47,21 +46,18 @@ cdout1 dout1 0 20f
 * Their stage 1, autozeroing while the input is tracked, holds each top plate; a source at the
 * common mode stands in for it, so the input sees each array's whole charge.
 vloadtop loadtop 0 dc {vcm}
-xarray2p loadtop vinp tap2 tap4 tap5 boostp sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 0 vdd vdd 0 cap_array
-xarray2n loadtop vinn tap6 tap4 tap3 boostn sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 0 vdd vdd 0 cap_array
-xarray3p loadtop vinp tap3 tap4 tap5 boostp sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 vdd 0 vdd 0 cap_array
-xarray3n loadtop vinn tap5 tap4 tap3 boostn sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 vdd 0 vdd 0 cap_array
-xarray5p loadtop vinp tap5 tap4 tap5 boostp sample_b coarse coarse_b fine fine_b vdd 0 0 vdd vdd 0 vdd 0 cap_array
-xarray5n loadtop vinn tap3 tap4 tap3 boostn sample_b coarse coarse_b fine fine_b vdd 0 0 vdd vdd 0 vdd 0 cap_array
-xarray6p loadtop vinp tap6 tap4 tap5 boostp sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 0 vdd vdd 0 cap_array
-xarray6n loadtop vinn tap2 tap4 tap3 boostn sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 0 vdd vdd 0 cap_array
-xarray7p loadtop vinp tap7 tap4 tap5 boostp sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 vdd 0 vdd 0 cap_array
-xarray7n loadtop vinn tap1 tap4 tap3 boostn sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 vdd 0 vdd 0 cap_array
+xarray2p loadtop vinp tap2 tap4 tap5 sample sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 0 vdd vdd 0 cap_array
+xarray2n loadtop vinn tap6 tap4 tap3 sample sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 0 vdd vdd 0 cap_array
+xarray3p loadtop vinp tap3 tap4 tap5 sample sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 vdd 0 vdd 0 cap_array
+xarray3n loadtop vinn tap5 tap4 tap3 sample sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 vdd 0 vdd 0 cap_array
+xarray5p loadtop vinp tap5 tap4 tap5 sample sample_b coarse coarse_b fine fine_b vdd 0 0 vdd vdd 0 vdd 0 cap_array
+xarray5n loadtop vinn tap3 tap4 tap3 sample sample_b coarse coarse_b fine fine_b vdd 0 0 vdd vdd 0 vdd 0 cap_array
+xarray6p loadtop vinp tap6 tap4 tap5 sample sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 0 vdd vdd 0 cap_array
+xarray6n loadtop vinn tap2 tap4 tap3 sample sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 0 vdd vdd 0 cap_array
+xarray7p loadtop vinp tap7 tap4 tap5 sample sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 vdd 0 vdd 0 cap_array
+xarray7n loadtop vinn tap1 tap4 tap3 sample sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 vdd 0 vdd 0 cap_array
 
-* Limit the step to 50 ps, as the converter benches do. With 0.2 ns and with 0.1 ns the run stopped
-* with 'timestep too small' at a coarse strobe whose latch sat within 0.1 mV of its threshold, which
-* is where the search ends every case.
-.tran 20p {first_frame+64*frame} 0 50p uic
+.tran 20p {first_frame+64*frame} 0 0.2n uic
 
 .control
 set num_threads=1

@@ -29,10 +29,8 @@ vreflo reflo 0 pwl(0 0 {ramp} {vrefn})
 rreflo reflo vrefn 2
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 
-* bias, timing and the input switches' gate lines
+* bias and timing
 xbias vbn vbp vdd 0 bias
-xboostp vinp sample sample_b boostp vdd 0 input_boost
-xboostn vinn sample sample_b boostn vdd 0 input_boost
 xphase clk clk_buf enable_track enable_coarse enable_fine enable_reference
 + sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 phase_driver
 
@@ -56,11 +54,7 @@ rfine finesource enable_fine 50
 rreference referencesource enable_reference 50
 
 * other six slices and the row's wiring, estimated
-* sample drives only the two gate line generators. A bench with one slice adds the other six
-* slices' input switch gates to boostp and boostn.
-cloadsample sample 0 60f
-cloadboostp boostp 0 60f
-cloadboostn boostn 0 60f
+cloadsample sample 0 240f
 cloadsampleb sample_b 0 420f
 cloadcoarse coarse 0 240f
 cloadcoarseb coarse_b 0 420f

@@ -48,11 +48,6 @@ Block diagram
        switches, a regenerative latch and an SR hold
    * - bias
      - constant-gm reference with a start-up branch, giving vbn and vbp
-   * - input_boost (two)
-     - one a side: a 2 pF cap_cmim charged to the supply while the input is held and placed
-       between the input and the gate line of that side's NMOS input switches while it is tracked,
-       so the gate sits 0.84 to 0.99 times the supply above the input and no oxide sees more than
-       the supply
    * - phase_driver
      - clock buffer, clock gates that form the strobe, equalise and track windows, and the line
        drivers of the slices' switches

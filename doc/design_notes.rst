@@ -449,81 +449,23 @@ Aperture delay at ss_cold
    bootstrapped input switch) would bring it within 0.1 ns, and that is not built, so
    sampling_spread and sampling_lag stay open at ss_cold.
 
-Input switch gate boost
-   The NMOS input switches of every array now take their gate from one generator a side
-   (spice/input_boost.spice, placed once in spice/espsub.spice and in each slice bench). While
-   sample is low it charges 2 pF of cap_cmim to vdd. While sample is high it puts the capacitor
-   between its input and the gate line of that side's seven arrays, so the gate sits 0.84 vdd to
-   0.99 vdd above the input and no oxide sees more than vdd. The slice has the ports boostp and
-   boostn in place of sample, and the PMOS halves stay on sample_b. At ss_cold the bottom plates
-   now follow the input within 0.02 ns at both slices' thresholds (hand run of the sampling-ramp
-   deck, schematic), against about 1.3 ns more at slice 4 before. Each gate line falls 1.9 ns to
-   2.8 ns after az1 opens, so az1 still sets the sampling instant, and the tap switches close
-   0.21 ns (ss_cold), 0.11 ns (tt) and 0.07 ns (ff_hot) after the line is below 0.45 V of drive
-   (hand runs of the generators with fourteen arrays). The two generators draw 15.8 uW at ss_cold,
-   20.2 uW at tt and 26.1 uW at ff_hot from vdd (same hand runs).
-
-   The sampling-ramp bench then stopped with 'timestep too small' at tt, at a coarse strobe whose
-   latch sat within 0.1 mV of its threshold, where the search ends every case: with the schematic
-   slice at a 0.2 ns step limit, and with the extracted slice at 0.1 ns. Hand runs of the extracted
-   deck at tt went through with a 50 ps limit (532 s of CPU) and with 0.1 ns and 1 nF of supply
-   decoupling (457 s), so the bench now takes the converter benches' 50 ps. Results (sampling_ramp,
-   signoff sim unless stated, step limit as given):
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Case
-        - Aperture delay
-        - Spread
-        - Lag
-      * - ss_cold, plain input gates, schematic, 0.2 ns
-        - 1.056 ns
-        - 0.714 ns
-        - -0.518 ns
-      * - ss_cold, boosted, schematic, 0.1 ns
-        - 1.340 ns
-        - 0.262 ns
-        - +0.246 ns
-      * - tt, boosted, schematic, 0.1 ns (hand run of the deck signoff wrote)
-        - 1.489 ns
-        - 0.026 ns
-        - +0.282 ns
-      * - ff_hot, boosted, schematic, 0.2 ns
-        - 1.336 ns
-        - 0.008 ns
-        - +0.121 ns
-      * - ss_cold, boosted, extracted, 50 ps
-        - 0.916 ns
-        - 0.842 ns
-        - -0.780 ns
-      * - tt, boosted, extracted, 50 ps (hand run of the deck signoff wrote)
-        - 1.210 ns
-        - 0.026 ns
-        - -0.022 ns
-      * - ff_hot, boosted, extracted, 50 ps
-        - 1.098 ns
-        - 0.007 ns
-        - -0.125 ns
-
-   On the schematic the lag row now holds at every corner, but the spread at ss_cold is still
-   0.26 ns. With the extracted slice ss_cold gives 0.84 ns of spread and -0.78 ns of lag, against
-   1.36 ns and -1.33 ns in the last whole run, so both rows stay open there. The rest no longer
-   comes from the input switches. On the schematic slice 4 (inputs near 0.6 V) takes the input
-   1.20 ns to 1.25 ns after the clock edge and slice 1 1.42 ns to 1.46 ns, and a still and a ramp
-   frame at each level give the same top-plate difference, ramp less still, within 0.15 mV at az1
-   and az2 (hand runs). Two hand runs of the ss_cold deck left it in place: tap switches four
-   times wider gave 0.227 ns, and NMOS-only input switches, the PMOS halves removed, gave 0.243 ns
-   (slice 4 at 1.26 ns, slice 1 at 1.48 ns), so the PMOS halves are kept. The extracted aperture
-   delay at tt stays near the stated 1.22 ns. The 50 ps limit costs CPU: 713 s at ss_cold and
-   552 s at ff_hot with the extracted slice, against 282 s to 406 s in the last whole run.
-
-   With the boost, codes part 6 at ss_cold returned every code at 50%, 45% and 55% duty with
-   46.3 mV to 48.8 mV of fine margin, sine part 3 at tt gave 1 LSB of worst error and 4.80 mW, and
-   the offset at tt was 1.71 mV over 5 seeds (signoff sim, schematic slice). The model at ss_cold
-   kept 100% linearity yield and 36.90 dB, and agreement at tt gave 0.156 LSB in 871 s of CPU,
-   against 645 s to 672 s, because its fourteen inputs need fourteen generators (signoff sim,
-   extracted slice).
+Input switch gate boost, tried and taken out
+   One generator a side (a 2 pF cap_cmim charged to vdd while the input is held, and placed
+   between the input and the gate line of that side's NMOS input switches while it is tracked)
+   kept the gates 0.84 vdd to 0.99 vdd above the input with no oxide above vdd. The bottom plates
+   then followed the input within 0.02 ns at both slices' thresholds at ss_cold (hand run,
+   schematic). The whole CI run of commit 2c5e5d3 gave sampling_spread 0.916 ns and sampling_lag
+   -0.686 ns at ss_cold with the extracted slice, against 1.36 ns and -1.33 ns before, so what is
+   left does not come from the input switches: on the schematic slice 4 takes the input at
+   1.20 ns to 1.25 ns and slice 1 at 1.42 ns to 1.46 ns after the clock edge, and neither four
+   times wider tap switches nor NMOS-only input switches moved that (hand runs). The same run
+   failed three rows that were met before it: offset at ss_cold (4.41 mV against 4 mV), agreement
+   at ss_cold (0.531 LSB against 0.25 LSB) and fine_margin at ss_cold part 5 (20.29 mV against
+   22.47 mV, slice 1 after the select step from code 39). Neither the offset nor the agreement
+   bench had been run at ss_cold with the boost before that run, and there was no time to find
+   which of the boost's changes moved them, so the boost was taken out again and the input
+   switches are transmission gates on sample and sample_b as before. This is the first recorded
+   attempt on the sampling rows; the two hand-run variants above are not counted as attempts.
 
 Fine step at ss_cold: the reference path
    Hand runs of codes part 6 at ss_cold (code 48, slice 1, one-segment select step, extracted

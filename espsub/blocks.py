@@ -299,9 +299,7 @@ esourcen sourcen 0 vol='{corner['vcm']} - v(difference) / 2'
     else:
         source = f"vsourcep sourcep 0 {corner['vcm']}\nvsourcen sourcen 0 {corner['vcm']}\n"
     first, second = (holds["az1"], holds["az2"]) if holds else ((vdd, 0), (vdd, 0))
-    # Hold the gate lines where input_boost puts them while the input is tracked
-    boost = corner["vcm"] + 0.87 * vdd
-    levels = dict(boostp=boost, boostn=boost, sample_b=0, coarse=0, coarse_b=vdd, fine=0, fine_b=vdd, az1=first[0], az1_b=first[1],
+    levels = dict(sample=vdd, sample_b=0, coarse=0, coarse_b=vdd, fine=0, fine_b=vdd, az1=first[0], az1_b=first[1],
                   az2=second[0], az2_b=second[1], equalise=0, equalise_b=vdd, strobe=0, preset2=vdd, preset1=0, preset0=0)
     controls = "".join(f"v{node} {node}_source 0 {level}\nr{node} {node}_source {node} 100\n" for node, level in levels.items())
     references = "".join(f"r{node} middle {node} 500\n" for node in ("tapp", "tapn", "vr1p", "vr2p", "vr1n", "vr2n"))
@@ -313,7 +311,7 @@ xbias vbn vbp vdd 0 bias
 {source}rsourcep sourcep vinp 200
 rsourcen sourcen vinn 200
 vmiddle middle 0 {middle}
-{references}{controls}xdut vinp vinn tapp tapn vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b
+{references}{controls}xdut vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b
 + equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd 0 {SLICE}
 cdout dout 0 20f
 """

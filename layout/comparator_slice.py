@@ -79,7 +79,7 @@ TRACK_PITCH = {"p": 0.42, "n": 0.42, "stage1": 0.84, "stage2": 0.84, "latch": 0.
 # Gate column offset per band; the latch takes a wider one to keep drain and gate drops of the cross pair apart
 SPREAD = {"p": 0.5, "n": 0.5, "stage1": 0.5, "stage2": 0.5, "latch": 1.0}
 
-PORTS = ("vinp vinn tapp tapn vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b az1 az1_b "
+PORTS = ("vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b "
          "az2 az2_b equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd vss").split()
 
 
@@ -472,7 +472,7 @@ def array_switches(side, kind):
         bottom = f"bottom{group}_{side}"
         reference = f"reference{group}_{side}" if group != "t" else f"vr1{side}"
         w = SWITCH_WIDTH[group] * scale
-        items.append((w, SWITCH_LENGTH, bottom, "sample_b" if pmos else "boost" + side, "vin" + side, 1))
+        items.append((w, SWITCH_LENGTH, bottom, "sample_b" if pmos else "sample", "vin" + side, 1))
         items.append((w, SWITCH_LENGTH, bottom, "coarse_b" if pmos else "coarse", "tap" + side, 1))
         fine = FINE_FINGERS[group]
         items.append((FINE_SCALE * w / fine, SWITCH_LENGTH, bottom, "fine_b" if pmos else "fine", reference, fine))
@@ -597,8 +597,7 @@ def latch(nrow, prow):
 
 
 BOTTOM_NETS = [f"bottom{group}_{side}" for side in "pn" for group in "421t"]
-# Each array's boosted input gates keep to their own switch band and leave it as a port of their own.
-BUS_NETS = ["sample_b", "coarse", "coarse_b", "fine", "fine_b", "preset2", "preset2_b",
+BUS_NETS = ["sample", "sample_b", "coarse", "coarse_b", "fine", "fine_b", "preset2", "preset2_b",
             "preset1", "preset1_b", "preset0", "preset0_b", "vdd", "vss"]
 SENSITIVE_PAIRS = {"stage1": [("topp", "topn"), ("first1p", "first1n")],
                    "stage2": [("second2p", "second2n"), ("out2p", "out2n")],

@@ -1,6 +1,6 @@
 * Three-bit capacitor array with bottom-plate switches
 
-.subckt cap_array top vin tap vr1 vr2 boost sample_b coarse coarse_b fine fine_b
+.subckt cap_array top vin tap vr1 vr2 sample sample_b coarse coarse_b fine fine_b
 + preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd vss
 
 * unit capacitors, 10 fF each: 4C, 2C, C and the terminating C
@@ -15,15 +15,12 @@ xct_1 top bottomt cap_cmim w=2.58u l=2.58u
 
 * Switch widths follow each group's capacitance, so every group settles with the same time constant.
 * A unit gate of 1u/2u is under 3 kohm at mid-range at tt.
-* The input switches' NMOS gates take the boosted line, about 0.87 vdd above the input while it is
-* tracked, so their resistance no longer follows the input level. Near 0.6 V at 1.08 V and -40 C both
-* halves of a plain gate sat at threshold and the bottom plates lagged the input by about 1.3 ns.
 * The fine switch and its preset select are in series, and both sit near threshold at mid-range at
 * ss_cold, so the fine switch is twice as wide as the input and tap switches. Three times was
 * slower, because the off selects then load the vr buses.
 
 * group 4 to the input, its tap and its fine reference
-xin4n bottom4 boost vin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xin4n bottom4 sample vin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xin4p bottom4 sample_b vin vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xtap4n bottom4 coarse tap vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtap4p bottom4 coarse_b tap vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -36,7 +33,7 @@ xvr14n reference4 preset2_b vr1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=
 xvr14p reference4 preset2 vr1 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * group 2 to the input, its tap and its fine reference
-xin2n bottom2 boost vin vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xin2n bottom2 sample vin vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xin2p bottom2 sample_b vin vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtap2n bottom2 coarse tap vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtap2p bottom2 coarse_b tap vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -49,7 +46,7 @@ xvr12n reference2 preset1_b vr1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1
 xvr12p reference2 preset1 vr1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * group 1 to the input, its tap and its fine reference
-xin1n bottom1 boost vin vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin1n bottom1 sample vin vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin1p bottom1 sample_b vin vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtap1n bottom1 coarse tap vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtap1p bottom1 coarse_b tap vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -62,7 +59,7 @@ xvr11n reference1 preset0_b vr1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p 
 xvr11p reference1 preset0 vr1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * group t to the input, its tap and its fine reference
-xintn bottomt boost vin vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xintn bottomt sample vin vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xintp bottomt sample_b vin vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtaptn bottomt coarse tap vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtaptp bottomt coarse_b tap vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -4,7 +4,7 @@
 .include preamp.spice
 .include latch.spice
 
-.subckt comparator_slice vinp vinn tapp tapn vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b
+.subckt comparator_slice vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b
 + fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd vss
 
 * preset complements for the static reference selects
@@ -15,10 +15,10 @@ xpresetinv1n preset1_b preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=
 xpresetinv0p preset0_b preset0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpresetinv0n preset0_b preset0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* input arrays, each on the boosted gate line of its own input
-xarrayp topp vinp tapp vr1p vr2p boostp sample_b coarse coarse_b fine fine_b
+* input arrays
+xarrayp topp vinp tapp vr1p vr2p sample sample_b coarse coarse_b fine fine_b
 + preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd vss cap_array
-xarrayn topn vinn tapn vr1n vr2n boostn sample_b coarse coarse_b fine fine_b
+xarrayn topn vinn tapn vr1n vr2n sample sample_b coarse coarse_b fine fine_b
 + preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd vss cap_array
 
 * first stage, crossed so that a positive input difference raises first1p

@@ -4,7 +4,6 @@
 .include tap_mux.spice
 .include comparator_slice.spice
 .include bias.spice
-.include input_boost.spice
 .include phase_driver.spice
 .include control_cosim.spice
 
@@ -15,25 +14,23 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ladder
 xmux vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vrefp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vr1p vr2p vr1n vr2n vdd vss tap_mux
 
 * slice k compares against taps k and 8-k, and its fine preset is k
-xslice1 vinp vinn tap1 tap7 vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice1 vinp vinn tap1 tap7 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vss vss vdd vbn vbp dout1 vdd vss comparator_slice
-xslice2 vinp vinn tap2 tap6 vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice2 vinp vinn tap2 tap6 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vss vdd vss vbn vbp dout2 vdd vss comparator_slice
-xslice3 vinp vinn tap3 tap5 vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice3 vinp vinn tap3 tap5 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vss vdd vdd vbn vbp dout3 vdd vss comparator_slice
-xslice4 vinp vinn tap4 tap4 vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice4 vinp vinn tap4 tap4 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vdd vss vss vbn vbp dout4 vdd vss comparator_slice
-xslice5 vinp vinn tap5 tap3 vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice5 vinp vinn tap5 tap3 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vdd vss vdd vbn vbp dout5 vdd vss comparator_slice
-xslice6 vinp vinn tap6 tap2 vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice6 vinp vinn tap6 tap2 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vdd vdd vss vbn vbp dout6 vdd vss comparator_slice
-xslice7 vinp vinn tap7 tap1 vr1p vr2p vr1n vr2n boostp boostn sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
+xslice7 vinp vinn tap7 tap1 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
 + vdd vdd vdd vbn vbp dout7 vdd vss comparator_slice
 
 * bias and timing
 xbias vbn vbp vdd vss bias
-xboostp vinp sample sample_b boostp vdd vss input_boost
-xboostn vinn sample sample_b boostn vdd vss input_boost
 xphase clk clk_buf enable_track enable_coarse enable_fine enable_reference
 + sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd vss phase_driver
 
@@ -52,8 +49,6 @@ cwirevr2n vr2n vss 60f
 cwirevbn vbn vss 60f
 cwirevbp vbp vss 60f
 cwiresample sample vss 60f
-cwireboostp boostp vss 60f
-cwireboostn boostn vss 60f
 cwiresample_b sample_b vss 60f
 cwirecoarse coarse vss 60f
 cwirecoarse_b coarse_b vss 60f

@@ -29,8 +29,7 @@ Solid-State Circuits, April 1989, sections IV to VI, scaled to a 3+3 split.
 
 Each slice holds two arrays (4C, 2C, C and a terminating C of 10 fF units), two capacitively
 coupled preamplifiers with diode loads and PMOS current injection, a regenerative latch and an SR
-hold. Two input_boost generators, one a side, drive the gates of the arrays' NMOS input switches
-(slice ports boostp and boostn) about the supply above the input while it is tracked. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k, wired
+hold. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k, wired
 at its preset pins and decoded inside the slice into a static choice of vr1 or vr2 for each group
 of its arrays. The phase driver's fine line then connects the groups to those references.
 
