@@ -735,6 +735,14 @@ than the same run alone. Every bench that holds a slice simulates the extracted 
      - 7.9 s (ss_cold, signoff sim)
      - design bench
 
+CPU with the solver settings
+   From the whole run of commit 2c5e5d3 (eight runs side by side, extracted slice, KLU,
+   chgtol=1e-13, 100 ps step limit, with the gate boost): a codes part 362 s to 372 s at ss_cold
+   and 391 s to 414 s at tt and ff_hot, a sine part up to 448 s, an offset sample 63 s to 97 s,
+   agreement 831 s to 867 s (with fourteen boost generators), sampling_ramp 532 s to 655 s (at a
+   50 ps step), decision 299 s in espsub's run and 578 s in the slice's own, model 132 s to 185 s,
+   held_charge 162 s. The converter benches have been back at a 50 ps step since commit 55399de.
+
 CPU of this delivery
    From the whole run of commit 3c3e72f (eight runs side by side on 8 cores, extracted slice): a
    codes part 596 s to 653 s, including the two duty-cycle parts, and a sine part 609 s to 632 s,
@@ -859,14 +867,14 @@ Fewer, wider fingers in the kit model
 Whole CI run
 ------------
 
-`.ci/run` on a clean clone of commit 3c3e72f (2026-12-23, 8 cores, empty HOME) took about 4,600 s
-of wall time, 77 minutes, against 90 and 96 minutes for the third delivery; its espsub spec group
-took 4,168 s. Every codes part at every corner, both duty-cycle parts, the sine at tt, agreement,
-offset and decision were met. The run ended SIGNOFF FAIL for espsub for three reasons, each mended
-after it: the power row missed by 0.3 uW in sine part 3 (5.0003 mW, now listed in signoff/pending),
-the pending row fine_margin covered nothing (every ss_cold part kept 26.5 mV or more against
-22.47 mV), and the ladder fault patch no longer applied to the eight-strip string (regenerated).
-The comparator slice gave SIGNOFF PASS. CI was not rerun whole after those three changes. The
-regenerated ladder fault, one strip of eight open in segment 5, was run alone through its row: the
-linearity yield falls to 94.5% at ff_hot (99.5% at tt, 100% at ss_cold), so it is still caught,
-at one corner where the four-strip fault was caught at three. The specification's 30-minute aim is missed and listed as ci_time.
+The landing CI of commit 25e6589 passed in 5,526 s (92 minutes) on CI's own machine, where the
+same tree took about 77 minutes here. `.ci/run` on a clean clone of commit 2c5e5d3 (8 cores,
+empty HOME), with KLU, chgtol=1e-13 and a 100 ps step limit in the converter benches and the
+slice's sign-off run beside the converter's, took 4,168 s (69 minutes), its espsub spec group
+3,701 s. Every codes part at every corner returned every code, the power row held at 4.8256 mW to
+4.8323 mW in seven sine parts, and the coarse setup, decision, loop, startup, model, logic and flow
+rows were met. It ended SIGNOFF FAIL: sine part 0 at tt stopped with 'timestep too small' at the
+lead-in's fine strobe (105.5 ns), which a 50 ps step limit cures (hand run of that deck), and the
+gate boost failed offset, agreement and fine_margin at ss_cold (Input switch gate boost, tried
+and taken out). The comparator slice gave SIGNOFF PASS. Commit 55399de takes the boost out and
+goes back to a 50 ps step. The specification's 30-minute aim is missed and listed as ci_time.
