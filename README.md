@@ -47,7 +47,7 @@ the same netlists at the same corner. `doc/datasheet.rst` holds more figures by 
 |---|---|---|---|
 | Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt, ss_cold and ff_hot, and in part 0 at ss_cold with 45% and 55% duty | codes, whole run, extracted slice |
 | Worst error of a -1 dBFS 4.9 MHz sine, judged at the stated sampling instant | 1 LSB or less | 0 LSB in four parts, 1 LSB in the other four | sine, tt, whole run, extracted slice |
-| Power, supply and string | 5 mW or less | 4.995 to 5.0003 mW, part 3 over by 0.3 uW (not met); the control adds 286 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, whole run, extracted slice; flow bench |
+| Power, supply and string | 5 mW or less | 4.8256 to 4.8323 mW in seven parts (whole run of commit 2c5e5d3, which also held the 20 uW of the gate boost since taken out; part 0 gave no value there); the control adds 219 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, extracted slice; flow bench |
 | Decision time, 3.9 mV after autozero, at 45%, 50% and 55% duty | 4 ns or less at ss_cold | 1.84 ns | decision, ss_cold, whole run, extracted slice |
 | Residual offset, magnitude of the mean plus 3 sigma of 30 seeds | 4 mV or less | 2.34 mV at the worst corner (ff_hot) | offset, whole run, extracted slice |
 | Autozero loop phase margin, worse stage | 60 deg or more | 77.4 (tt), 61.7 (ss_cold), 78.4 (ff_hot) deg | loop, whole run, schematic preamplifiers |
@@ -56,8 +56,8 @@ the same netlists at the same corner. `doc/datasheet.rst` holds more figures by 
 | SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.41 dB at the worst corner (ff_hot); the model leaves out the level-dependent aperture delay at ss_cold (model_aperture_level in signoff/pending) | model, whole run |
 | Agreement of seven coarse and segment 4's seven fine transitions with the model | 0.25 LSB or less | 0.156 (tt), 0.219 (ss_cold), 0.156 (ff_hot) LSB | agreement, whole run, extracted slice and model |
 | Logic bench and reset test | no failure, no unknown output | 0 failures, 0 unknown outputs | logic, whole run, RTL |
-| Routed control, slow and fast corners with a 5% derate | no negative slack, no routing violation | setup 0.090 ns, hold 0.044 ns, 0 violations | flow, whole run |
-| Coarse registers' setup with the strobe gate delay at 55% duty | no negative slack | -0.532 ns (not met) | flow, whole run |
+| Routed control, slow and fast corners with a 5% derate | no negative slack, no routing violation | setup 0.158 ns, hold 0.142 ns, 0 violations | flow, whole run of commit 2c5e5d3 |
+| Coarse latches' setup with the strobe gate delay at 55% duty | no negative slack | 0.428 ns | flow, whole run of commit 2c5e5d3 |
 | Stage 2 at the fine strobe, deciding slices | 22.47 mV or more at ss_cold | 26.5 mV | codes, ss_cold, whole run, extracted slice |
 | Held charge over a conversion | 0.1 LSB or less | 0.0025 LSB | held_charge, ff_hot, whole run, extracted slice |
 | Sampling instant against the stated one (clock edge plus 1.22 ns) | 0.57 ns or less | within 0.07 ns at tt and ff_hot, -1.33 ns at ss_cold (not met) | sampling_ramp, whole run, two extracted slices |
