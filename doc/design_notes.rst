@@ -741,7 +741,9 @@ CPU with the solver settings
    and 391 s to 414 s at tt and ff_hot, a sine part up to 448 s, an offset sample 63 s to 97 s,
    agreement 831 s to 867 s (with fourteen boost generators), sampling_ramp 532 s to 655 s (at a
    50 ps step), decision 299 s in espsub's run and 578 s in the slice's own, model 132 s to 185 s,
-   held_charge 162 s. The converter benches have been back at a 50 ps step since commit 55399de.
+   held_charge 162 s. The converter benches have been back at a 50 ps step since commit 55399de,
+   where a codes part takes 582 s to 615 s at tt and ss_cold (whole run of commit 55399de, read
+   while it ran), so KLU and the charge tolerance save little on their own.
 
 CPU of this delivery
    From the whole run of commit 3c3e72f (eight runs side by side on 8 cores, extracted slice): a
