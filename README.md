@@ -47,7 +47,7 @@ the same netlists at the same corner. `doc/datasheet.rst` holds more figures by 
 |---|---|---|---|
 | Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt, ss_cold and ff_hot, and in part 0 at ss_cold with 45% and 55% duty | codes, whole run, extracted slice |
 | Worst error of a -1 dBFS 4.9 MHz sine, judged at the stated sampling instant | 1 LSB or less | 0 LSB in four parts, 1 LSB in the other four | sine, tt, whole run, extracted slice |
-| Power, supply and string | 5 mW or less | 4.8256 to 4.8323 mW in seven parts (whole run of commit 2c5e5d3, which also held the 20 uW of the gate boost since taken out; part 0 gave no value there); the control adds 219 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, extracted slice; flow bench |
+| Power, supply and string | 5 mW or less | 4.8440 to 4.8495 mW in all eight parts (sine, whole run of commit 55399de, read while it ran); the control adds 219 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, extracted slice; flow bench |
 | Decision time, 3.9 mV after autozero, at 45%, 50% and 55% duty | 4 ns or less at ss_cold | 1.84 ns | decision, ss_cold, whole run, extracted slice |
 | Residual offset, magnitude of the mean plus 3 sigma of 30 seeds | 4 mV or less | 2.34 mV at the worst corner (ff_hot) | offset, whole run, extracted slice |
 | Autozero loop phase margin, worse stage | 60 deg or more | 77.4 (tt), 61.7 (ss_cold), 78.4 (ff_hot) deg | loop, whole run, schematic preamplifiers |
