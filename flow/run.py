@@ -55,6 +55,14 @@ def total_power(text):
     return float(totals[0][3])
 
 
+def arrivals(found, figure, ports, when=""):
+    """Clock to output of each port, from the report's figures of that name."""
+    for port in ports:
+        if f"{figure} {port}" not in found:
+            raise FlowError(f"the report gave no clock to output for {port}{when}")
+    return {port: found[f"{figure} {port}"] for port in ports}
+
+
 def summarise(found):
     """Worst slacks over both corners, and the slowest window output at the slow corner, also with
     the coarse decision at its latest at 55% duty."""
@@ -66,23 +74,13 @@ def summarise(found):
             raise FlowError(f"the report gave no {', '.join(missing)}")
         summary.update({name: found[name] for name in names})
         summary[f"{kind}_slack_ns"] = min(found[name] for name in names)
-    delays = {}
-    for port in WINDOW_OUTPUTS:
-        key = f"clock_to_output {port}"
-        if key not in found:
-            raise FlowError(f"the report gave no clock to output for {port}")
-        delays[port] = found[key]
+    delays = arrivals(found, "clock_to_output", WINDOW_OUTPUTS)
     summary["sel_clock_to_output_ns"] = max(delays[port] for port in delays if port.startswith("sel"))
     summary["enable_clock_to_output_ns"] = max(delays[port] for port in delays if port.startswith("enable"))
     if "coarse_setup_slack_55_ns" not in found:
         raise FlowError("the report gave no coarse setup slack at 55% duty")
     summary["coarse_setup_slack_55_ns"] = found["coarse_setup_slack_55_ns"]
-    late = {}
-    for port in SELECT_OUTPUTS:
-        key = f"clock_to_output_55 {port}"
-        if key not in found:
-            raise FlowError(f"the report gave no clock to output for {port} at 55% duty")
-        late[port] = found[key]
+    late = arrivals(found, "clock_to_output_55", SELECT_OUTPUTS, " at 55% duty")
     summary["sel_clock_to_output_55_ns"] = max(late.values())
     return summary
 
