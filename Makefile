@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # miscompiles the model under -march=native on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
 
-.PHONY: all control layout logic flow lint sim test datasheet crossings clean
+.PHONY: all control layout extract logic flow lint sim test datasheet crossings clean
 
 CONFIG := signoff/espsub.toml
 SINE_RUN := build/signoff/espsub.sim.sine/spec/sine/tt_part_0.0
@@ -59,6 +59,17 @@ flow:
 layout:
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/comparator_slice.py --gds build/gds/comparator_slice.gds
 
+# Extract the drawn slice, then merge its parallel fingers for the benches that hold it
+# signoff extract takes Magic's extraction from the slice's own configuration, which names no
+# extracted netlist of the project's; espsub's configuration names the merged one.
+EXTRACTED := build/extracted/comparator_slice.spice
+MERGED := build/extracted/comparator_slice_merged.spice
+
+extract: layout
+	signoff extract signoff/comparator_slice.toml comparator_slice
+	@head -1 $(EXTRACTED) | grep -q 'extracted by Magic' || { echo "error: $(EXTRACTED) is not Magic's extraction"; exit 1; }
+	python3 layout/merge_parallel.py $(EXTRACTED) $(MERGED)
+
 # Lint the control
 lint:
 	verilator --lint-only -Wall rtl/espsub_control.sv
@@ -68,14 +79,14 @@ lint:
 # Run part 0 of the sine at typical, with the extracted slice, and plot it
 # signoff sim exits non-zero while the row is missed; the plot is drawn either way, and fails if the
 # run left no table.
-sim: control layout
+sim: control extract
 	-signoff sim $(CONFIG) sine --corner tt --at part=0
 	python3 -m espsub.plot $(SINE_RUN)/sine.txt doc/sine_tt.png "sine bench, tt, part 0, extracted slice"
 
 # Run the tests, then the whole sign-off of every configuration, and show what is still open
 # The slice's own run is mostly one decision bench, so it runs beside the converter's run and its
 # output follows once both have ended.
-test: control layout
+test: control extract
 	python3 -m pytest -q tests
 	mkdir -p build
 	status=0; \
