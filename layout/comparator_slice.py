@@ -23,10 +23,11 @@ UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
 
 # Array switches, width of the n device per group (the p device is twice as wide)
 # The fine switch and its preset select are in series, so both are twice the input and tap switches.
-SWITCH_WIDTH = {"4": 4.0, "2": 2.0, "1": 1.0, "t": 1.0}
+SWITCH_WIDTH = {"4": 8.0, "2": 4.0, "1": 2.0, "t": 2.0}
+SWITCH_FINGERS = {"4": 2, "2": 1, "1": 1, "t": 1}
 FINE_SCALE = 2
-FINE_FINGERS = {"4": 2, "2": 1, "1": 1, "t": 1}
-PRESET_FINGERS = {"4": 4, "2": 2, "1": 1}
+FINE_FINGERS = {"4": 4, "2": 2, "1": 1, "t": 1}
+PRESET_FINGERS = {"4": 8, "2": 4, "1": 2}
 SWITCH_LENGTH = 0.13
 
 # Preset inverters
@@ -472,8 +473,9 @@ def array_switches(side, kind):
         bottom = f"bottom{group}_{side}"
         reference = f"reference{group}_{side}" if group != "t" else f"vr1{side}"
         w = SWITCH_WIDTH[group] * scale
-        items.append((w, SWITCH_LENGTH, bottom, "sample_b" if pmos else "sample", "vin" + side, 1))
-        items.append((w, SWITCH_LENGTH, bottom, "coarse_b" if pmos else "coarse", "tap" + side, 1))
+        fingers = SWITCH_FINGERS[group]
+        items.append((w / fingers, SWITCH_LENGTH, bottom, "sample_b" if pmos else "sample", "vin" + side, fingers))
+        items.append((w / fingers, SWITCH_LENGTH, bottom, "coarse_b" if pmos else "coarse", "tap" + side, fingers))
         fine = FINE_FINGERS[group]
         items.append((FINE_SCALE * w / fine, SWITCH_LENGTH, bottom, "fine_b" if pmos else "fine", reference, fine))
         if group == "t":
