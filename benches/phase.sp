@@ -35,12 +35,12 @@ xdriver clk clk_buf enable_track enable_coarse enable_fine enable_reference
 * seven slices and 60 fF of wire a line, with margin
 * The fine switches are twice as wide as the input and tap switches.
 cclock clk_buf 0 20f
-csample sample 0 1p
-csampleb sample_b 0 1p
-ccoarse coarse 0 1p
-ccoarseb coarse_b 0 1p
-cfine fine 0 1.6p
-cfineb fine_b 0 1.6p
+csample sample 0 750f
+csampleb sample_b 0 750f
+ccoarse coarse 0 750f
+ccoarseb coarse_b 0 750f
+cfine fine 0 1.2p
+cfineb fine_b 0 1.2p
 caz1 az1 0 200f
 caz1b az1_b 0 200f
 caz2 az2 0 200f

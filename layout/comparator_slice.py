@@ -22,12 +22,13 @@ ARRAY_CORE = [["t", "4", "4", "2"],
 UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
 
 # Array switches, width of the n device per group (the p device is twice as wide)
-# The fine switch and its preset select are in series, so both are twice the input and tap switches.
-SWITCH_WIDTH = {"4": 8.0, "2": 4.0, "1": 2.0, "t": 2.0}
+# The fine switch is twice the input and tap switches; the preset select in series with it keeps its own width.
+SWITCH_WIDTH = {"4": 6.0, "2": 3.0, "1": 1.5, "t": 1.5}
 SWITCH_FINGERS = {"4": 2, "2": 1, "1": 1, "t": 1}
 FINE_SCALE = 2
 FINE_FINGERS = {"4": 4, "2": 2, "1": 1, "t": 1}
-PRESET_FINGERS = {"4": 8, "2": 4, "1": 2}
+PRESET_WIDTH = {"4": 16.0, "2": 8.0, "1": 4.0}
+PRESET_FINGERS = {"4": 4, "2": 2, "1": 1}
 SWITCH_LENGTH = 0.13
 
 # Preset inverters
@@ -483,7 +484,7 @@ def array_switches(side, kind):
         bit = {"4": "preset2", "2": "preset1", "1": "preset0"}[group]
         fingers = PRESET_FINGERS[group]
         high, low = (bit + "_b", bit) if pmos else (bit, bit + "_b")
-        select = 2 * FINE_SCALE * w / fingers
+        select = PRESET_WIDTH[group] * scale / fingers
         items.append((select, SWITCH_LENGTH, reference, high, "vr2" + side, fingers))
         items.append((select, SWITCH_LENGTH, reference, low, "vr1" + side, fingers))
     return items

@@ -14,58 +14,60 @@ xc1_1 top bottom1 cap_cmim w=2.58u l=2.58u
 xct_1 top bottomt cap_cmim w=2.58u l=2.58u
 
 * Switch widths follow each group's capacitance, so every group settles with the same time constant.
-* A unit gate is 2u/4u. At mid-range at ss_cold both devices sit in weak inversion, and at 1u/2u the
-* plates tracked a 62 mV step with a 4 ns to 6 ns time constant, so a coarse threshold kept up to
-* 4 mV of the fine reference that its plates had just left.
+* A unit gate is 1.5u/3u. At mid-range at ss_cold both devices sit in weak inversion, and at 1u/2u
+* the plates tracked a 62 mV step with a 4 ns to 6 ns time constant, so a coarse threshold kept up
+* to 4 mV of the fine reference that its plates had just left. At 2u/4u the junctions they add to
+* the plates cost the fine step after a select step at ss_cold most of its margin. The preset
+* selects keep their former width, because each off half loads a vr bus.
 * The fine switch and its preset select are in series, and both sit near threshold at mid-range at
 * ss_cold, so the fine switch is twice as wide as the input and tap switches. Three times was
 * slower, because the off selects then load the vr buses.
 
 * group 4 to the input, its tap and its fine reference
-xin4n bottom4 sample vin vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xin4p bottom4 sample_b vin vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xtap4n bottom4 coarse tap vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xtap4p bottom4 coarse_b tap vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xfine4n bottom4 fine reference4 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xfine4p bottom4 fine_b reference4 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* preset: vr2 with the bit set, else vr1; twice the fine switch, as it is in series
-xvr24n reference4 preset2 vr2 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xvr24p reference4 preset2_b vr2 vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
-xvr14n reference4 preset2_b vr1 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xvr14p reference4 preset2 vr1 vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+xin4n bottom4 sample vin vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xin4p bottom4 sample_b vin vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xtap4n bottom4 coarse tap vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xtap4p bottom4 coarse_b tap vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xfine4n bottom4 fine reference4 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xfine4p bottom4 fine_b reference4 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* preset: vr2 with the bit set, else vr1; wide, as it is in series, but its off half loads the bus
+xvr24n reference4 preset2 vr2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xvr24p reference4 preset2_b vr2 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xvr14n reference4 preset2_b vr1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xvr14p reference4 preset2 vr1 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * group 2 to the input, its tap and its fine reference
-xin2n bottom2 sample vin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xin2p bottom2 sample_b vin vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtap2n bottom2 coarse tap vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtap2p bottom2 coarse_b tap vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xfine2n bottom2 fine reference2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xfine2p bottom2 fine_b reference2 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-* preset: vr2 with the bit set, else vr1; twice the fine switch, as it is in series
-xvr22n reference2 preset1 vr2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xvr22p reference2 preset1_b vr2 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-xvr12n reference2 preset1_b vr1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xvr12p reference2 preset1 vr1 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xin2n bottom2 sample vin vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xin2p bottom2 sample_b vin vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xtap2n bottom2 coarse tap vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtap2p bottom2 coarse_b tap vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xfine2n bottom2 fine reference2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xfine2p bottom2 fine_b reference2 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* preset: vr2 with the bit set, else vr1; wide, as it is in series, but its off half loads the bus
+xvr22n reference2 preset1 vr2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xvr22p reference2 preset1_b vr2 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xvr12n reference2 preset1_b vr1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xvr12p reference2 preset1 vr1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * group 1 to the input, its tap and its fine reference
-xin1n bottom1 sample vin vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xin1p bottom1 sample_b vin vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtap1n bottom1 coarse tap vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtap1p bottom1 coarse_b tap vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xfine1n bottom1 fine reference1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xfine1p bottom1 fine_b reference1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* preset: vr2 with the bit set, else vr1; twice the fine switch, as it is in series
-xvr21n reference1 preset0 vr2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xvr21p reference1 preset0_b vr2 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xvr11n reference1 preset0_b vr1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xvr11p reference1 preset0 vr1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xin1n bottom1 sample vin vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xin1p bottom1 sample_b vin vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtap1n bottom1 coarse tap vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtap1p bottom1 coarse_b tap vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xfine1n bottom1 fine reference1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xfine1p bottom1 fine_b reference1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* preset: vr2 with the bit set, else vr1; wide, as it is in series, but its off half loads the bus
+xvr21n reference1 preset0 vr2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvr21p reference1 preset0_b vr2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xvr11n reference1 preset0_b vr1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvr11p reference1 preset0 vr1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * group t to the input, its tap and its fine reference
-xintn bottomt sample vin vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xintp bottomt sample_b vin vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtaptn bottomt coarse tap vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtaptp bottomt coarse_b tap vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xfinetn bottomt fine vr1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xfinetp bottomt fine_b vr1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xintn bottomt sample vin vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xintp bottomt sample_b vin vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtaptn bottomt coarse tap vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtaptp bottomt coarse_b tap vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xfinetn bottomt fine vr1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xfinetp bottomt fine_b vr1 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 .ends cap_array

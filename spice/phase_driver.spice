@@ -106,8 +106,8 @@ xreferenceslave reference_master reference reference_b clock_p clock_n vdd vss p
 * The master's output gated by the clock leads the slave's output by its latch delay, and the slave
 * holds the window once the clock falls.
 xreferenceearly clock_p reference_master reference_early_n vdd vss pd_nand2 wn=1u wp=1u
-xreferencenow reference_early_n reference_b reference_now vdd vss pd_nand2 wn=4u wp=4u $ fanout of about 3
-xreferencenowb reference_now reference_now_b vdd vss pd_inv wn=2u wp=4u
+xreferencenow reference_early_n reference_b reference_now vdd vss pd_nand2 wn=3u wp=3u $ fanout of about 3
+xreferencenowb reference_now reference_now_b vdd vss pd_inv wn=1.5u wp=3u
 
 * open az1 as tracking ends
 * az1 closes only once sample has closed.
@@ -138,19 +138,19 @@ xaz2line az2_off az2_b az2 vdd vss pd_line_pair wn=6u wp=18u $ 200 fF in 0.2 ns 
 xaz2on az2_off az2_on vdd vss pd_inv
 
 * open sample after az2, close it after fine
-xsamplehold track az2_on sample_hold vdd vss pd_nor2 wn=1u wp=4u
-xsamplegate sample_hold fine sample_on vdd vss pd_nor2 wn=2u wp=8u $ fanout of about 4
-xsampleline sample_on sample sample_b vdd vss pd_line_pair wn=20u wp=60u $ 1 pF in 0.3 ns at ss_cold
+xsamplehold track az2_on sample_hold vdd vss pd_nor2 wn=0.75u wp=3u
+xsamplegate sample_hold fine sample_on vdd vss pd_nor2 wn=1.5u wp=6u $ fanout of about 4
+xsampleline sample_on sample sample_b vdd vss pd_line_pair wn=15u wp=45u $ 750 fF in 0.3 ns at ss_cold
 
 * connect the taps after sample, until the reference window
-xcoarsegate reference_now track sample coarse_on vdd vss pd_nor3 wn=3u wp=18u $ fanout of about 4 with the fine gate
-xcoarseline coarse_on coarse coarse_b vdd vss pd_line_pair wn=32u wp=96u $ 1.6 pF in 0.3 ns at ss_cold
+xcoarsegate reference_now track sample coarse_on vdd vss pd_nor3 wn=2.25u wp=13.5u $ fanout of about 4 with the fine gate
+xcoarseline coarse_on coarse coarse_b vdd vss pd_line_pair wn=24u wp=72u $ 1.2 pF in 0.3 ns at ss_cold
 
 * connect vr1 and vr2 after coarse, until tracking
 * The gate follows the coarse line's input, not its output, so the references get about 0.4 ns more.
 * The fine line is the same driver under a heavier load, and a switch turns off early in its gate's
 * edge and on late, so coarse is still off before fine is on.
-xfinegate reference_now_b track coarse_on fine_on vdd vss pd_nor3 wn=3u wp=18u $ fanout of about 4
-xfineline fine_on fine fine_b vdd vss pd_line_pair wn=32u wp=96u $ 1.6 pF in 0.3 ns at ss_cold
+xfinegate reference_now_b track coarse_on fine_on vdd vss pd_nor3 wn=2.25u wp=13.5u $ fanout of about 4
+xfineline fine_on fine fine_b vdd vss pd_line_pair wn=24u wp=72u $ 1.2 pF in 0.3 ns at ss_cold
 
 .ends phase_driver
