@@ -467,6 +467,47 @@ Input switch gate boost, tried and taken out
    switches are transmission gates on sample and sample_b as before. This is the first recorded
    attempt on the sampling rows; the two hand-run variants above are not counted as attempts.
 
+Coarse threshold held the plates' fine reference at ss_cold
+   The landing CI of commit fdcec75 gave 0.281 LSB of agreement at ss_cold against 0.25 LSB, all
+   of it at slice 5's coarse transition (4.4 mV high, with every other transition within
+   0.031 LSB in a signoff sim of the same commit). Halving the bias's injection replica had moved
+   it from 0.219 LSB (signoff sim with the former replica), but it was not the cause. A copy of
+   the agreement deck with every input held at its coarse threshold and segment 4 on the mux put
+   stage 2 of slice 5 at -29.5 mV at the coarse strobe, against -2.8 mV to -6.1 mV for slices 3,
+   4 and 6. Slice 5's n array steps back from vr1n (0.600 V) to its input (0.5375 V) at every
+   tracking, and at mid-range at ss_cold both devices of each input switch sit in weak inversion.
+   Its plates followed the 62 mV step with time constants of about 4 ns (group 4) to 6 ns (group
+   t) and were 1.3 mV to 11.4 mV from the input when az1 opened.
+
+   Each variant below was a copy of a deck that signoff wrote, with the switches widened through
+   their multiplier or width in the merged netlist. The figures are stage 2 of slice 5 at the
+   coarse strobe and the fine margin of codes part 2 at ss_cold, which was 25.20 mV as built:
+
+   - input switches twice as wide: +3.3 mV, but slice 3 went to -30.0 mV, because its plates then
+     came back to the tap too slowly after the larger injection; fine margin 22.96 mV;
+   - input, tap and fine switches twice as wide: -16.1 mV; fine margin 22.87 mV;
+   - input and tap switches and preset selects twice as wide: -14.1 mV; fine margin 20.93 mV;
+   - every array switch twice as wide: -15.8 mV; fine margin 25.78 mV, and 24.73 mV at 55% duty.
+
+   Every array switch at twice its width, drawn and extracted, gave 0.031 LSB of agreement at
+   ss_cold, but codes part 5 at ss_cold fell to 5.31 mV of fine margin (signoff sim of commit
+   1bfd6f2). Its first conversion, code 40 after code 39, moves the select by one segment onto the
+   mid-range taps, and slice 1 then decides with the buses and plates carrying the larger
+   junctions. The same part as built gave 42.2 mV there. At 1.5 times every switch the part gave
+   22.49 mV, and with the preset selects kept at their former width, whose off halves load the
+   vr buses, it gave 27.0 mV. The input, tap and fine switches are now 1.5 times their former
+   width, the preset selects are as they were, and the phase driver's sample, coarse and fine
+   line drivers and their gates are 1.5 times wider for the larger loads, so the phase bench's
+   edges at ss_cold moved by under 10 ps. The slice is 196.4 um wide, against 191.3 um. In signoff
+   sims of commit f7b1e81, agreement at ss_cold is 0.094 LSB and the codes parts at ss_cold
+   return every code with fine margins of 27.0 mV to 34.6 mV, where the smallest as built was
+   25.20 mV (whole run of commit 55399de). With the selects also at 1.5 times, power at tt was 4.914 mW in sine part 3, against
+   4.849 mW, because the switch gates and their drivers are charged at every conversion.
+
+   This is the second recorded attempt on the sampling rows. With every switch at twice its
+   width, sampling_ramp at ss_cold gave a lag of -0.978 ns and a spread of 1.142 ns (signoff sim
+   of commit 1bfd6f2), against -1.267 ns and 1.477 ns, so both rows stay open.
+
 Fine step at ss_cold: the reference path
    Hand runs of codes part 6 at ss_cold (code 48, slice 1, one-segment select step, extracted
    slice, control delay 1.91 ns) put slice 1's top plates 26.3 mV from their final difference
@@ -745,13 +786,46 @@ CPU with the solver settings
    where a codes part takes 582 s to 615 s at tt and ss_cold (whole run of commit 55399de, read
    while it ran), so KLU and the charge tolerance save little on their own.
 
-CPU of this delivery
+CPU after the merge
+   From the whole run of commit f7b1e81 (eight runs side by side on 8 cores, every finger merged):
+   a codes part 263 s to 292 s, a sine part 280 s to 294 s, an offset sample 33 s to 64 s,
+   agreement 537 s to 548 s, sampling_ramp 265 s to 373 s, model 178 s to 193 s a corner and clock,
+   decision 200 s in espsub's run. `.ci/run` on a clean clone took 3,109 s (52 minutes). The landing
+   CI of commit fdcec75, before the merge, took 4,964 s (83 minutes) on CI's machine.
+
+CPU of the fourth delivery before the merge
    From the whole run of commit 3c3e72f (eight runs side by side on 8 cores, extracted slice): a
    codes part 596 s to 653 s, including the two duty-cycle parts, and a sine part 609 s to 632 s,
    against the 6-minute target; an offset sample 57 s to 67 s (target 60 s); decision 212 s at
    ss_cold with its three duty cycles (target 60 s); sampling_ramp 282 s to 406 s (target
    3 minutes); agreement 645 s to 672 s (target 8 minutes); model 116 s to 193 s; held_charge
    134 s; startup under 1 s. The table above holds the third delivery's figures.
+
+Parallel fingers merged for simulation
+   Magic writes every finger as a device of its own, so the drawn slice extracted to 311 MOS
+   instances, each a PSP evaluation at every time point. `make extract` now takes Magic's netlist
+   through `signoff extract` and `layout/merge_parallel.py` writes each set of parallel fingers
+   (same four nets, model, width and length) as one instance with m fingers and their mean junction
+   areas, leaves out the 20 dummies with every terminal on one net and the 32 shorted MIM units,
+   and keeps every parasitic capacitor. The slice then holds 147 instances, and signoff matches
+   the merged netlist against the schematic before any bench runs. The kit draws mismatch with a
+   sigma over the root of m w l, so the spread is that of the fingers drawn one by one, though a
+   seed draws other values. Codes part 6 at ss_cold at 45%, 50% and 55% duty took 313 s to 319 s
+   of CPU against 593 s to 605 s with Magic's netlist, with the same codes and fine margins to
+   0.01 mV, and the agreement bench at ss_cold took 542 s against 869 s with the same bisection
+   (signoff sim of both netlists side by side, commit fdcec75). The slice's own sign-off still
+   simulates Magic's netlist, so its decision bench is a check of the merge.
+
+   The whole run of commit f7b1e81, with every finger merged, failed offset at ff_hot (4.31 mV,
+   sigma 1.24 mV over 30 seeds, against 2.34 mV before) and linearity yield at ff_hot (82%). The
+   kit draws its length and width mismatch (2 nm and 4 nm) once an instance, so merged fingers
+   share one draw where Magic's fingers each drew their own, and at 0.13 um to 0.5 um that is 0.4%
+   to 1.5% of current. The model's block runs also read each merged instance as one finger's
+   width. Only fingers 1 um long or longer and the array switches are now merged (191 instances),
+   and the block runs count m fingers' width. Offset at ff_hot is then 3.92 mV (sigma 1.07 mV) and
+   the model's linearity yield at ff_hot 100% (signoff sim of the commit that made the change).
+   That offset is close to its 4 mV, and it was not found how much of the rise from 2.34 mV comes
+   from the merge of the long fingers and how much from the wider array switches.
 
 Solver settings of the converter benches
    A codes part spends nine tenths of its CPU evaluating devices. ngspice's rusage on a shortened
@@ -879,4 +953,15 @@ rows were met. It ended SIGNOFF FAIL: sine part 0 at tt stopped with 'timestep t
 lead-in's fine strobe (105.5 ns), which a 50 ps step limit cures (hand run of that deck), and the
 gate boost failed offset, agreement and fine_margin at ss_cold (Input switch gate boost, tried
 and taken out). The comparator slice gave SIGNOFF PASS. Commit 55399de takes the boost out and
-goes back to a 50 ps step. The specification's 30-minute aim is missed and listed as ci_time.
+goes back to a 50 ps step. The landing CI of commit fdcec75 failed in 4,964 s (83 minutes) on
+CI's machine, on agreement at ss_cold (Coarse threshold held the plates' fine reference at
+ss_cold).
+
+`.ci/run` on a clean clone of commit f7b1e81 (8 cores, empty HOME, every finger of the slice
+merged) took 3,109 s (52 minutes), its espsub spec group 2,375 s. Every codes part at every corner
+returned every code, fine margins at ss_cold were 27.00 mV to 34.62 mV, the eight sine parts gave
+1 LSB or less at 4.894 mW to 4.900 mW, agreement was 0.156, 0.094 and 0.156 LSB at tt, ss_cold and
+ff_hot, and decision time 1.899 ns. It ended SIGNOFF FAIL on offset and linearity yield at ff_hot,
+which the merge of short fingers caused (Parallel fingers merged for simulation), and on the
+ladder fault, whose row then failed without it. The comparator slice gave SIGNOFF PASS. The
+specification's 30-minute aim is missed and listed as ci_time.

@@ -99,8 +99,10 @@ def read_slice(text):
         name = words[0].lower()
         values = parameters_of(words)
         if name.startswith("x") and len(words) > 5 and words[5].startswith("sg13_lv_"):
+            # A merged instance of m fingers counts their whole width; its probes already sum them
+            fingers = spice_number(values.get("m", "1"))
             transistors.append(Transistor(name, *(word.lower() for word in words[1:5]), words[5],
-                                          spice_number(values["w"]), spice_number(values["l"])))
+                                          spice_number(values["w"]) * fingers, spice_number(values["l"])))
         elif name.startswith("x") and len(words) > 3 and words[3] == "cap_cmim":
             capacitors.append(Capacitor(name, words[1].lower(), words[2].lower(), spice_number(values["w"]),
                                         spice_number(values["l"]), math.nan))

@@ -7,6 +7,14 @@ from collections import OrderedDict
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# The kit draws its 2 nm length and 4 nm width mismatch once an instance, so merged fingers share one
+# draw. Only long fingers, where that is 0.2% or less, and the array switches, whose mismatch no
+# threshold sees, are merged; merging every finger took the offset bench at ff_hot from 2.34 mV to
+# 4.31 mV.
+MERGED_LENGTH = 1e-6
+SWITCH_GATES = {"sample", "sample_b", "coarse", "coarse_b", "fine", "fine_b",
+                "preset0", "preset0_b", "preset1", "preset1_b", "preset2", "preset2_b"}
 JUNCTION = ("as", "ad", "ps", "pd")
 
 
@@ -89,6 +97,8 @@ def merge(text):
             drain, gate, source, bulk = nets
             fixed = tuple((key, text) for key, text in params.items() if key not in JUNCTION)
             key = (model, frozenset((drain, source)), gate, bulk, fixed)
+            if value(params["l"]) < MERGED_LENGTH * (1 - 1e-6) and gate not in SWITCH_GATES:
+                key = key + (words[0],)
             if key not in groups:
                 groups[key] = Group(words[0], (drain, gate, source, bulk), model, fixed)
                 out.append(groups[key])

@@ -27,7 +27,7 @@ def test_fingers_either_way_round_become_one_instance():
     # X0 to X2 join a and b with one gate and bulk at 4u; X1 is turned round
     assert params(found["X0"][6:])["m"] == "3"
     assert "X1" not in found and "X2" not in found
-    assert counts == {"mos": 6, "merged": 3, "dropped_mos": 1, "dropped_mim": 1}
+    assert counts == {"mos": 10, "merged": 6, "dropped_mos": 1, "dropped_mim": 1}
 
 
 def test_junctions_are_the_mean_in_the_first_fingers_way_round():
@@ -56,3 +56,10 @@ def test_an_unknown_device_is_refused():
 def test_a_finger_already_multiplied_is_refused():
     with pytest.raises(ValueError, match="already multiplied"):
         merge_parallel.merge(".subckt c a b g s\nX0 a g b s sg13_lv_nmos w=1u l=1u m=2\n.ends c\n")
+
+
+def test_short_fingers_off_the_switches_stay_apart_and_long_ones_merge():
+    merged, _ = merge_parallel.merge(CASE.read_text())
+    found = devices(merged)
+    assert "X8" in found and "X9" in found
+    assert params(found["X10"][6:])["m"] == "2" and "X11" not in found

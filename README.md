@@ -47,21 +47,21 @@ the same netlists at the same corner. `doc/datasheet.rst` holds more figures by 
 |---|---|---|---|
 | Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt, ss_cold and ff_hot, and in part 0 at ss_cold with 45% and 55% duty | codes, whole run, extracted slice |
 | Worst error of a -1 dBFS 4.9 MHz sine, judged at the stated sampling instant | 1 LSB or less | 0 LSB in four parts, 1 LSB in the other four | sine, tt, whole run, extracted slice |
-| Power, supply and string | 5 mW or less | 4.8440 to 4.8495 mW in all eight parts (sine, whole run of commit 55399de, read while it ran); the control adds 219 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, extracted slice; flow bench |
-| Decision time, 3.9 mV after autozero, at 45%, 50% and 55% duty | 4 ns or less at ss_cold | 1.84 ns | decision, ss_cold, whole run, extracted slice |
-| Residual offset, magnitude of the mean plus 3 sigma of 30 seeds | 4 mV or less | 2.34 mV at the worst corner (ff_hot) | offset, whole run, extracted slice |
+| Power, supply and string | 5 mW or less | 4.894 to 4.900 mW in all eight parts (sine, whole run of commit f7b1e81); the control adds 219 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, extracted slice; flow bench |
+| Decision time, 3.9 mV after autozero, at 45%, 50% and 55% duty | 4 ns or less at ss_cold | 1.90 ns (whole run of commit f7b1e81) | decision, ss_cold, whole run, extracted slice |
+| Residual offset, magnitude of the mean plus 3 sigma of 30 seeds | 4 mV or less | 3.92 mV at the worst corner (ff_hot, signoff sim after the partial merge of the slice's fingers) | offset, whole run, extracted slice |
 | Autozero loop phase margin, worse stage | 60 deg or more | 77.4 (tt), 61.7 (ss_cold), 78.4 (ff_hot) deg | loop, whole run, schematic preamplifiers |
 | Bias start-up | 2 us or less | 0.96 to 0.97 us | startup, whole run, schematic |
 | Linearity yield, 200 model instances with INL and DNL within 0.5 LSB (best-fit INL) | 99% or more | 100% at every corner, also at 40 MS/s | model, whole run, block runs on the extracted slice |
 | SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.41 dB at the worst corner (ff_hot); the model leaves out the level-dependent aperture delay at ss_cold (model_aperture_level in signoff/pending) | model, whole run |
-| Agreement of seven coarse and segment 4's seven fine transitions with the model | 0.25 LSB or less | 0.156 (tt), 0.219 (ss_cold), 0.156 (ff_hot) LSB | agreement, whole run, extracted slice and model |
+| Agreement of seven coarse and segment 4's seven fine transitions with the model | 0.25 LSB or less | 0.156 (tt), 0.094 (ss_cold), 0.156 (ff_hot) LSB (whole run of commit f7b1e81) | agreement, whole run, extracted slice and model |
 | Logic bench and reset test | no failure, no unknown output | 0 failures, 0 unknown outputs | logic, whole run, RTL |
 | Routed control, slow and fast corners with a 5% derate | no negative slack, no routing violation | setup 0.158 ns, hold 0.142 ns, 0 violations | flow, whole run of commit 2c5e5d3 |
 | Coarse latches' setup with the strobe gate delay at 55% duty | no negative slack | 0.428 ns | flow, whole run of commit 2c5e5d3 |
-| Stage 2 at the fine strobe, deciding slices | 22.47 mV or more at ss_cold | 26.5 mV | codes, ss_cold, whole run, extracted slice |
+| Stage 2 at the fine strobe, deciding slices | 22.47 mV or more at ss_cold | 27.00 mV (whole run of commit f7b1e81) | codes, ss_cold, whole run, extracted slice |
 | Held charge over a conversion | 0.1 LSB or less | 0.0025 LSB | held_charge, ff_hot, whole run, extracted slice |
-| Sampling instant against the stated one (clock edge plus 1.22 ns) | 0.57 ns or less | within 0.07 ns at tt and ff_hot, -1.33 ns at ss_cold (not met) | sampling_ramp, whole run, two extracted slices |
-| Spread of the sampling instant over slopes and levels | 0.1 ns or less | 0.080 ns (tt), 1.36 ns (ss_cold, not met), 0.011 ns (ff_hot) | sampling_ramp, whole run |
+| Sampling instant against the stated one (clock edge plus 1.22 ns) | 0.57 ns or less | +0.072 ns (tt), -1.049 ns (ss_cold, not met), -0.108 ns (ff_hot) (whole run of commit f7b1e81) | sampling_ramp, whole run, two extracted slices |
+| Spread of the sampling instant over slopes and levels | 0.1 ns or less | 0.094 ns (tt), 1.240 ns (ss_cold, not met), 0.021 ns (ff_hot) (whole run of commit f7b1e81) | sampling_ramp, whole run |
 | Stretch: SNDR 36 dB, linearity yield at 40 MS/s | printed, not gating | 36.41 dB worst corner at 25 MS/s; 100% at 40 MS/s | model, whole run |
 | Slice layout | zero DRC errors, LVS match, decision time extracted | both, decision 1.83 ns extracted at ss_cold; SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
 
@@ -154,7 +154,7 @@ on the same clock within 2 ns.
 |---|---|---|
 | Schematic | `spice/*.spice` | one block a file, hand-written SPICE with the reason for each size |
 | Layout | `layout/comparator_slice.py` | the comparator slice, drawn from the kit's PCells by one klayout.db script into `build/gds/comparator_slice.gds` |
-| Extracted | built by `signoff` from the slice's GDS | every bench that holds a slice simulates the extracted slice (capacitance only) |
+| Extracted | `make extract`: Magic's extraction of the slice's GDS through `signoff extract`, then `layout/merge_parallel.py` | every bench of `signoff/espsub.toml` that holds a slice simulates the extracted slice (capacitance only) with each transistor's parallel fingers written as one instance; the slice's own sign-off simulates Magic's netlist as it is |
 | Control | `rtl/espsub_control.sv` | synthesisable SystemVerilog |
 | Control testbenches | `benches/control_bench.sv`, `benches/control_reset.sv`, `espsub/logic.py` | Verilator testbench around the model and Icarus reset test |
 | Control flow | `flow/` | the stock OpenROAD flow's design configuration, constraints and report script, built into `build/flow` |
@@ -205,6 +205,7 @@ expects the others where this machine has them.
 | `make logic` | builds the control's Verilator testbench and Icarus reset test into `build/logic` |
 | `make flow` | takes the control through the stock OpenROAD flow (`$FLOW_HOME`) into `build/flow` and prints its figures |
 | `make layout` | draws the comparator slice into `build/gds/comparator_slice.gds` (needs `PYTHON_EXE` with the klayout module) |
+| `make extract` | extracts the drawn slice into `build/extracted/comparator_slice.spice` and writes the merged netlist that the converter's benches simulate |
 | `make sim` | runs the sine bench at typical and writes `doc/sine_tt.png` |
 | `make test` | runs the tests, then `signoff run` on `signoff/espsub.toml` and `signoff/comparator_slice.toml` whole, and prints `signoff/pending` |
 | `make datasheet` | after `make test`, writes the datasheet's performance and offset tables from that whole run and draws its curves from single bench runs |
