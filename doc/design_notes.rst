@@ -826,6 +826,8 @@ Parallel fingers merged for simulation
    the model's linearity yield at ff_hot 100% (signoff sim of the commit that made the change).
    That offset is close to its 4 mV, and it was not found how much of the rise from 2.34 mV comes
    from the merge of the long fingers and how much from the wider array switches.
+   The unmerged short fingers cost CPU: a codes part took 389 s to 437 s and a sine part 436 s to
+   498 s in .ci/run of commit 0801fb3, against 263 s to 294 s with every finger merged.
 
 Solver settings of the converter benches
    A codes part spends nine tenths of its CPU evaluating devices. ngspice's rusage on a shortened
