@@ -40,8 +40,9 @@ def parameters(words):
 
 # Fingers with the same four nets, model, width and length carry the same current at every time
 # point, so PSP's mult evaluates them once. Junction charge is linear in area and perimeter at one
-# bias, so the instance takes its fingers' mean. The kit draws mismatch with a sigma over
-# sqrt(m w l), the same spread as m fingers drawn one by one, though a seed draws other values.
+# bias, so the instance takes its fingers' mean. The kit's threshold and mobility mismatch has a
+# sigma over sqrt(m w l), the spread of m fingers drawn one by one; its length and width mismatch
+# does not, which is why only long fingers and switches are merged (above).
 class Group:
     """Parallel fingers of one transistor, in the way round of the first finger."""
 
