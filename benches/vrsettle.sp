@@ -9,10 +9,14 @@
 .param duty=0.5 control_delay=1.84n
 
 * frame times
-* The first frame keeps code 6 (the arrays' own kick), the second steps from code 0 to code 7.
-.param first_edge=6n
-.param kick_edge={first_edge+3*period} step_edge={kick_edge+4*period}
-.param stop={step_edge+1.9*period}
+* The first frame keeps code 6 (the arrays' own kick). Each later frame steps the select from one end
+* of the string to a segment, so every bus lands on every tap from the farthest tap above and below
+* it, and the select goes back to an end once the fine strobe has ended. The last frame steps from
+* code 0 to code 7 and holds the reference window open, so the buses and plates reach their final
+* values with the arrays on them.
+.param first_edge=6n frame={4*period}
+.param kick_edge={first_edge+3*period} steps=14 step_edge={kick_edge+steps*frame}
+.param back={1.6*period} stop={step_edge+1.9*period}
 
 * supplies and references from 0 V
 vsupply supply 0 pwl(0 0 2n {vdd})
@@ -28,45 +32,113 @@ rcommon common_source common 10
 vclock clock_source 0 pulse(0 {vdd} {first_edge} 100p 100p {duty*period-100p} {period})
 rclock clock_source clk 50
 
-* control enables and selects at the routed control's delay after each rising edge
-* Tracking runs from the ramp, and the reference window is held open after the second frame,
-* so the buses settle with the arrays on them for their final values.
-.param track_end={first_edge+period+control_delay}
-.param kick_state1={kick_edge-period+control_delay} step_state1={step_edge-period+control_delay}
-vtrack track_source 0 pwl(0 {vdd} {track_end} {vdd} {track_end+100p} 0 {track_end+3*period} 0
-+ {track_end+3*period+100p} {vdd} {track_end+4*period} {vdd} {track_end+4*period+100p} 0)
-vcoarse coarse_source 0 pwl(0 0 {kick_state1} 0 {kick_state1+100p} {vdd} {kick_state1+period} {vdd}
-+ {kick_state1+period+100p} 0 {step_state1} 0 {step_state1+100p} {vdd} {step_state1+period} {vdd}
-+ {step_state1+period+100p} 0)
-vfine fine_source 0 pwl(0 0 {kick_state1+2*period} 0 {kick_state1+2*period+100p} {vdd}
-+ {kick_state1+3*period} {vdd} {kick_state1+3*period+100p} 0 {step_state1+2*period} 0
-+ {step_state1+2*period+100p} {vdd} {step_state1+3*period} {vdd} {step_state1+3*period+100p} 0)
-vreference reference_source 0 pwl(0 0 {kick_state1} 0 {kick_state1+100p} {vdd} {kick_state1+2*period} {vdd}
-+ {kick_state1+2*period+100p} 0 {step_state1} 0 {step_state1+100p} {vdd})
+* control enables at the routed control's delay after each rising edge
+* Tracking runs from the ramp. In the last frame tracking stays off and the reference window open.
+.param state1={kick_edge-period+control_delay} hold={step_edge+control_delay}
+vtrackpulse track_pulse 0 pulse({vdd} 0 {state1-period} 100p 100p {3*period-100p} {frame})
+vreferencepulse reference_pulse 0 pulse(0 {vdd} {state1} 100p 100p {2*period-100p} {frame})
+btrack track_source 0 v={time < hold ? v(track_pulse) : 0}
+breference reference_source 0 v={time < hold ? v(reference_pulse) : vdd}
+vcoarse coarse_source 0 pulse(0 {vdd} {state1} 100p 100p {period-100p} {frame})
+vfine fine_source 0 pulse(0 {vdd} {state1+period} 100p 100p {period-100p} {frame})
 rtrack track_source enable_track 50
 rcoarse coarse_source enable_coarse 50
 rfine fine_source enable_fine 50
 rreference reference_source enable_reference 50
 
-* sel holds code 6, moves to code 0 after the first frame, then to code 7 on the second frame's edge
-.param to_zero={kick_edge+1.6*period} to_seven={step_edge+control_delay}
-vsel6 sel6_source 0 pwl(0 {vdd} {to_zero} {vdd} {to_zero+100p} 0)
-vsel0 sel0_source 0 pwl(0 0 {to_zero} 0 {to_zero+100p} {vdd} {to_seven} {vdd} {to_seven+100p} 0)
-vsel7 sel7_source 0 pwl(0 0 {to_seven} 0 {to_seven+100p} {vdd})
-rsel6 sel6_source sel6 50
+* tap select: code 6, then from an end to each segment at the routed delay, and back to an end
+vsel0 sel0_source 0 pwl(0 0
++ {kick_edge+1*frame+control_delay} 0 {kick_edge+1*frame+control_delay+100p} {vdd}
++ {kick_edge+1*frame+back} {vdd} {kick_edge+1*frame+back+100p} 0 {kick_edge+2*frame+back} 0
++ {kick_edge+2*frame+back+100p} {vdd} {kick_edge+3*frame+control_delay} {vdd}
++ {kick_edge+3*frame+control_delay+100p} 0 {kick_edge+4*frame+back} 0
++ {kick_edge+4*frame+back+100p} {vdd} {kick_edge+5*frame+control_delay} {vdd}
++ {kick_edge+5*frame+control_delay+100p} 0 {kick_edge+6*frame+back} 0
++ {kick_edge+6*frame+back+100p} {vdd} {kick_edge+7*frame+control_delay} {vdd}
++ {kick_edge+7*frame+control_delay+100p} 0 {kick_edge+8*frame+back} 0
++ {kick_edge+8*frame+back+100p} {vdd} {kick_edge+9*frame+control_delay} {vdd}
++ {kick_edge+9*frame+control_delay+100p} 0 {kick_edge+10*frame+back} 0
++ {kick_edge+10*frame+back+100p} {vdd} {kick_edge+11*frame+control_delay} {vdd}
++ {kick_edge+11*frame+control_delay+100p} 0 {kick_edge+12*frame+back} 0
++ {kick_edge+12*frame+back+100p} {vdd} {kick_edge+13*frame+control_delay} {vdd}
++ {kick_edge+13*frame+control_delay+100p} 0 {kick_edge+13*frame+back} 0
++ {kick_edge+13*frame+back+100p} {vdd} {kick_edge+14*frame+control_delay} {vdd}
++ {kick_edge+14*frame+control_delay+100p} 0)
+vsel1 sel1_source 0 pwl(0 0
++ {kick_edge+2*frame+control_delay} 0 {kick_edge+2*frame+control_delay+100p} {vdd}
++ {kick_edge+2*frame+back} {vdd} {kick_edge+2*frame+back+100p} 0
++ {kick_edge+13*frame+control_delay} 0 {kick_edge+13*frame+control_delay+100p} {vdd}
++ {kick_edge+13*frame+back} {vdd} {kick_edge+13*frame+back+100p} 0)
+vsel2 sel2_source 0 pwl(0 0
++ {kick_edge+4*frame+control_delay} 0 {kick_edge+4*frame+control_delay+100p} {vdd}
++ {kick_edge+4*frame+back} {vdd} {kick_edge+4*frame+back+100p} 0
++ {kick_edge+11*frame+control_delay} 0 {kick_edge+11*frame+control_delay+100p} {vdd}
++ {kick_edge+11*frame+back} {vdd} {kick_edge+11*frame+back+100p} 0)
+vsel3 sel3_source 0 pwl(0 0
++ {kick_edge+6*frame+control_delay} 0 {kick_edge+6*frame+control_delay+100p} {vdd}
++ {kick_edge+6*frame+back} {vdd} {kick_edge+6*frame+back+100p} 0
++ {kick_edge+9*frame+control_delay} 0 {kick_edge+9*frame+control_delay+100p} {vdd}
++ {kick_edge+9*frame+back} {vdd} {kick_edge+9*frame+back+100p} 0)
+vsel4 sel4_source 0 pwl(0 0
++ {kick_edge+7*frame+control_delay} 0 {kick_edge+7*frame+control_delay+100p} {vdd}
++ {kick_edge+7*frame+back} {vdd} {kick_edge+7*frame+back+100p} 0
++ {kick_edge+8*frame+control_delay} 0 {kick_edge+8*frame+control_delay+100p} {vdd}
++ {kick_edge+8*frame+back} {vdd} {kick_edge+8*frame+back+100p} 0)
+vsel5 sel5_source 0 pwl(0 0
++ {kick_edge+5*frame+control_delay} 0 {kick_edge+5*frame+control_delay+100p} {vdd}
++ {kick_edge+5*frame+back} {vdd} {kick_edge+5*frame+back+100p} 0
++ {kick_edge+10*frame+control_delay} 0 {kick_edge+10*frame+control_delay+100p} {vdd}
++ {kick_edge+10*frame+back} {vdd} {kick_edge+10*frame+back+100p} 0)
+vsel6 sel6_source 0 pwl(0 {vdd}
++ {kick_edge+0*frame+back} {vdd} {kick_edge+0*frame+back+100p} 0
++ {kick_edge+3*frame+control_delay} 0 {kick_edge+3*frame+control_delay+100p} {vdd}
++ {kick_edge+3*frame+back} {vdd} {kick_edge+3*frame+back+100p} 0
++ {kick_edge+12*frame+control_delay} 0 {kick_edge+12*frame+control_delay+100p} {vdd}
++ {kick_edge+12*frame+back} {vdd} {kick_edge+12*frame+back+100p} 0)
+vsel7 sel7_source 0 pwl(0 0
++ {kick_edge+0*frame+back} 0 {kick_edge+0*frame+back+100p} {vdd}
++ {kick_edge+1*frame+control_delay} {vdd} {kick_edge+1*frame+control_delay+100p} 0
++ {kick_edge+1*frame+back} 0 {kick_edge+1*frame+back+100p} {vdd}
++ {kick_edge+2*frame+control_delay} {vdd} {kick_edge+2*frame+control_delay+100p} 0
++ {kick_edge+3*frame+back} 0 {kick_edge+3*frame+back+100p} {vdd}
++ {kick_edge+4*frame+control_delay} {vdd} {kick_edge+4*frame+control_delay+100p} 0
++ {kick_edge+5*frame+back} 0 {kick_edge+5*frame+back+100p} {vdd}
++ {kick_edge+6*frame+control_delay} {vdd} {kick_edge+6*frame+control_delay+100p} 0
++ {kick_edge+7*frame+back} 0 {kick_edge+7*frame+back+100p} {vdd}
++ {kick_edge+8*frame+control_delay} {vdd} {kick_edge+8*frame+control_delay+100p} 0
++ {kick_edge+9*frame+back} 0 {kick_edge+9*frame+back+100p} {vdd}
++ {kick_edge+10*frame+control_delay} {vdd} {kick_edge+10*frame+control_delay+100p} 0
++ {kick_edge+11*frame+back} 0 {kick_edge+11*frame+back+100p} {vdd}
++ {kick_edge+12*frame+control_delay} {vdd} {kick_edge+12*frame+control_delay+100p} 0
++ {kick_edge+14*frame+control_delay} 0 {kick_edge+14*frame+control_delay+100p} {vdd})
 rsel0 sel0_source sel0 50
+rsel1 sel1_source sel1 50
+rsel2 sel2_source sel2 50
+rsel3 sel3_source sel3 50
+rsel4 sel4_source sel4 50
+rsel5 sel5_source sel5 50
+rsel6 sel6_source sel6 50
 rsel7 sel7_source sel7 50
-vsel1 sel1 0 0
-vsel2 sel2 0 0
-vsel3 sel3 0 0
-vsel4 sel4 0 0
-vsel5 sel5 0 0
 
-* input through 200 ohm, code 48 for the first frame and code 60 for the second
-.param kick_input={(48.5-32)*lsb} step_input={(60.5-32)*lsb} input_move={kick_edge+1.7*period}
+* input through 200 ohm, code 48 for the first frame and the middle of the target segment after it
+.param input_move={kick_edge+1.7*period}
 esourcep sourcep common signal 0 0.5
 esourcen sourcen common signal 0 -0.5
-vsignal signal 0 pwl(0 {kick_input} {input_move} {kick_input} {input_move+1n} {step_input})
+vsignal signal 0 pwl(0 {(48.5-32)*lsb}
++ {input_move+0*frame} {(48.5-32)*lsb} {input_move+0*frame+1n} {(4.5-32)*lsb}
++ {input_move+1*frame} {(4.5-32)*lsb} {input_move+1*frame+1n} {(12.5-32)*lsb}
++ {input_move+2*frame} {(12.5-32)*lsb} {input_move+2*frame+1n} {(52.5-32)*lsb}
++ {input_move+3*frame} {(52.5-32)*lsb} {input_move+3*frame+1n} {(20.5-32)*lsb}
++ {input_move+4*frame} {(20.5-32)*lsb} {input_move+4*frame+1n} {(44.5-32)*lsb}
++ {input_move+5*frame} {(44.5-32)*lsb} {input_move+5*frame+1n} {(28.5-32)*lsb}
++ {input_move+6*frame} {(28.5-32)*lsb} {input_move+6*frame+1n} {(36.5-32)*lsb}
++ {input_move+7*frame} {(36.5-32)*lsb} {input_move+7*frame+1n} {(36.5-32)*lsb}
++ {input_move+8*frame} {(36.5-32)*lsb} {input_move+8*frame+1n} {(28.5-32)*lsb}
++ {input_move+9*frame} {(28.5-32)*lsb} {input_move+9*frame+1n} {(44.5-32)*lsb}
++ {input_move+10*frame} {(44.5-32)*lsb} {input_move+10*frame+1n} {(20.5-32)*lsb}
++ {input_move+11*frame} {(20.5-32)*lsb} {input_move+11*frame+1n} {(52.5-32)*lsb}
++ {input_move+12*frame} {(52.5-32)*lsb} {input_move+12*frame+1n} {(12.5-32)*lsb}
++ {input_move+13*frame} {(12.5-32)*lsb} {input_move+13*frame+1n} {(60.5-32)*lsb})
 rsourcep sourcep vinp 200
 rsourcen sourcen vinn 200
 
@@ -146,9 +218,9 @@ cclock clk_buf 0 20f
 
 .control
 set num_threads=1
-save clk fine equalise vr1p vr2p vr1n vr2n tap1 tap2 tap6 tap7
+save clk fine equalise vrefn vrefp vr1p vr2p vr1n vr2n tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + top1p top1n top2p top2n top3p top3n top4p top4n top5p top5n top6p top6n top7p top7n
-echo "vrsettle: supply ramp, code 6 kept, then code 0 to code 7"
+echo "vrsettle: supply ramp, code 6 kept, then fourteen steps from an end of the string"
 tran 10p $&stop_time 0 50p uic
 
 let half = 0.5 * $&vdd_value
@@ -203,6 +275,59 @@ foreach bus vr1p vr2p vr1n vr2n tap1 tap2 tap6 tap7
   echo kick_open_{$bus}_mv = $&kick_open_mv
   echo step_tau_{$bus}_ns = $&step_tau_ns
   echo step_eighteen_{$bus}_mv = $&step_eighteen_mv
+end
+
+* Error of each bus against its target tap at equalise opening and 2 ns before the fine strobe
+* The target is the tap as it sits 0.5 ns before the frame's tracking ends, when the string is quiet.
+set froms = ( 7 7 0 7 0 7 0 7 0 7 0 7 0 0 )
+set tos = ( 0 1 6 2 5 3 4 4 3 5 2 6 1 7 )
+* vr1p is tap c, vr2p tap c+1, vr1n tap 8-c and vr2n tap 7-c for segment c
+set signs = ( 1 1 -1 -1 )
+set offsets = ( 0 1 8 7 )
+let worst_open = vector(4) * 0
+let worst_late = vector(4) * 0
+let index = 1
+foreach to $tos
+  set from = $froms[$&index]
+  let edge = kick_time + index * 4 * period_time
+  let quiet = edge - 1.5 * period_time - 0.5n
+  let late = edge + period_time - 2n
+  meas tran opening when v(equalise)=$&half fall=1 td=$&edge
+  let position = 1
+  foreach bus vr1p vr2p vr1n vr2n
+    let tap = $signs[$&position] * $to + $offsets[$&position]
+    let slot = position - 1
+    let position = position + 1
+    set node = tap$&tap
+    if tap eq 0
+      set node = vrefn
+    end
+    if tap eq 8
+      set node = vrefp
+    end
+    meas tran target find v($node) at=$&quiet
+    meas tran bus_open find v($bus) at=$&opening
+    meas tran bus_late find v($bus) at=$&late
+    let open_mv = (bus_open - target) * 1e3
+    let late_mv = (bus_late - target) * 1e3
+    echo select_{$from}_to_{$to}_{$bus}_open_mv = $&open_mv
+    echo select_{$from}_to_{$to}_{$bus}_late_mv = $&late_mv
+    if abs(open_mv) gt abs(worst_open[slot])
+      let worst_open[slot] = open_mv
+    end
+    if abs(late_mv) gt abs(worst_late[slot])
+      let worst_late[slot] = late_mv
+    end
+  end
+  let index = index + 1
+end
+let slot = 0
+foreach bus vr1p vr2p vr1n vr2n
+  let shown = worst_open[slot]
+  echo select_open_{$bus}_mv = $&shown
+  let shown = worst_late[slot]
+  echo select_late_{$bus}_mv = $&shown
+  let slot = slot + 1
 end
 
 * top plates against their final difference, worst slice

@@ -10,6 +10,9 @@ SEGMENT_CODES = 8
 # The stage-2 output is read as the fine strobe starts to rise, before the latch pulls on it.
 STROBE_START = 0.1
 
+# A held level must lie this far from every transition for its code to be certain.
+LEVEL_CLEARANCE_LSB = 0.2
+
 
 def wrong_codes(table, vdd, vrefp, vrefn):
     """(index, expected, got, input) of each conversion of the part whose code is not the centre's own.
@@ -26,6 +29,23 @@ def wrong_codes(table, vdd, vrefp, vrefn):
         vin = input_at(table, instant)
         if ideal_code(vin, vrefp, vrefn) != expected:
             raise MeasurementError(f"conversion {index} sampled {vin * 1e3:.2f} mV, which is no centre of code {expected}")
+        if code != expected:
+            wrong.append((index, expected, code, vin))
+    return wrong
+
+
+def wrong_levels(table, vdd, vrefp, vrefn):
+    """(index, expected, got, input) of each conversion of the part whose code is not the ideal code of
+    the level that it sampled. Every level must lie LEVEL_CLEARANCE_LSB or more from a transition."""
+    lsb = 2 * (vrefp - vrefn) / 64
+    _, found = part_conversions(table, vdd)
+    wrong = []
+    for index, (instant, code) in enumerate(found):
+        vin = input_at(table, instant)
+        position = vin / lsb + 32
+        if 0 < position < 64 and abs(position - round(position)) < LEVEL_CLEARANCE_LSB:
+            raise MeasurementError(f"conversion {index} sampled {vin * 1e3:.2f} mV, too close to a transition to judge")
+        expected = ideal_code(vin, vrefp, vrefn)
         if code != expected:
             wrong.append((index, expected, code, vin))
     return wrong
@@ -66,8 +86,8 @@ def fine_margins(table, vdd, vrefp, vrefn):
     return margins
 
 
-def report(table, vdd, vrefp, vrefn):
-    wrong = wrong_codes(table, vdd, vrefp, vrefn)
+def report(table, vdd, vrefp, vrefn, judge=wrong_codes):
+    wrong = judge(table, vdd, vrefp, vrefn)
     for index, expected, got, vin in wrong:
         print(f"wrong code: conversion {index} at {vin * 1e3:.2f} mV gave {got}, not {expected}")
     margins = fine_margins(table, vdd, vrefp, vrefn)

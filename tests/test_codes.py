@@ -212,3 +212,61 @@ def test_fine_margin_without_fine_strobe_fails(centres):
     table["v(xdut.fine)"][:] = 0
     with pytest.raises(MeasurementError):
         fine_margins(table, VDD, VREFP, VREFN)
+
+
+def swing_inputs():
+    """A lead-in at +480 mV and eight conversions, each level 0.25 LSB from a transition."""
+    levels = [0.48, -0.2539, -0.48, 0.2539, 0.48, -0.1289, -0.48, 0.1289, 0.48]
+    return levels, [ideal_code(level, VREFP, VREFN) for level in levels]
+
+
+def test_levels_judged_against_their_ideal_codes():
+    from espsub.codes import wrong_levels
+
+    levels, codes = swing_inputs()
+    assert codes == [62, 15, 1, 48, 62, 23, 1, 40, 62]
+    assert wrong_levels(frames_table(levels, codes), VDD, VREFP, VREFN) == []
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_each_wrong_level_counted_in_either_order(swap):
+    from espsub.codes import wrong_levels
+
+    levels, codes = swing_inputs()
+    first, second = (1, 3) if not swap else (3, 1)
+    codes[first] -= 3
+    codes[second] += 1
+    wrong = wrong_levels(frames_table(levels, codes), VDD, VREFP, VREFN)
+    assert [(index, expected, got) for index, expected, got, _ in wrong] == [
+        (0, 15, 15 - 3 if not swap else 16), (2, 48, 49 if not swap else 45)]
+
+
+def test_level_near_a_transition_fails():
+    from espsub.codes import wrong_levels
+
+    levels, codes = swing_inputs()
+    levels[3] = 0.25 + 0.1 / 64
+    with pytest.raises(MeasurementError):
+        wrong_levels(frames_table(levels, codes), VDD, VREFP, VREFN)
+
+
+def test_level_post_prints_the_figures(run_environment, capsys):
+    from espsub.select_step import level_report
+    from espsub.waveform import run_post
+
+    levels, codes = swing_inputs()
+    codes[1] = 12
+    write_table(run_environment / "select_step.txt", add_fine_step(frames_table(levels, codes), [{}]))
+    run_post("select_step.txt", level_report)
+    printed = capsys.readouterr().out
+    assert "wrong_codes = 1" in printed
+    assert "gave 12, not 15" in printed
+
+
+def test_level_post_fails_without_its_run(run_environment):
+    from espsub.select_step import level_report
+    from espsub.waveform import run_post
+
+    with pytest.raises(SystemExit) as stop:
+        run_post("select_step.txt", level_report)
+    assert stop.value.code == 1
