@@ -118,8 +118,8 @@ datasheet:
 		$(DATASHEET_RUN)/loop/tt/run.log $(DATASHEET_RUN)/startup/tt/run.log \
 		--output doc/power_blocks.png --title "power by block, tt, 1.2 V"
 
-# Run each block's shortest bench at the crossing corners, outside CI
-crossings:
+# Run each block's shortest bench and the select-step part at the crossing corners, outside CI
+crossings: control extract
 	sh crossings/run.sh
 
 clean:

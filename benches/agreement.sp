@@ -118,21 +118,22 @@ rsourcen7 sourcen7 vinn7 200
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 xmux vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vrefp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vr1p vr2p vr1n vr2n vdd 0 tap_mux
 
-* slice k compares against taps k and 8-k, and its fine preset is k
-xslice1 vinp1 vinn1 tap1 tap7 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ 0 0 vdd vbn vbp dout1 vdd 0 comparator_slice
-xslice2 vinp2 vinn2 tap2 tap6 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ 0 vdd 0 vbn vbp dout2 vdd 0 comparator_slice
-xslice3 vinp3 vinn3 tap3 tap5 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ 0 vdd vdd vbn vbp dout3 vdd 0 comparator_slice
-xslice4 vinp4 vinn4 tap4 tap4 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vdd 0 0 vbn vbp dout4 vdd 0 comparator_slice
-xslice5 vinp5 vinn5 tap5 tap3 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vdd 0 vdd vbn vbp dout5 vdd 0 comparator_slice
-xslice6 vinp6 vinn6 tap6 tap2 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vdd vdd 0 vbn vbp dout6 vdd 0 comparator_slice
-xslice7 vinp7 vinn7 tap7 tap1 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vdd vdd vdd vbn vbp dout7 vdd 0 comparator_slice
+* slice k compares against taps k and 8-k, and its fine preset k puts each group's reference pin
+* on vr2 where the group's bit of k is set, on vr1 where it is clear
+xslice1 vinp1 vinn1 tap1 tap7 vr1p vr1p vr2p vr1p vr1n vr1n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout1 vdd 0 comparator_slice
+xslice2 vinp2 vinn2 tap2 tap6 vr1p vr2p vr1p vr1p vr1n vr2n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout2 vdd 0 comparator_slice
+xslice3 vinp3 vinn3 tap3 tap5 vr1p vr2p vr2p vr1p vr1n vr2n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout3 vdd 0 comparator_slice
+xslice4 vinp4 vinn4 tap4 tap4 vr2p vr1p vr1p vr1p vr2n vr1n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout4 vdd 0 comparator_slice
+xslice5 vinp5 vinn5 tap5 tap3 vr2p vr1p vr2p vr1p vr2n vr1n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout5 vdd 0 comparator_slice
+xslice6 vinp6 vinn6 tap6 tap2 vr2p vr2p vr1p vr1p vr2n vr2n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout6 vdd 0 comparator_slice
+xslice7 vinp7 vinn7 tap7 tap1 vr2p vr2p vr2p vr1p vr2n vr2n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout7 vdd 0 comparator_slice
 
 * bias and timing
 xbias vbn vbp vdd 0 bias

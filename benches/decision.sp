@@ -39,17 +39,25 @@ cvr2p vr2p 0 300f
 cvr1n vr1n 0 300f
 cvr2n vr2n 0 300f
 
-* preset pins through 1 kohm, preset 0 to start
-vpreset2 preset2source 0 dc 0
-vpreset1 preset1source 0 dc 0
-vpreset0 preset0source 0 dc 0
-rpreset2 preset2source preset2 1k
-rpreset1 preset1source preset1 1k
-rpreset0 preset0source preset0 1k
+* each group's reference pin on vr1 or vr2 by the frame's preset, as the top level wires a slice
+* A 1 ohm link stands for the wire and 1 Gohm for none. Preset 0 to start.
+rlink4pvr1 reference4p vr1p 1
+rlink4pvr2 reference4p vr2p 1g
+rlink4nvr1 reference4n vr1n 1
+rlink4nvr2 reference4n vr2n 1g
+rlink2pvr1 reference2p vr1p 1
+rlink2pvr2 reference2p vr2p 1g
+rlink2nvr1 reference2n vr1n 1
+rlink2nvr2 reference2n vr2n 1g
+rlink1pvr1 reference1p vr1p 1
+rlink1pvr2 reference1p vr2p 1g
+rlink1nvr1 reference1n vr1n 1
+rlink1nvr2 reference1n vr2n 1g
 
 * middle slice
-xdut vinp vinn tap4 tap4 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b
-+ az1 az1_b az2 az2_b equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd 0 comparator_slice
+xdut vinp vinn tap4 tap4 reference4p reference2p reference1p vr1p reference4n reference2n reference1n vr1n
++ sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout vdd 0
++ comparator_slice
 cdout dout 0 20f
 
 * diode-load replicas, sized as in the slice, on a slow sweep of their source-gate voltage
@@ -176,12 +184,20 @@ foreach duty $duties
       alter vvr2p dc = $&vr2p_level
       alter vvr1n dc = $&vr1n_level
       alter vvr2n dc = $&vr2n_level
-      let bit2 = vdd_value * floor($preset / 4)
-      let bit1 = vdd_value * (floor($preset / 2) - 2 * floor($preset / 4))
-      let bit0 = vdd_value * ($preset - 2 * floor($preset / 2))
-      alter vpreset2 dc = $&bit2
-      alter vpreset1 dc = $&bit1
-      alter vpreset0 dc = $&bit0
+      let bits = vector(3)
+      let bits[0] = $preset - 2 * floor($preset / 2)
+      let bits[1] = floor($preset / 2) - 2 * floor($preset / 4)
+      let bits[2] = floor($preset / 4)
+      let bit_index = 0
+      foreach group 1 2 4
+        let to_vr2 = 1 + (1e9 - 1) * (1 - bits[bit_index])
+        let to_vr1 = 1 + (1e9 - 1) * bits[bit_index]
+        alter rlink{$group}pvr2 = $&to_vr2
+        alter rlink{$group}nvr2 = $&to_vr2
+        alter rlink{$group}pvr1 = $&to_vr1
+        alter rlink{$group}nvr1 = $&to_vr1
+        let bit_index = bit_index + 1
+      end
     end
     set index = "$&position"
   end

@@ -46,8 +46,8 @@ cvr1n vr1n 0 300f
 cvr2n vr2n 0 300f
 
 * slice with preset 1, so its fine threshold is one LSB above the bottom of the range
-xdut vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b
-+ az1 az1_b az2 az2_b equalise equalise_b strobe 0 0 vdd vbn vbp dout vdd 0 comparator_slice
+xdut vinp vinn tapp tapn vr1p vr1p vr2p vr1p vr1n vr1n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout vdd 0 comparator_slice
 cdout dout 0 20f
 
 .tran 20p {first_frame+16*frame} 0 0.2n uic

@@ -25,10 +25,10 @@ vinput input 0 {vcm}
 * signal enters through a large capacitor. The copy's far end carries a copy of the input node.
 
 * stage 1 with its arrays on the input and stage 2 behind its coupling capacitors
-xarrayp first_inn input input input input on off off on off on
-+ off on off on off on vdd 0 cap_array
-xarrayn first_inp input input input input on off off on off on
-+ off on off on off on vdd 0 cap_array
+xarrayp first_inn input input input input input input on off off on off on
++ vdd 0 cap_array
+xarrayn first_inp input input input input input input on off off on off on
++ vdd 0 cap_array
 xfirst first_inp first_inn first_outp first_outn off on off on vbn vbp vdd 0 preamp
 + wpair={first_wpair} lpair={first_lpair} tails={first_tails} injects={first_injects} loads={first_loads}
 + wload={first_wload} lload={first_lload} wswitch={first_wswitch} lswitch={first_lswitch} wtail={tail_width}
@@ -49,10 +49,10 @@ xfirstfbnn first_retn on first_outp 0 sg13_lv_nmos w={first_wswitch} l={first_ls
 + as={first_wswitch*0.34u} ad={first_wswitch*0.34u} ps={2*(first_wswitch+0.34u)} pd={2*(first_wswitch+0.34u)}
 xfirstfbnp first_retn off first_outp vdd sg13_lv_pmos w={first_wswitch} l={first_lswitch}
 + as={first_wswitch*0.34u} ad={first_wswitch*0.34u} ps={2*(first_wswitch+0.34u)} pd={2*(first_wswitch+0.34u)}
-xcopyarrayp first_retn input input input input on off off on off on
-+ off on off on off on vdd 0 cap_array
-xcopyarrayn first_retp input input input input on off off on off on
-+ off on off on off on vdd 0 cap_array
+xcopyarrayp first_retn input input input input input input on off off on off on
++ vdd 0 cap_array
+xcopyarrayn first_retp input input input input input input on off off on off on
++ vdd 0 cap_array
 xcopygatep first_copytail first_retp first_copytail 0 sg13_lv_nmos w={first_wpair} l={first_lpair}
 + as={first_wpair*0.34u} ad={first_wpair*0.34u} ps={2*(first_wpair+0.34u)} pd={2*(first_wpair+0.34u)}
 xcopygaten first_copytail first_retn first_copytail 0 sg13_lv_nmos w={first_wpair} l={first_lpair}
@@ -107,8 +107,8 @@ vsecondp second_stimp 0 dc 0 ac 0.5
 vsecondn second_stimn 0 dc 0 ac 0.5 180
 
 * lone array and coupling capacitor, for the dividers
-xarrayprobe probe_top probe_bottom probe_bottom probe_bottom probe_bottom on off off on off on
-+ off on off on off on vdd 0 cap_array
+xarrayprobe probe_top probe_bottom probe_bottom probe_bottom probe_bottom probe_bottom probe_bottom on off off on
++ off on vdd 0 cap_array
 vprobetop probe_top 0 dc {vcm} ac 1
 vprobebottom probe_bottom 0 {vcm}
 xcoupleprobe probe_couple 0 cap_cmim w={couple_side} l={couple_side}

@@ -22,8 +22,8 @@ rsourcep sourcep vinp 200
 rsourcen sourcen vinn 200
 
 * middle slice, fine references at their code-32 taps
-xdut vinp vinn tap4 tap4 tap4 tap5 tap4 tap3 sample sample_b coarse coarse_b fine fine_b
-+ az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 0 vbn vbp dout vdd 0 comparator_slice
+xdut vinp vinn tap4 tap4 tap5 tap4 tap4 tap4 tap3 tap4 tap4 tap4 sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout vdd 0 comparator_slice
 cdout dout 0 20f
 
 * search settings

@@ -35,27 +35,27 @@ rsourcep sourcep vinp 200
 rsourcen sourcen vinn 200
 
 * slices 4 and 1 under test, fine references at their code-32 taps
-xslice4 vinp vinn tap4 tap4 tap4 tap5 tap4 tap3 sample sample_b coarse coarse_b fine fine_b
-+ az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 0 vbn vbp dout4 vdd 0 comparator_slice
-xslice1 vinp vinn tap1 tap7 tap4 tap5 tap4 tap3 sample sample_b coarse coarse_b fine fine_b
-+ az1 az1_b az2 az2_b equalise equalise_b strobe 0 0 vdd vbn vbp dout1 vdd 0 comparator_slice
+xslice4 vinp vinn tap4 tap4 tap5 tap4 tap4 tap4 tap3 tap4 tap4 tap4 sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout4 vdd 0 comparator_slice
+xslice1 vinp vinn tap1 tap7 tap4 tap4 tap5 tap4 tap4 tap4 tap3 tap4 sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout1 vdd 0 comparator_slice
 cdout4 dout4 0 20f
 cdout1 dout1 0 20f
 
-* arrays of the other five slices on the input, with their own taps and presets
+* arrays of the other five slices on the input, with their own taps and presets wired
 * Their stage 1, autozeroing while the input is tracked, holds each top plate; a source at the
 * common mode stands in for it, so the input sees each array's whole charge.
 vloadtop loadtop 0 dc {vcm}
-xarray2p loadtop vinp tap2 tap4 tap5 sample sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 0 vdd vdd 0 cap_array
-xarray2n loadtop vinn tap6 tap4 tap3 sample sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 0 vdd vdd 0 cap_array
-xarray3p loadtop vinp tap3 tap4 tap5 sample sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 vdd 0 vdd 0 cap_array
-xarray3n loadtop vinn tap5 tap4 tap3 sample sample_b coarse coarse_b fine fine_b 0 vdd vdd 0 vdd 0 vdd 0 cap_array
-xarray5p loadtop vinp tap5 tap4 tap5 sample sample_b coarse coarse_b fine fine_b vdd 0 0 vdd vdd 0 vdd 0 cap_array
-xarray5n loadtop vinn tap3 tap4 tap3 sample sample_b coarse coarse_b fine fine_b vdd 0 0 vdd vdd 0 vdd 0 cap_array
-xarray6p loadtop vinp tap6 tap4 tap5 sample sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 0 vdd vdd 0 cap_array
-xarray6n loadtop vinn tap2 tap4 tap3 sample sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 0 vdd vdd 0 cap_array
-xarray7p loadtop vinp tap7 tap4 tap5 sample sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 vdd 0 vdd 0 cap_array
-xarray7n loadtop vinn tap1 tap4 tap3 sample sample_b coarse coarse_b fine fine_b vdd 0 vdd 0 vdd 0 vdd 0 cap_array
+xarray2p loadtop vinp tap2 tap4 tap5 tap4 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
+xarray2n loadtop vinn tap6 tap4 tap3 tap4 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
+xarray3p loadtop vinp tap3 tap4 tap5 tap5 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
+xarray3n loadtop vinn tap5 tap4 tap3 tap3 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
+xarray5p loadtop vinp tap5 tap5 tap4 tap5 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
+xarray5n loadtop vinn tap3 tap3 tap4 tap3 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
+xarray6p loadtop vinp tap6 tap5 tap5 tap4 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
+xarray6n loadtop vinn tap2 tap3 tap3 tap4 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
+xarray7p loadtop vinp tap7 tap5 tap5 tap5 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
+xarray7n loadtop vinn tap1 tap3 tap3 tap3 tap4 sample sample_b coarse coarse_b fine fine_b vdd 0 cap_array
 
 .tran 20p {first_frame+64*frame} 0 0.2n uic
 

@@ -149,13 +149,13 @@ xmux vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vrefp sel0 sel1 sel2 sel3 sel4 sel
 xphase clk clk_buf enable_track enable_coarse enable_fine enable_reference
 + sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe vdd 0 phase_driver
 
-* fourteen arrays, slice k on taps k and 8-k with preset k
-.subckt settle_slice vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b
-+ az1 az1_b common preset2 preset2_b preset1 preset1_b preset0 preset0_b topp topn vdd
-xarrayp topp vinp tapp vr1p vr2p sample sample_b coarse coarse_b fine fine_b
-+ preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd 0 cap_array
-xarrayn topn vinn tapn vr1n vr2n sample sample_b coarse coarse_b fine fine_b
-+ preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd 0 cap_array
+* fourteen arrays, slice k on taps k and 8-k with preset k wired
+.subckt settle_slice vinp vinn tapp tapn reference4p reference2p reference1p vr1p reference4n reference2n reference1n
++ vr1n sample sample_b coarse coarse_b fine fine_b az1 az1_b common topp topn vdd
+xarrayp topp vinp tapp reference4p reference2p reference1p vr1p sample sample_b coarse coarse_b fine fine_b
++ vdd 0 cap_array
+xarrayn topn vinn tapn reference4n reference2n reference1n vr1n sample sample_b coarse coarse_b fine fine_b
++ vdd 0 cap_array
 * stage 1's input, about 55 fF for alpha near 0.6, and its autozero switch
 xloadp topp 0 cap_cmim w=6u l=6u
 xloadn topn 0 cap_cmim w=6u l=6u
@@ -165,20 +165,20 @@ xaznn topn az1 common 0 sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=
 xaznp topn az1_b common vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends settle_slice
 
-xslice1 vinp vinn tap1 tap7 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
-+ 0 vdd 0 vdd vdd 0 top1p top1n vdd settle_slice
-xslice2 vinp vinn tap2 tap6 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
-+ 0 vdd vdd 0 0 vdd top2p top2n vdd settle_slice
-xslice3 vinp vinn tap3 tap5 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
-+ 0 vdd vdd 0 vdd 0 top3p top3n vdd settle_slice
-xslice4 vinp vinn tap4 tap4 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
-+ vdd 0 0 vdd 0 vdd top4p top4n vdd settle_slice
-xslice5 vinp vinn tap5 tap3 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
-+ vdd 0 0 vdd vdd 0 top5p top5n vdd settle_slice
-xslice6 vinp vinn tap6 tap2 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
-+ vdd 0 vdd 0 0 vdd top6p top6n vdd settle_slice
-xslice7 vinp vinn tap7 tap1 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b common
-+ vdd 0 vdd 0 vdd 0 top7p top7n vdd settle_slice
+xslice1 vinp vinn tap1 tap7 vr1p vr1p vr2p vr1p vr1n vr1n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b common top1p top1n vdd settle_slice
+xslice2 vinp vinn tap2 tap6 vr1p vr2p vr1p vr1p vr1n vr2n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b common top2p top2n vdd settle_slice
+xslice3 vinp vinn tap3 tap5 vr1p vr2p vr2p vr1p vr1n vr2n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b common top3p top3n vdd settle_slice
+xslice4 vinp vinn tap4 tap4 vr2p vr1p vr1p vr1p vr2n vr1n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b common top4p top4n vdd settle_slice
+xslice5 vinp vinn tap5 tap3 vr2p vr1p vr2p vr1p vr2n vr1n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b common top5p top5n vdd settle_slice
+xslice6 vinp vinn tap6 tap2 vr2p vr2p vr1p vr1p vr2n vr2n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b common top6p top6n vdd settle_slice
+xslice7 vinp vinn tap7 tap1 vr2p vr2p vr2p vr1p vr2n vr2n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b common top7p top7n vdd settle_slice
 
 * wiring along the row, as the top level estimates it
 * Each vr bus also carries about 38 fF of wiring inside each drawn slice (extracted).

@@ -43,9 +43,10 @@ Block diagram
    * - tap_mux
      - transmission gates from the nine taps to vr1p, vr2p, vr1n and vr2n
    * - comparator_slice (seven)
-     - two 3-bit arrays of 10 fF units (4C, 2C, C and a terminating C), two offset-storing
-       preamplifiers with diode loads and PMOS current injection, output clamps and equalising
-       switches, a regenerative latch and an SR hold
+     - two 3-bit arrays of 10 fF units (4C, 2C, C and a terminating C) whose groups reach vr1 or
+       vr2 through reference pins that the top level wires by the slice's preset, two
+       offset-storing preamplifiers with diode loads and PMOS current injection, output clamps and
+       equalising switches, a regenerative latch and an SR hold
    * - bias
      - constant-gm reference with a start-up branch, giving vbn and vbp
    * - phase_driver

@@ -661,6 +661,63 @@ Coarse setup at 55% duty
    edge. With the pins spaced 2 um apart the flow bench takes 106 s, and the figures above moved by
    under 0.05 ns.
 
+Fifth delivery
+--------------
+
+Large select steps at ss_cold
+   The codes parts step the select by one segment, except part 0's lead-in, whose buses land on
+   taps 0, 1, 7 and 8. The select_step bench converts -253.9, +253.9, -128.9 and +128.9 mV, each
+   after a full-scale conversion of the other sign, and at ss_cold all four came out wrong at 45%,
+   50% and 55% duty (12, 51, 22 and 41 for 15, 48, 23 and 40; signoff sim of commit 640d4e6,
+   extracted slice). vrsettle, now stepping from each end of the string to every segment, put vr2p
+   159 mV from tap 2 when equalise opened and 45.9 mV 2 ns before the fine strobe after the step
+   from segment 7 to 1, and vr1n 153 mV and 41.7 mV after the step from 0 to 6 (signoff sim).
+
+   A bus that falls onto tap 2 is pulled by the tap's NMOS alone, with 0.6 V of gate drive at
+   1.08 V and -40 C, and it carried about 2.5 pF: 0.33 pF of wiring, 0.43 pF of the mux's own
+   devices, 1.15 pF of the slices' preset selects with the reference nodes between each select and
+   its fine switch, and 0.6 pF behind the fine switches (small-signal admittance of vr2p at ss_cold,
+   hand runs of the string, mux and fourteen arrays). Tap 2's gate and the string gave 406 ohm, a
+   1 ns time constant, but the 0.94 pC of a seven-segment step took about 5 ns at the NMOS's
+   saturation current, and the plates then lagged the bus through the fine switch and select in
+   series, both in weak inversion near 0.5 V. In a hand run of the failing conversion the top
+   plates of slice 7 were still 133 mV off when equalise opened and crossed zero only 2 ns before
+   the fine strobe, so stage 2 was -500 mV at the strobe.
+
+   Each change below was a hand run of vrsettle at ss_cold; the figures are the worst bus error
+   2 ns before the fine strobe and at equalise opening, over the fourteen steps:
+
+   - tap 2's NMOS twice as wide: 14.1 mV and 103 mV;
+   - the PMOS of taps 1 and 2 at 32u with their wells on their taps, and the NMOS of taps 4 to 6
+     at 32u, so each bus is pulled hard while it is far from its tap: 9.5 mV and 45.4 mV. With
+     these alone the select_step part at ss_cold still gave four wrong codes (14, 49, 22 and 41),
+     with stage 2 of the deciding slices at -52 mV to -86 mV (hand run of the deck that signoff
+     wrote, extracted slice); this is the first attempt on the row;
+   - the same with the devices of taps 3 to 5 about twice as wide: 8.1 mV and 45.4 mV, because
+     they load every bus;
+   - the same mux with each preset select folded into its fine switch (an ideal decode): 2.5 mV and
+     21.5 mV, and 1.6 mV and 12.2 mV with the folded switches at half that width.
+
+   The preset is static, so the slice now has a reference pin for each group, which the top level
+   wires to vr1 or vr2 by the slice's preset, and no select at all. Each fine switch is as wide as
+   its group's input and tap switches, and the mux keeps the wider PMOS of taps 1 and 2 and NMOS of
+   taps 4 to 6. vrsettle at ss_cold then gives 1.0 mV 2 ns before the fine strobe and 7.0 mV at
+   equalise opening (signoff sim). The select_step part returns every code at tt, ss_cold and
+   ff_hot and at 45% and 55% duty at each of them, with the deciding slices' stage 2 at +32.5 mV to
+   +75.0 mV at the fine strobe, and the codes parts at ss_cold return every code with fine margins of
+   30.36 mV to 34.84 mV, against 27.00 mV before (signoff sims, extracted slice). With 7 mV left when
+   equalise opens, stage 1 stays in its linear range and both stages follow their plates, so the
+   preamplifiers were not changed. The full-scale conversions of the part, 0.28 LSB from slice 1's
+   or slice 7's fine threshold, leave 7.3 mV or more on stage 2 at the strobe, as they did before the
+   change (8.6 mV to 10.4 mV at ss_cold). The slice is 161.6 um wide, against 196.4 um, and its merged netlist holds 161
+   instances, against 191. A codes part at ss_cold took 350 s to 385 s of CPU with eleven runs
+   side by side, against 389 s to 437 s.
+
+   The same signoff sims gave offset 2.33 mV (tt), 2.35 mV (ss_cold) and 3.52 mV (ff_hot), against
+   2.50, 3.03 and 3.92 mV, agreement 0.156, 0.094 and 0.156 LSB as before, and the sampling instant
+   at ss_cold -0.884 ns from the stated one with a spread of 1.135 ns, against -1.049 ns and
+   1.240 ns; at tt they are +0.115 ns and 0.088 ns, at ff_hot -0.069 ns and 0.021 ns.
+
 Agreement bench
 ---------------
 
@@ -690,7 +747,10 @@ Segment 4 with the select held
 Crossing runs
 -------------
 
-`make crossings` ran each block's shortest bench once at the three crossing corners (schematic).
+`make crossings` ran each block's shortest bench and the select_step part once at the three
+crossing corners, every bench that holds a slice on the extracted slice (make crossings of this
+delivery, before commit; the loop bench was rerun at the three corners after its arrays got the
+slice's new pins).
 
 .. list-table::
    :header-rows: 1
@@ -700,21 +760,31 @@ Crossing runs
      - ss, -40 C, 1.08 V, passives bcs
      - ff, 85 C, 1.32 V, passives wcs
    * - loop, worse margin
-     - 74.3 deg
-     - 72.7 deg, stage 1 tail -0.010 V from saturation
-     - 82.1 deg
-   * - startup
-     - 1.05 us
-     - 1.07 us
-     - 1.01 us
+     - 80.0 deg
+     - 64.4 deg, stage 1 tail -0.013 V from saturation
+     - 81.2 deg
+   * - startup, reference current and vbp
+     - 0.96 us and 1.00 us
+     - 0.98 us and 1.01 us
+     - 0.96 us and 1.00 us
    * - decision
-     - 0.80 ns
-     - 2.91 ns
-     - 0.52 ns
-   * - vrsettle
-     - 1.26 ns
-     - 3.09 ns
-     - 1.24 ns
+     - 0.84 ns
+     - 1.97 ns
+     - not read: the bench's measure of stage 2's load found nothing (crossing_decision_measure)
+   * - vrsettle, worst bus error 2 ns before the fine strobe and at equalise opening
+     - 0.06 mV and 0.96 mV
+     - 0.65 mV and 5.6 mV
+     - 0.04 mV and 0.66 mV
+   * - select_step, wrong codes and smallest stage 2 of a deciding slice
+     - 0, 7.95 mV
+     - 0, 2.52 mV
+     - 0, 10.72 mV
+
+At ss with passives at bcs the full-scale conversions of the select_step part, 0.28 LSB from slice 1's
+or slice 7's fine threshold, leave only 2.5 mV to 3.9 mV on stage 2 at the fine strobe, with every
+code right. The same part on the slice and mux before this delivery's change gave 3.7 mV to 4.5 mV
+there and four wrong codes at the test levels (signoff sim at that corner, extracted slice), so the
+small figure is not the change's. Its cause was not looked into.
 
 CPU time
 --------

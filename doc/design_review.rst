@@ -285,3 +285,8 @@ design notes' last section.
        0.1 ns.
      - sampling_lag and sampling_spread at every corner (both open at ss_cold, where the spread
        is 1.34 ns).
+   * - T12
+     - ss_cold, -253.9 mV after +480 mV: vr2p falls onto tap 2 too slowly, three codes wrong.
+     - high
+     - Preset wired at the top level, no selects on the buses; wider helper devices in the mux.
+     - codes_select_step, codes_select_step_duty; vrsettle.

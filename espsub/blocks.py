@@ -302,7 +302,7 @@ esourcen sourcen 0 vol='{corner['vcm']} - v(difference) / 2'
         source = f"vsourcep sourcep 0 {corner['vcm']}\nvsourcen sourcen 0 {corner['vcm']}\n"
     first, second = (holds["az1"], holds["az2"]) if holds else ((vdd, 0), (vdd, 0))
     levels = dict(sample=vdd, sample_b=0, coarse=0, coarse_b=vdd, fine=0, fine_b=vdd, az1=first[0], az1_b=first[1],
-                  az2=second[0], az2_b=second[1], equalise=0, equalise_b=vdd, strobe=0, preset2=vdd, preset1=0, preset0=0)
+                  az2=second[0], az2_b=second[1], equalise=0, equalise_b=vdd, strobe=0)
     controls = "".join(f"v{node} {node}_source 0 {level}\nr{node} {node}_source {node} 100\n" for node, level in levels.items())
     references = "".join(f"r{node} middle {node} 500\n" for node in ("tapp", "tapn", "vr1p", "vr2p", "vr1n", "vr2n"))
     return header(corner) + f""".include {corner['netlist']}
@@ -313,8 +313,8 @@ xbias vbn vbp vdd 0 bias
 {source}rsourcep sourcep vinp 200
 rsourcen sourcen vinn 200
 vmiddle middle 0 {middle}
-{references}{controls}xdut vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b
-+ equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd 0 {SLICE}
+{references}{controls}xdut vinp vinn tapp tapn vr2p vr1p vr1p vr1p vr2n vr1n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout vdd 0 {SLICE}
 cdout dout 0 20f
 """
 
@@ -451,15 +451,15 @@ def settling_run(corner, directory):
     controls += "".join(f"vsel{index} sel{index} 0 0\n" for index in range(1, 7))
     controls += step("coarse", vdd, 0) + step("coarse_b", 0, vdd)
     controls += step("fine", 0, vdd, 0.2e-9) + step("fine_b", vdd, 0, 0.2e-9)
-    controls += f"vsample sample 0 0\nvsample_b sample_b 0 {vdd}\nvhigh high 0 {vdd}\n"
+    controls += f"vsample sample 0 0\nvsample_b sample_b 0 {vdd}\n"
 
     arrays = []
     for slice_index in range(1, 8):
-        bits = " ".join(f"{'high 0' if slice_index >> bit & 1 else '0 high'}" for bit in (2, 1, 0))
         taps = {"p": f"tap{slice_index}", "n": f"tap{8 - slice_index}"}
         for side in "pn":
-            arrays.append(f"xarray{slice_index}{side} common vin{side} {taps[side]} vr1{side} vr2{side} sample sample_b "
-                          f"coarse coarse_b fine fine_b {bits} vdd 0 cap_array")
+            references = " ".join(f"vr{2 if slice_index >> bit & 1 else 1}{side}" for bit in (2, 1, 0))
+            arrays.append(f"xarray{slice_index}{side} common vin{side} {taps[side]} {references} vr1{side} sample sample_b "
+                          f"coarse coarse_b fine fine_b vdd 0 cap_array")
 
     deck = header(corner) + f""".include {ROOT / 'spice/ladder.spice'}
 .include {ROOT / 'spice/tap_mux.spice'}

@@ -22,18 +22,10 @@ ARRAY_CORE = [["t", "4", "4", "2"],
 UNIT_OFFSETS = [0.9, 1.7] + [0.3 + 0.05 * step for step in range(40)]
 
 # Array switches, width of the n device per group (the p device is twice as wide)
-# The fine switch is twice the input and tap switches; the preset select in series with it keeps its own width.
+# Input, tap and fine switches are alike; each fine switch goes to its group's reference pin.
 SWITCH_WIDTH = {"4": 6.0, "2": 3.0, "1": 1.5, "t": 1.5}
 SWITCH_FINGERS = {"4": 2, "2": 1, "1": 1, "t": 1}
-FINE_SCALE = 2
-FINE_FINGERS = {"4": 4, "2": 2, "1": 1, "t": 1}
-PRESET_WIDTH = {"4": 16.0, "2": 8.0, "1": 4.0}
-PRESET_FINGERS = {"4": 4, "2": 2, "1": 1}
 SWITCH_LENGTH = 0.13
-
-# Preset inverters
-PRESET_N = 0.3
-PRESET_P = 0.3
 
 # Preamplifier stages
 STAGE1 = {"wpair": 10.0, "lpair": 0.3, "tails": 32, "injects": 17, "loads": 4, "wload": 4.0, "lload": 0.5,
@@ -81,8 +73,9 @@ TRACK_PITCH = {"p": 0.42, "n": 0.42, "stage1": 0.84, "stage2": 0.84, "latch": 0.
 # Gate column offset per band; the latch takes a wider one to keep drain and gate drops of the cross pair apart
 SPREAD = {"p": 0.5, "n": 0.5, "stage1": 0.5, "stage2": 0.5, "latch": 1.0}
 
-PORTS = ("vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b "
-         "az2 az2_b equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd vss").split()
+PORTS = ("vinp vinn tapp tapn reference4p reference2p reference1p vr1p reference4n reference2n reference1n vr1n "
+         "sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe "
+         "vbn vbp dout vdd vss").split()
 
 
 class Builder:
@@ -472,30 +465,18 @@ def array_switches(side, kind):
     items = []
     for group in ("4", "2", "1", "t"):
         bottom = f"bottom{group}_{side}"
-        reference = f"reference{group}_{side}" if group != "t" else f"vr1{side}"
+        reference = f"reference{group}{side}" if group != "t" else f"vr1{side}"
         w = SWITCH_WIDTH[group] * scale
         fingers = SWITCH_FINGERS[group]
         items.append((w / fingers, SWITCH_LENGTH, bottom, "sample_b" if pmos else "sample", "vin" + side, fingers))
         items.append((w / fingers, SWITCH_LENGTH, bottom, "coarse_b" if pmos else "coarse", "tap" + side, fingers))
-        fine = FINE_FINGERS[group]
-        items.append((FINE_SCALE * w / fine, SWITCH_LENGTH, bottom, "fine_b" if pmos else "fine", reference, fine))
-        if group == "t":
-            continue
-        bit = {"4": "preset2", "2": "preset1", "1": "preset0"}[group]
-        fingers = PRESET_FINGERS[group]
-        high, low = (bit + "_b", bit) if pmos else (bit, bit + "_b")
-        select = PRESET_WIDTH[group] * scale / fingers
-        items.append((select, SWITCH_LENGTH, reference, high, "vr2" + side, fingers))
-        items.append((select, SWITCH_LENGTH, reference, low, "vr1" + side, fingers))
+        items.append((w / fingers, SWITCH_LENGTH, bottom, "fine_b" if pmos else "fine", reference, fingers))
     return items
 
 
 def switch_band(side, row):
-    """Array P's switches with the preset inverters outside them; array N's drawn as their mirror image."""
-    rail = row.rail
+    """Array P's switches; array N's drawn as their mirror image."""
     if side == "p":
-        for bit in ("preset2", "preset1", "preset0"):
-            row.add(PRESET_P if row.kind == "pmos" else PRESET_N, MIN_LENGTH, bit + "_b", bit, rail)
         for item in array_switches("p", row.kind):
             row.add(*item)
     else:
@@ -600,8 +581,7 @@ def latch(nrow, prow):
 
 
 BOTTOM_NETS = [f"bottom{group}_{side}" for side in "pn" for group in "421t"]
-BUS_NETS = ["sample", "sample_b", "coarse", "coarse_b", "fine", "fine_b", "preset2", "preset2_b",
-            "preset1", "preset1_b", "preset0", "preset0_b", "vdd", "vss"]
+BUS_NETS = ["sample", "sample_b", "coarse", "coarse_b", "fine", "fine_b", "vdd", "vss"]
 SENSITIVE_PAIRS = {"stage1": [("topp", "topn"), ("first1p", "first1n")],
                    "stage2": [("second2p", "second2n"), ("out2p", "out2n")],
                    "latch": [("out2p", "out2n"), ("latch_outp", "latch_outn"), ("latch_nodep", "latch_noden")]}

@@ -13,8 +13,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 # threshold sees, are merged; merging every finger took the offset bench at ff_hot from 2.34 mV to
 # 4.31 mV.
 MERGED_LENGTH = 1e-6
-SWITCH_GATES = {"sample", "sample_b", "coarse", "coarse_b", "fine", "fine_b",
-                "preset0", "preset0_b", "preset1", "preset1_b", "preset2", "preset2_b"}
+SWITCH_GATES = {"sample", "sample_b", "coarse", "coarse_b", "fine", "fine_b"}
 JUNCTION = ("as", "ad", "ps", "pd")
 
 

@@ -4,22 +4,15 @@
 .include preamp.spice
 .include latch.spice
 
-.subckt comparator_slice vinp vinn tapp tapn vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b
-+ fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe preset2 preset1 preset0 vbn vbp dout vdd vss
-
-* preset complements for the static reference selects
-xpresetinv2p preset2_b preset2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpresetinv2n preset2_b preset2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpresetinv1p preset1_b preset1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpresetinv1n preset1_b preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpresetinv0p preset0_b preset0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpresetinv0n preset0_b preset0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.subckt comparator_slice vinp vinn tapp tapn reference4p reference2p reference1p vr1p reference4n reference2n
++ reference1n vr1n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
++ vbn vbp dout vdd vss
 
 * input arrays
-xarrayp topp vinp tapp vr1p vr2p sample sample_b coarse coarse_b fine fine_b
-+ preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd vss cap_array
-xarrayn topn vinn tapn vr1n vr2n sample sample_b coarse coarse_b fine fine_b
-+ preset2 preset2_b preset1 preset1_b preset0 preset0_b vdd vss cap_array
+xarrayp topp vinp tapp reference4p reference2p reference1p vr1p sample sample_b coarse coarse_b fine fine_b
++ vdd vss cap_array
+xarrayn topn vinn tapn reference4n reference2n reference1n vr1n sample sample_b coarse coarse_b fine fine_b
++ vdd vss cap_array
 
 * first stage, crossed so that a positive input difference raises first1p
 * A 0.3u channel lowers the pair's threshold by about 0.1 V against 0.13u, which the tail needs at

@@ -13,21 +13,22 @@
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss ladder
 xmux vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vrefp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vr1p vr2p vr1n vr2n vdd vss tap_mux
 
-* slice k compares against taps k and 8-k, and its fine preset is k
-xslice1 vinp vinn tap1 tap7 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vss vss vdd vbn vbp dout1 vdd vss comparator_slice
-xslice2 vinp vinn tap2 tap6 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vss vdd vss vbn vbp dout2 vdd vss comparator_slice
-xslice3 vinp vinn tap3 tap5 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vss vdd vdd vbn vbp dout3 vdd vss comparator_slice
-xslice4 vinp vinn tap4 tap4 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vdd vss vss vbn vbp dout4 vdd vss comparator_slice
-xslice5 vinp vinn tap5 tap3 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vdd vss vdd vbn vbp dout5 vdd vss comparator_slice
-xslice6 vinp vinn tap6 tap2 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vdd vdd vss vbn vbp dout6 vdd vss comparator_slice
-xslice7 vinp vinn tap7 tap1 vr1p vr2p vr1n vr2n sample sample_b coarse coarse_b fine fine_b az1 az1_b az2 az2_b equalise equalise_b strobe
-+ vdd vdd vdd vbn vbp dout7 vdd vss comparator_slice
+* slice k compares against taps k and 8-k, and its fine preset k puts each group's reference pin
+* on vr2 where the group's bit of k is set, on vr1 where it is clear
+xslice1 vinp vinn tap1 tap7 vr1p vr1p vr2p vr1p vr1n vr1n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout1 vdd vss comparator_slice
+xslice2 vinp vinn tap2 tap6 vr1p vr2p vr1p vr1p vr1n vr2n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout2 vdd vss comparator_slice
+xslice3 vinp vinn tap3 tap5 vr1p vr2p vr2p vr1p vr1n vr2n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout3 vdd vss comparator_slice
+xslice4 vinp vinn tap4 tap4 vr2p vr1p vr1p vr1p vr2n vr1n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout4 vdd vss comparator_slice
+xslice5 vinp vinn tap5 tap3 vr2p vr1p vr2p vr1p vr2n vr1n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout5 vdd vss comparator_slice
+xslice6 vinp vinn tap6 tap2 vr2p vr2p vr1p vr1p vr2n vr2n vr1n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout6 vdd vss comparator_slice
+xslice7 vinp vinn tap7 tap1 vr2p vr2p vr2p vr1p vr2n vr2n vr2n vr1n sample sample_b coarse coarse_b fine fine_b
++ az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout7 vdd vss comparator_slice
 
 * bias and timing
 xbias vbn vbp vdd vss bias

@@ -29,9 +29,9 @@ Solid-State Circuits, April 1989, sections IV to VI, scaled to a 3+3 split.
 
 Each slice holds two arrays (4C, 2C, C and a terminating C of 10 fF units), two capacitively
 coupled preamplifiers with diode loads and PMOS current injection, a regenerative latch and an SR
-hold. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k, wired
-at its preset pins and decoded inside the slice into a static choice of vr1 or vr2 for each group
-of its arrays. The phase driver's fine line then connects the groups to those references.
+hold. Slice k compares against taps k and 8-k in the coarse step and has the fine preset k: the top
+level wires the reference pin of each group of its arrays to vr2 where the group's bit of k is set
+and to vr1 where it is clear. The phase driver's fine line then connects the groups to those pins.
 
 ## Results
 
@@ -168,6 +168,7 @@ on the same clock within 2 ns.
 | Bench | Purpose |
 |---|---|
 | codes | the whole converter from a supply ramp, reset, one lead-in conversion and eight conversions at code centres, in eight parts; also the smallest right-sign stage-2 output of a deciding slice at the fine strobe, and part 0 at ss_cold with the clock at 45% and 55% duty |
+| select_step | the same frame with -253.9, +253.9, -128.9 and +128.9 mV, each 3.9 mV from a coarse threshold and each after a full-scale conversion of the other sign, so the tap select moves five to seven segments before it; every conversion must return the ideal code of its level, at every corner and at 45% and 55% duty at ss_cold |
 | sine | the same frame with a -1 dBFS sine near 4.9 MHz through 200 ohm; worst error, worst distance from the code centre, power and tap select delay, in eight parts |
 | offset | slice, phase driver and bias; the input that flips the latch after autozero, found in six frames from stage 2's output at the strobe, with G, alpha, A1, beta2 and A2 |
 | decision | slice, phase driver and bias; 3.9 mV of both signs after autozero, the overdrive recovery case and the tracking case after a full-scale conversion of the other sign, at 45%, 50% and 55% duty; also the latch-reset kick on stage 2's common mode, the smallest load current while equalise is closed and stage 2's output at the strobe |
@@ -176,7 +177,7 @@ on the same clock within 2 ns.
 | held_charge | a full-scale coarse overdrive held through a whole conversion at ff_hot; shift of the fine threshold |
 | sampling_ramp | aperture delay from the falling clock edge at the clk pin, for ramps of 6.85 and 13.7 mV/ns of both signs at slices 1 and 4 (extracted) with the other five slices' arrays on the same 200 ohm input; stage 2's output at the coarse strobe gives one Newton step a frame |
 | phase | phase driver edges against their clock edges, with the duty cycle at 45%, 50% and 55% (design bench) |
-| vrsettle | string, tap mux, phase driver and the fourteen arrays at the routed select delay; each bus's time constant and the top plates' residue for the arrays' own kick and for the step from code 0 to 7 (design bench) |
+| vrsettle | string, tap mux, phase driver and the fourteen arrays at the routed select delay; each bus's time constant and the top plates' residue for the arrays' own kick and for the step from code 0 to 7, and each bus's error against its tap at equalise opening and 2 ns before the fine strobe after a step from the far end of the string to every segment (design bench) |
 | control | the control alone through d_cosim (design bench) |
 | logic | the control's Verilator testbench around the model, driving two converters' slices frame by frame, and its Icarus reset test |
 | flow | the control through the stock OpenROAD flow of ihp-sg13g2 at its slow and fast corners with a 5% derate; slack, routing violations, power and the clock to output of sel and the window enables |
@@ -209,7 +210,7 @@ expects the others where this machine has them.
 | `make sim` | runs the sine bench at typical and writes `doc/sine_tt.png` |
 | `make test` | runs the tests, then `signoff run` on `signoff/espsub.toml` and `signoff/comparator_slice.toml` whole, and prints `signoff/pending` |
 | `make datasheet` | after `make test`, writes the datasheet's performance and offset tables from that whole run and draws its curves from single bench runs |
-| `make crossings` | runs each block's shortest bench at the three crossing corners, outside CI |
+| `make crossings` | runs each block's shortest bench and the select_step part at the three crossing corners, with the extracted slice, outside CI |
 
 To run one bench at one corner while you design, use
 `signoff sim signoff/espsub.toml BENCH --corner tt` (or ss_cold, ff_hot). Two runs of the same bench
