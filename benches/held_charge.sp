@@ -50,7 +50,9 @@ xdut vinp vinn tapp tapn vr1p vr1p vr2p vr1p vr1n vr1n vr2n vr1n sample sample_b
 + az1 az1_b az2 az2_b equalise equalise_b strobe vbn vbp dout vdd 0 comparator_slice
 cdout dout 0 20f
 
-.tran 20p {first_frame+16*frame} 0 0.2n uic
+* A 0.2 ns step limit stopped the model bench's 160 MHz run with 'timestep too small' at tt and
+* ss_cold, so the limit is 0.1 ns.
+.tran 20p {first_frame+16*frame} 0 0.1n uic
 
 .control
 set num_threads=1
