@@ -182,8 +182,9 @@ The input is taken a fixed aperture delay after the falling clock edge at the cl
 tracking, not at the az2 edge itself, because stage 1's output pole and stage 2's autozero loop lag
 the input. The stated aperture delay is 1.22 ns, the mean at tt. The sampling-ramp bench measures
 it with slices 1 and 4 extracted and the other five slices' arrays on the same 200 ohm input, for
-ramps of 6.85 and 13.7 mV/ns of both signs (sampling_ramp, signoff sim, extracted slice of this
-release except where noted).
+ramps of 6.85 and 13.7 mV/ns of both signs (sampling_ramp, extracted slice). The delays at each
+slice come from signoff sims of an earlier slice of the fourth delivery, and the spread from the
+whole run of commit 950907d.
 
 .. list-table::
    :header-rows: 1
@@ -195,15 +196,15 @@ release except where noted).
    * - tt
      - 1.18 ns to 1.19 ns
      - 1.25 ns to 1.26 ns
-     - 0.080 ns
+     - 0.088 ns
    * - ss_cold
      - -0.07 ns to 0.17 ns
      - 1.15 ns to 1.27 ns
-     - 1.34 ns (before the slice changes of this release)
+     - 1.135 ns
    * - ff_hot
      - 1.16 ns to 1.17 ns (both slices)
      -
-     - 0.011 ns (before the slice changes of this release)
+     - 0.021 ns
 
 At ss_cold the delay follows the input level: near mid-range both devices of the arrays' input
 transmission gates are close to threshold at 1.08 V and -40 C, so the bottom plates lag the input

@@ -718,6 +718,17 @@ Large select steps at ss_cold
    at ss_cold -0.884 ns from the stated one with a spread of 1.135 ns, against -1.049 ns and
    1.240 ns; at tt they are +0.115 ns and 0.088 ns, at ff_hot -0.069 ns and 0.021 ns.
 
+Held-charge bench at 160 MHz
+   The whole run of commit a7f58af left the stretch row linearity_40msps unmeasured at tt and
+   ss_cold, because the model bench's held-charge run at 160 MHz stopped with 'timestep too small'
+   on vdd (64 ns into the run at ss_cold, 263 ns at tt). A hand run of the same deck stopped there
+   too with a 0.2 ns step limit and went through with 0.1 ns and 0.05 ns, so the held-charge bench
+   now uses 0.1 ns. It then gave 0.0025 LSB, 0.0175 LSB and 0.0100 LSB at tt, ss_cold and ff_hot
+   (signoff sim), where both bisections had ended on the same 39 uV step at ff_hot with 0.2 ns, and
+   the model at 40 MS/s gives 100% linearity yield and 36.68 dB, 36.85 dB and 36.36 dB of SNDR at
+   tt, ss_cold and ff_hot. Its vr settling block run at 160 MHz and ss_cold now leaves 1.9 uV at
+   the fine strobe, against 1.66 LSB with the reference path of the third delivery.
+
 Agreement bench
 ---------------
 
@@ -870,6 +881,15 @@ CPU of the fourth delivery before the merge
    ss_cold with its three duty cycles (target 60 s); sampling_ramp 282 s to 406 s (target
    3 minutes); agreement 645 s to 672 s (target 8 minutes); model 116 s to 193 s; held_charge
    134 s; startup under 1 s. The table above holds the third delivery's figures.
+
+CPU of the fifth delivery
+   From the whole run of commit 950907d (eight runs side by side on 8 cores, extracted slice
+   without preset selects): a codes part 322 s to 375 s, a select_step part 315 s to 347 s, a sine
+   part 359 s to 380 s, an offset sample 42 s to 64 s, decision 212 s in espsub's run and 529 s in
+   the slice's own, sampling_ramp 255 s to 350 s, agreement 566 s to 580 s, model 170 s to 204 s
+   a corner and clock, held_charge 138 s, flow 116 s, logic 15 s, loop and startup under 2 s.
+   vrsettle with its fifteen frames takes 276 s at ss_cold (signoff sim); it is a design bench and
+   runs in `make crossings`, not in CI.
 
 Parallel fingers merged for simulation
    Magic writes every finger as a device of its own, so the drawn slice extracted to 311 MOS
@@ -1037,3 +1057,11 @@ ff_hot, and decision time 1.899 ns. It ended SIGNOFF FAIL on offset and linearit
 which the merge of short fingers caused (Parallel fingers merged for simulation), and on the
 ladder fault, whose row then failed without it. The comparator slice gave SIGNOFF PASS. The
 specification's 30-minute aim is missed and listed as ci_time.
+
+`.ci/run` on a clean clone of commit a7f58af (8 cores, empty HOME, slice without preset selects,
+the select_step rows in the configuration) took 3,313 s (55 minutes). espsub ended SIGNOFF OPEN
+with 22 of 24 spec items passed; the two that failed, sampling_lag and sampling_spread at ss_cold,
+are on the pending list, and the faults passed 3 of 3. The stretch row linearity_40msps was not
+measured at tt and ss_cold (Held-charge bench at 160 MHz). The comparator slice gave SIGNOFF PASS.
+`.ci/run` on a clean clone of commit 950907d took 3,394 s (57 minutes), with the same verdicts and
+the stretch rows measured at every corner; the README's results come from it.

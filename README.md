@@ -36,7 +36,7 @@ and to vr1 where it is clear. The phase driver's fine line then connects the gro
 ## Results
 
 Each figure names the bench, corner and view that made it. "Whole run" is the whole sign-off run
-that `.ci/run` made on a clean clone of commit 3c3e72f on 2026-12-23 (`signoff run
+that `.ci/run` made on a clean clone of commit 950907d on 2026-12-24 (`signoff run
 signoff/espsub.toml` and `signoff run signoff/comparator_slice.toml`), in which every bench that
 holds a comparator slice simulates the drawn slice extracted (capacitance only) and the other blocks
 from their schematics; signoff's own table labels such results "schematic", because part of the
@@ -46,24 +46,25 @@ the same netlists at the same corner. `doc/datasheet.rst` holds more figures by 
 | Figure | Specification | Result | Run and view |
 |---|---|---|---|
 | Codes at code centres, eight parts of eight | every code in order | 0 wrong in every part at tt, ss_cold and ff_hot, and in part 0 at ss_cold with 45% and 55% duty | codes, whole run, extracted slice |
+| Codes after full-scale conversions of the other sign (select steps of five to seven segments) | every code | 0 wrong at tt, ss_cold and ff_hot, and at ss_cold with 45% and 55% duty | select_step, whole run, extracted slice |
 | Worst error of a -1 dBFS 4.9 MHz sine, judged at the stated sampling instant | 1 LSB or less | 0 LSB in four parts, 1 LSB in the other four | sine, tt, whole run, extracted slice |
-| Power, supply and string | 5 mW or less | 4.894 to 4.900 mW in all eight parts (sine, whole run of commit f7b1e81); the control adds 219 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, extracted slice; flow bench |
-| Decision time, 3.9 mV after autozero, at 45%, 50% and 55% duty | 4 ns or less at ss_cold | 1.90 ns (whole run of commit f7b1e81) | decision, ss_cold, whole run, extracted slice |
-| Residual offset, magnitude of the mean plus 3 sigma of 30 seeds | 4 mV or less | 3.92 mV at the worst corner (ff_hot, signoff sim after the partial merge of the slice's fingers) | offset, whole run, extracted slice |
-| Autozero loop phase margin, worse stage | 60 deg or more | 77.4 (tt), 61.7 (ss_cold), 78.4 (ff_hot) deg | loop, whole run, schematic preamplifiers |
+| Power, supply and string | 5 mW or less | 4.838 to 4.843 mW in all eight parts; the control adds 219 uW by the flow's estimate, which is not in this row because the control runs in d_cosim | sine, tt, whole run, extracted slice; flow bench |
+| Decision time, 3.9 mV after autozero, at 45%, 50% and 55% duty | 4 ns or less at ss_cold | 1.90 ns | decision, ss_cold, whole run, extracted slice |
+| Residual offset, magnitude of the mean plus 3 sigma of 30 seeds | 4 mV or less | 2.33 (tt), 2.35 (ss_cold), 3.52 (ff_hot) mV | offset, whole run, extracted slice |
+| Autozero loop phase margin, worse stage | 60 deg or more | 78.2 (tt), 64.7 (ss_cold), 79.7 (ff_hot) deg | loop, whole run, schematic preamplifiers |
 | Bias start-up | 2 us or less | 0.96 to 0.97 us | startup, whole run, schematic |
 | Linearity yield, 200 model instances with INL and DNL within 0.5 LSB (best-fit INL) | 99% or more | 100% at every corner, also at 40 MS/s | model, whole run, block runs on the extracted slice |
-| SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.41 dB at the worst corner (ff_hot); the model leaves out the level-dependent aperture delay at ss_cold (model_aperture_level in signoff/pending) | model, whole run |
-| Agreement of seven coarse and segment 4's seven fine transitions with the model | 0.25 LSB or less | 0.156 (tt), 0.094 (ss_cold), 0.156 (ff_hot) LSB (whole run of commit f7b1e81) | agreement, whole run, extracted slice and model |
+| SNDR of a -1 dBFS 4.9 MHz tone, 1st percentile of 200 model instances (comparator noise is a .noise estimate) | 34 dB or more | 36.34 dB at the worst corner (ff_hot); the model leaves out the level-dependent aperture delay at ss_cold (model_aperture_level in signoff/pending) | model, whole run |
+| Agreement of seven coarse and segment 4's seven fine transitions with the model | 0.25 LSB or less | 0.156 (tt), 0.094 (ss_cold), 0.156 (ff_hot) LSB | agreement, whole run, extracted slice and model |
 | Logic bench and reset test | no failure, no unknown output | 0 failures, 0 unknown outputs | logic, whole run, RTL |
-| Routed control, slow and fast corners with a 5% derate | no negative slack, no routing violation | setup 0.158 ns, hold 0.142 ns, 0 violations | flow, whole run of commit 2c5e5d3 |
-| Coarse latches' setup with the strobe gate delay at 55% duty | no negative slack | 0.428 ns | flow, whole run of commit 2c5e5d3 |
-| Stage 2 at the fine strobe, deciding slices | 22.47 mV or more at ss_cold | 27.00 mV (whole run of commit f7b1e81) | codes, ss_cold, whole run, extracted slice |
-| Held charge over a conversion | 0.1 LSB or less | 0.0025 LSB | held_charge, ff_hot, whole run, extracted slice |
-| Sampling instant against the stated one (clock edge plus 1.22 ns) | 0.57 ns or less | +0.072 ns (tt), -1.049 ns (ss_cold, not met), -0.108 ns (ff_hot) (whole run of commit f7b1e81) | sampling_ramp, whole run, two extracted slices |
-| Spread of the sampling instant over slopes and levels | 0.1 ns or less | 0.094 ns (tt), 1.240 ns (ss_cold, not met), 0.021 ns (ff_hot) (whole run of commit f7b1e81) | sampling_ramp, whole run |
-| Stretch: SNDR 36 dB, linearity yield at 40 MS/s | printed, not gating | 36.41 dB worst corner at 25 MS/s; 100% at 40 MS/s | model, whole run |
-| Slice layout | zero DRC errors, LVS match, decision time extracted | both, decision 1.83 ns extracted at ss_cold; SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
+| Routed control, slow and fast corners with a 5% derate | no negative slack, no routing violation | setup 0.158 ns, hold 0.142 ns, 0 violations | flow, whole run |
+| Coarse latches' setup with the strobe gate delay at 55% duty | no negative slack | 0.428 ns | flow, whole run |
+| Stage 2 at the fine strobe, deciding slices | 22.47 mV or more at ss_cold | 30.36 mV | codes, ss_cold, whole run, extracted slice |
+| Held charge over a conversion | 0.1 LSB or less | 0.010 LSB | held_charge, ff_hot, whole run, extracted slice |
+| Sampling instant against the stated one (clock edge plus 1.22 ns) | 0.57 ns or less | +0.115 ns (tt), -0.884 ns (ss_cold, not met), -0.069 ns (ff_hot) | sampling_ramp, whole run, two extracted slices |
+| Spread of the sampling instant over slopes and levels | 0.1 ns or less | 0.088 ns (tt), 1.135 ns (ss_cold, not met), 0.021 ns (ff_hot) | sampling_ramp, whole run |
+| Stretch: SNDR 36 dB, linearity yield at 40 MS/s | printed, not gating | 36.34 dB worst corner at 25 MS/s; 100% at 40 MS/s | model, whole run |
+| Slice layout | zero DRC errors, LVS match, decision time extracted | both, decision 1.89 ns extracted at ss_cold; SIGNOFF PASS | signoff run signoff/comparator_slice.toml, whole run |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
 listed with their reasons in `signoff/pending`. CI prints that list after each run.
