@@ -51,9 +51,15 @@ $(RESET_TEST): rtl/espsub_control.sv benches/control_reset.sv
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -s control_reset -o $@ $^
 
-# Take the control through the stock OpenROAD flow
-flow:
-	python3 flow/run.py
+# Take the control through the stock OpenROAD flow, and write the routed control's transistor view
+# signoff's flow bench times the routed control, and the sine bench runs the view for its power.
+FLOW_VIEW := build/flow/espsub_control_routed.spice
+
+flow: $(FLOW_VIEW)
+
+$(FLOW_VIEW): rtl/espsub_control.sv flow/config.mk flow/espsub_control.sdc flow/make_tracks.tcl \
+		flow/fastroute.tcl flow/run.py flow/spice_view.py
+	python3 flow/run.py route
 
 # Draw the comparator slice
 layout:
@@ -79,14 +85,14 @@ lint:
 # Run part 0 of the sine at typical, with the extracted slice, and plot it
 # signoff sim exits non-zero while the row is missed; the plot is drawn either way, and fails if the
 # run left no table.
-sim: control extract
+sim: control extract flow
 	-signoff sim $(CONFIG) sine --corner tt --at part=0
 	python3 -m espsub.plot $(SINE_RUN)/sine.txt doc/sine_tt.png "sine bench, tt, part 0, extracted slice"
 
 # Run the tests, then the whole sign-off of every configuration, and show what is still open
 # The slice's own run is mostly one decision bench, so it runs beside the converter's run and its
 # output follows once both have ended.
-test: control extract
+test: control extract flow
 	python3 -m pytest -q tests
 	mkdir -p build
 	status=0; \

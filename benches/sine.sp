@@ -25,10 +25,13 @@ set wr_singlescale
 set wr_vecnames
 save signal aperture xdut.az2 valid code0 code1 code2 code3 code4 code5 clk xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.sel4 xdut.sel5 xdut.sel6 xdut.sel7
 save supply refhi reflo vsupply#branch vrefhi#branch vreflo#branch
+* the control's inputs, for the post's transistor run of the routed control
+save rst_n xdut.clk_buf xdut.dout1 xdut.dout2 xdut.dout3 xdut.dout4 xdut.dout5 xdut.dout6 xdut.dout7
 run
 wrdata sine.txt v(signal) v(aperture) v(xdut.az2) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(clk)
 + v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
 + v(supply) v(refhi) v(reflo) i(vsupply) i(vrefhi) i(vreflo)
++ v(rst_n) v(xdut.clk_buf) v(xdut.dout1) v(xdut.dout2) v(xdut.dout3) v(xdut.dout4) v(xdut.dout5) v(xdut.dout6) v(xdut.dout7)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from .waveform import BITS, MeasurementError, column, crossings, ideal_code, input_at, part_conversions, run_post
+from .control_power import control_power
+from .waveform import BITS, MeasurementError, column, crossings, ideal_code, input_at, part_conversions, run_folder, run_post
 
 SUPPLIES = ("supply", "refhi", "reflo")
 REFERENCES = ("refhi", "reflo")
@@ -33,17 +34,23 @@ def worst_distance(table, vdd, vrefp, vrefn):
     return max(abs(input_at(table, instant) / lsb + 2 ** (BITS - 1) - 0.5 - code) for instant, code in found)
 
 
-def power(table, vdd, nodes=SUPPLIES):
-    """Power in W delivered by the given sources (the supply and both references unless told),
-    averaged over the part's whole conversions (from the rising edge of valid of the lead-in to that
-    of the last conversion)."""
+def power_window(table, vdd):
+    """The part's whole conversions: from the rising edge of valid of the lead-in to that of the last
+    conversion."""
     time = column(table, "time")
     lead, found = part_conversions(table, vdd)
     rises = crossings(time, column(table, "v(valid)"), vdd / 2, rising=True)
     rises = rises[rises > lead[0]]
     if len(rises) < len(found) + 1:
         raise MeasurementError("valid did not rise once for every conversion of the part, so no whole conversion to average over")
-    start, end = rises[0], rises[len(found)]
+    return rises[0], rises[len(found)]
+
+
+def power(table, vdd, nodes=SUPPLIES):
+    """Power in W delivered by the given sources (the supply and both references unless told),
+    averaged over the part's whole conversions."""
+    time = column(table, "time")
+    start, end = power_window(table, vdd)
     delivered = sum(-column(table, f"v({node})") * column(table, f"i({SOURCES[node]})") for node in nodes)
     inside = (time >= start) & (time <= end)
     window = np.concatenate(([start], time[inside], [end]))
@@ -73,7 +80,13 @@ def report(table, vdd, vrefp, vrefn):
     print(f"worst conversion: code {code} for {input_at(table, instant) * 1e3:.2f} mV sampled at {instant * 1e9:.3f} ns")
     print(f"worst_error_lsb = {error}")
     print(f"worst_distance_lsb = {worst_distance(table, vdd, vrefp, vrefn):.4f}")
-    print(f"power_mw = {power(table, vdd) * 1e3:.4f}")
+    converter = power(table, vdd)
+    print(f"power_mw = {converter * 1e3:.4f}")
+    control, differing, cpu = control_power(table, vdd, run_folder(), *power_window(table, vdd))
+    print(f"control_power_uw = {control * 1e6:.2f}")
+    print(f"control_codes_differing = {differing}")
+    print(f"control_run_cpu_s = {cpu:.2f}")
+    print(f"macro_power_mw = {(converter + control) * 1e3:.4f}")
     print(f"reference_power_mw = {power(table, vdd, REFERENCES) * 1e3:.4f}")
     print(f"tap_select_delay_ns = {select_delay(table, vdd) * 1e9:.4f}")
 

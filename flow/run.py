@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""espsub control through the stock OpenROAD flow"""
+"""espsub control through the stock OpenROAD flow
+
+    python3 flow/run.py route    synthesis to the routed, filled layout, then its transistor view
+    python3 flow/run.py report   timing and power of the routed control, and the router's violations
+"""
 
 import json
 import math
@@ -13,6 +17,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
+VIEW = WORK / "espsub_control_routed.spice"
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "espsub_control" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "espsub_control" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "espsub_control" / "base"
@@ -100,34 +106,50 @@ def route_violations():
     return count
 
 
-def main():
+def environment():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name the stock OpenROAD flow")
-    environment = dict(os.environ, ESPSUB_ROOT=str(ROOT), FLOW_RESULTS=str(RESULTS),
-                       FLOW_SDC=str(ROOT / "flow" / "espsub_control.sdc"))
+    return flow_home, dict(os.environ, ESPSUB_ROOT=str(ROOT), FLOW_RESULTS=str(RESULTS),
+                           FLOW_SDC=str(ROOT / "flow" / "espsub_control.sdc"))
 
-    # Start from an empty build
+
+def route():
+    """Run the stock flow from an empty build to the routed, filled layout, and write its transistor
+    view for the converter's power."""
+    flow_home, variables = environment()
     for folder in ("results", "logs", "reports", "objects"):
         shutil.rmtree(WORK / folder, ignore_errors=True)
+    VIEW.unlink(missing_ok=True)
     WORK.mkdir(parents=True, exist_ok=True)
-
-    # Run the flow to the routed, filled layout
     print("flow: synthesis, floorplan, placement, clock tree and routing (log build/flow/flow.log)", flush=True)
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={WORK}",
-         "NUM_CORES=2", "finish"], WORK / "flow.log", environment)
+         "NUM_CORES=2", "finish"], WORK / "flow.log", variables)
+    print(run([sys.executable, str(ROOT / "flow" / "spice_view.py"), str(RESULTS / "6_final.v"),
+               str(RESULTS / "6_final.spef"), str(CELLS), str(VIEW)], WORK / "spice_view.log").strip())
 
-    # Time the routed control at both corners
+
+def report():
+    """Time the routed control at both corners and estimate its power."""
+    _, variables = environment()
+    for name in ("6_final.odb", "6_final.spef"):
+        if not (RESULTS / name).is_file():
+            raise FlowError(f"{RESULTS / name} is missing; make flow routes the control")
     print("flow: timing the routed control at the slow and fast corners (log build/flow/report.log)", flush=True)
     text = run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "report.tcl")],
-               WORK / "report.log", environment)
+               WORK / "report.log", variables)
     summary = summarise(figures(text))
     summary["route_violations"] = route_violations()
     summary["power_uw"] = total_power(text) * 1e6
-
-    # Print the figures
     for name, value in summary.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    steps = {"route": route, "report": report}
+    if len(sys.argv) != 2 or sys.argv[1] not in steps:
+        raise FlowError("usage: python3 flow/run.py route|report")
+    steps[sys.argv[1]]()
 
     # Report CPU time
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
