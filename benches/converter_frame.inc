@@ -9,7 +9,7 @@
 * Every control output leaves d_cosim at the routed control's clock to output of sel at its slow
 * corner (flow bench), at every corner, because a shorter delay moves sel before the arrays reach
 * the references and hides their second kick.
-.param control_delay=1.84n
+.param control_delay=1.72n
 .param ramp=10n release={7*period+0.2n} first_sample={8*period}
 * The run ends after the last valid pulse, which the control's output delay moves later.
 .param conversions=9 stop={first_sample+(conversions-1)*frame+4.7*period+control_delay}

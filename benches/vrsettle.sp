@@ -6,7 +6,7 @@
 .include ../spice/phase_driver.spice
 
 .param period={1/fclk} lsb={2*(vrefp-vrefn)/64}
-.param duty=0.5 control_delay=1.84n
+.param duty=0.5 control_delay=1.72n
 
 * frame times
 * The first frame keeps code 6 (the arrays' own kick). Each later frame steps the select from one end

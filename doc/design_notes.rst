@@ -729,6 +729,52 @@ Held-charge bench at 160 MHz
    tt, ss_cold and ff_hot. Its vr settling block run at 160 MHz and ss_cold now leaves 1.9 uV at
    the fine strobe, against 1.66 LSB with the reference path of the third delivery.
 
+Sixth delivery
+--------------
+
+Control's supply power
+   The power row reads the sine bench, where the control runs in d_cosim and draws nothing from
+   vdd, and the flow's estimate of 219 uW was stated beside it. The sine bench's post now runs the
+   control as the stock flow routed it (espsub/control_power.py): `flow/spice_view.py` writes the
+   routed Verilog as instances of the kit's standard-cell SPICE subcircuits with each net's whole
+   capacitance from the flow's SPEF, and the post runs it at the part's corner on the clock, reset
+   and dout waveforms of the converter run, with 20 fF on every output, counting the charge that
+   its inputs take as drawn from vdd. With the control as routed before (235 cells, 0.704 pF of
+   wiring), sine part 0 at tt gave 164.98 uW and 4.8423 mW + 0.1650 mW = 5.0072 mW, against 5 mW
+   (the post run by hand on the table of a signoff sim of sine part 0; the control's codes matched
+   the converter's). The row power_with_control now reads that sum at every sine part.
+
+   Separate supplies for each kind of cell (a hand run of the same inputs, with the tree already
+   of buf_2 as below) gave 25.0 uW for the clock tree, 50.7 uW for the 15 registers, 5.6 uW for the
+   seven coarse latches and 53.8 uW for the rest of the logic and the outputs' loads. The stock
+   flow had built the tree of buf_4 and buf_8, with two delay buffers that balance it against the
+   coarse latches' clock gate and three dummy loads, and had buffered all 26 ports; six code
+   registers took every clock edge, with a multiplexer holding them for three edges of four.
+   Synthesis with ABC_CLOCK_PERIOD_IN_PS at 10000 in place of 1000 gave the same netlist.
+
+   The flow now builds the tree of sg13g2_buf_2 with no dummy loads and no insertion-delay buffers,
+   and leaves the ports unbuffered, which took the control from 161.52 uW to 134.94 uW; the code
+   registers now take a gated clock, opened by a falling-edge register for the one rising edge
+   that ends state 3, as the coarse latches' gate is, which took it to 116.17 uW (hand runs of the
+   control alone on sine part 0's inputs, supply only, inputs copied to 5 mV). The routed control
+   holds 197 cells and 0.647 pF of wiring, and its setup slack is 0.281 ns, hold 0.126 ns, clock
+   to output 1.719 ns for sel and 0.701 ns for the enables, and the coarse setup at 55% duty
+   0.628 ns (flow bench). The post then gives 118.78 uW and 4.9610 mW for sine part 0 (hand run
+   of the post on the same table). The converter benches delay the control's outputs by the new
+   1.72 ns of sel.
+
+   The control run takes 229 s of CPU on sine part 3 at tt (signoff sim beside two other
+   converter runs) and 236 s on part 0, about as long as the converter run itself, because the
+   control's 1,662 kit transistors (1,786 before) switch at every clock edge. Copying the inputs to
+   within 50 mV in place of 5 mV took a run from 380 s to 290 s on a busy machine and moved the
+   power by 0.2 uW; the run starts 10 ns before reset is released, about 60 ns into the converter
+   run, with every register held in reset. A relative tolerance of 1e-2 stopped it with 'timestep
+   too small'. The sine post needs the routed view while signoff runs, so `make flow` now routes the
+   control before the run and signoff's flow bench times what it routed. Sine part 3 at tt gave
+   4.8428 mW + 0.1153 mW = 4.9581 mW with every code of the routed control matching, and codes
+   part 0 and select_step at ss_cold at 45%, 50% and 55% duty returned every code with the new
+   control and delay (signoff sims).
+
 Agreement bench
 ---------------
 

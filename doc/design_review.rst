@@ -290,3 +290,8 @@ design notes' last section.
      - high
      - Preset wired at the top level, no selects on the buses; wider helper devices in the mux.
      - codes_select_step, codes_select_step_duty; vrsettle.
+   * - T13
+     - Power at tt with the routed control counted: 4.842 mW and 0.165 mW, over 5 mW.
+     - medium
+     - Clock tree of buf_2 without dummy loads, no port buffers, code registers on a gated clock.
+     - power_with_control and routed_control_codes at every sine part.

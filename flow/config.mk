@@ -23,10 +23,20 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
-# Clock tree within the fanout limit
-# The Liberty's fanout limit of 8 binds the clock tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Clock tree within the fanout limit, of the smallest buffers that meet timing
+# The Liberty's fanout limit of 8 binds the clock tree too. The control's clock runs at 100 MHz into
+# 10 registers and two gated trees, so every buffer of its tree toggles at the full rate and draws
+# supply power in proportion to its size. The tree takes sg13g2_buf_2, which meets timing, in place
+# of the inferred buf_4 and buf_8, with no dummy loads for balancing and no delay buffers for the
+# clock gates' insertion delay.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+	-sink_clustering_size 8 -sink_clustering_max_diameter 100 -dont_use_dummy_load \
+	-buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2 -no_insertion_delay
+
+# No buffers on the ports
+# Each port is a short wire to a phase driver, mux or output driver, and the stock flow's input and
+# output buffers drew power at every toggle for nothing that timing needs.
+export DONT_BUFFER_PORTS = 1
 
 # Routing grid on the cells' own pitch
 export MAKE_TRACKS = $(ESPSUB_ROOT)/flow/make_tracks.tcl

@@ -17,6 +17,8 @@ module espsub_control (
   logic [1:0] state_next;
   logic       capture_window;
   logic       capture_gate;
+  logic       load_window;
+  logic       load_gate;
   logic [6:0] coarse_thermometer;
   logic [8:0] thermometer;
   logic [8:1] mended;
@@ -123,22 +125,41 @@ module espsub_control (
     assign sel[c] = mended[c] & ~mended[c + 1] & converted;
   end
 
-  // Encode the fine decision
+  // Count conversions and flag each code
   // valid and code wait for the first coarse decision, because the state 0
   // that follows reset closes no conversion and dout is still unknown there.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       converted <= 1'b0;
-      code      <= 6'd0;
       valid     <= 1'b0;
     end else begin
       if (state_next == 2'd2) begin
         converted <= 1'b1;
       end
       valid <= (state_next == 2'd0) && converted;
-      if ((state_next == 2'd0) && converted) begin
-        code <= {encode(sel), encode(fine_count)};
-      end
+    end
+  end
+
+  // Open the code registers' clock for the rising edge that ends state 3
+  // The code registers load once a frame, so their clock is gated rather than their input held by a
+  // multiplexer at every edge. The window comes from a falling-edge register, as the coarse
+  // latches' does, so the gate never changes while the clock is high.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      load_window <= 1'b0;
+    end else begin
+      load_window <= (state == 2'd3) && converted;
+    end
+  end
+
+  assign load_gate = clk & load_window;
+
+  // Encode the fine decision
+  always_ff @(posedge load_gate or negedge rst_n) begin
+    if (!rst_n) begin
+      code <= 6'd0;
+    end else begin
+      code <= {encode(sel), encode(fine_count)};
     end
   end
 
