@@ -130,9 +130,9 @@ def plot_decision(table_path, target, title, window):
 
 
 def power_by_block(sine_log, loop_log, startup_log, slices=7):
-    """Power in mW of the preamplifiers, bias, string and the rest (switch drivers, phase driver,
-    latches) at the typical corner."""
-    sine = read_figures(sine_log, ("power_mw", "reference_power_mw"))
+    """Power in mW of the preamplifiers, bias, string, the rest of the sine bench's total (switch
+    drivers, phase driver, latches) and the routed control at the typical corner."""
+    sine = read_figures(sine_log, ("power_mw", "reference_power_mw", "control_power_uw"))
     loop = read_figures(loop_log, ("tail1_ua", "tail2_ua"))
     startup = read_figures(startup_log, ("pbias_uw",))
     supply = 1.2
@@ -145,6 +145,7 @@ def power_by_block(sine_log, loop_log, startup_log, slices=7):
     if rest < 0:
         raise MeasurementError(f"the blocks add up to more than the sine bench's {sine['power_mw']} mW")
     blocks["switches, latches and phase driver"] = rest
+    blocks["control (routed, transistors)"] = sine["control_power_uw"] * 1e-3
     return blocks
 
 

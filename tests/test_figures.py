@@ -6,7 +6,7 @@ from espsub import figures
 from espsub.waveform import MeasurementError
 
 
-def logs(tmp_path, sine="power_mw = 4.4\nreference_power_mw = 0.16\n",
+def logs(tmp_path, sine="power_mw = 4.4\nreference_power_mw = 0.16\ncontrol_power_uw = 120\n",
          loop="tail1_ua = 250\ntail2_ua = 100\n", startup="pbias_uw = 500\n"):
     paths = []
     for name, text in (("sine.log", sine), ("loop.log", loop), ("startup.log", startup)):
@@ -21,12 +21,13 @@ def test_power_by_block_known_answer(tmp_path):
     assert blocks["preamplifiers"] == pytest.approx(7 * 350e-3 * 1.2)
     assert blocks["bias"] == pytest.approx(0.5)
     assert blocks["string"] == pytest.approx(0.16)
-    assert sum(blocks.values()) == pytest.approx(4.4)
+    assert blocks["control (routed, transistors)"] == pytest.approx(0.12)
+    assert sum(blocks.values()) == pytest.approx(4.52)
 
 
 def test_blocks_above_the_total_fail(tmp_path):
     with pytest.raises(MeasurementError):
-        figures.power_by_block(*logs(tmp_path, sine="power_mw = 2.0\nreference_power_mw = 0.16\n"))
+        figures.power_by_block(*logs(tmp_path, sine="power_mw = 2.0\nreference_power_mw = 0.16\ncontrol_power_uw = 120\n"))
 
 
 def test_missing_figure_fails(tmp_path):
