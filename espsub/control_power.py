@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasurementError, crossings, read_table
+from .waveform import MeasurementError, crossings, read_table, window_mean
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEW = ROOT / "build" / "flow" / "espsub_control_routed.spice"
@@ -131,10 +131,7 @@ def average_power(path, start, end, begin=0.0):
     delivered = -table["v(vdd)"] * table["i(vcontrol)"]
     for node in INPUTS:
         delivered = delivered + table["v(vdd)"] * np.maximum(-table[f"i(vin_{node})"], 0.0)
-    inside = (time >= start) & (time <= end)
-    window = np.concatenate(([start], time[inside], [end]))
-    values = np.interp(window, time, delivered)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(window)) / (end - start)), table
+    return window_mean(time, delivered, start, end), table
 
 
 def output_codes(table, vdd, start, end):

@@ -3,7 +3,7 @@
 import numpy as np
 
 from .control_power import control_power
-from .waveform import BITS, MeasurementError, column, crossings, ideal_code, input_at, part_conversions, run_folder, run_post
+from .waveform import BITS, MeasurementError, column, crossings, ideal_code, input_at, part_conversions, run_folder, run_post, window_mean
 
 SUPPLIES = ("supply", "refhi", "reflo")
 REFERENCES = ("refhi", "reflo")
@@ -52,10 +52,7 @@ def power(table, vdd, nodes=SUPPLIES):
     time = column(table, "time")
     start, end = power_window(table, vdd)
     delivered = sum(-column(table, f"v({node})") * column(table, f"i({SOURCES[node]})") for node in nodes)
-    inside = (time >= start) & (time <= end)
-    window = np.concatenate(([start], time[inside], [end]))
-    values = np.interp(window, time, delivered)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(window)) / (end - start))
+    return window_mean(time, delivered, start, end)
 
 
 def select_delay(table, vdd):

@@ -50,6 +50,14 @@ def crossings(time, value, level, rising=True):
     return time[starts] + fraction * (time[starts + 1] - time[starts])
 
 
+def window_mean(time, values, start, end):
+    """Mean of a sampled waveform over [start, end] by the trapezoid rule, with both ends interpolated."""
+    inside = (time >= start) & (time <= end)
+    window = np.concatenate(([start], time[inside], [end]))
+    points = np.interp(window, time, values)
+    return float(np.sum((points[1:] + points[:-1]) / 2 * np.diff(window)) / (end - start))
+
+
 def conversions(table, vdd, aperture=None):
     """(sampling instant, code) of each conversion: the code is read in the middle of its valid pulse.
     The input was taken at the last falling edge of az2 before valid rose or, given the stated aperture
