@@ -70,7 +70,10 @@ Ports
      - analog input, 1.0 Vpp differential full scale around 0.6 V, from a 200 ohm source
    * - vrefp, vrefn
      - input
-     - string ends, 0.85 V and 0.35 V
+     - string ends, 0.85 V and 0.35 V, each from a source of 2 ohm or less; the string draws about
+       0.63 mA from vrefp into vrefn (0.317 mW of reference power over 0.5 V, sine bench at tt),
+       so a higher source impedance shrinks the full scale and moves the code centres near both
+       ends
    * - clk
      - input
      - 100 MHz clock, duty cycle 45% to 55%
@@ -122,6 +125,10 @@ Operating conditions
      -
      - 0.85 V, 0.35 V
      -
+   * - vrefp, vrefn source impedance
+     -
+     -
+     - 2 ohm
    * - Input common mode
      -
      - 0.6 V
@@ -184,7 +191,7 @@ the input. The stated aperture delay is 1.22 ns, the mean at tt. The sampling-ra
 it with slices 1 and 4 extracted and the other five slices' arrays on the same 200 ohm input, for
 ramps of 6.85 and 13.7 mV/ns of both signs (sampling_ramp, extracted slice). The delays at each
 slice come from signoff sims of an earlier slice of the fourth delivery, and the spread from the
-whole run of commit 950907d.
+whole run of commit 7010f7d.
 
 .. list-table::
    :header-rows: 1
@@ -208,9 +215,16 @@ whole run of commit 950907d.
 
 At ss_cold the delay follows the input level: near mid-range both devices of the arrays' input
 transmission gates are close to threshold at 1.08 V and -40 C, so the bottom plates lag the input
-by about 1.3 ns more than near the ends of the range. For a full-scale tone this is a distortion,
-which by estimate alone limits the SNDR to about 34 dB at ss_cold. The rows sampling_lag and
-sampling_spread are open there.
+by about 1.3 ns more than near the ends of the range. For a full-scale tone this is a distortion.
+The sine bench's 64 conversions of the -1 dBFS 4.9 MHz tone at ss_cold (eight parts, extracted
+slice, no noise, nominal devices; signoff sim of commit 7010f7d) give 35.89 dB by a least-squares
+fit of amplitude, phase and offset at the tone's frequency, against 36.76 dB for an ideal 6-bit
+quantiser at the same instants (the fit was computed from the parts' tables and is not part of
+the benches), so the level-dependent delay and the converter's
+other errors there take 0.87 dB, and 1.89 dB is left above the 34 dB row for noise and mismatch,
+which that run does not hold. The model, which gives the SNDR row its figure, takes a fixed
+aperture delay and leaves this distortion out. The rows sampling_lag and sampling_spread are open
+at ss_cold.
 
 Performance
 -----------
@@ -223,16 +237,20 @@ listed with their reasons in signoff/pending.
 .. include:: performance.rst
 
 The control is synthesised to the kit's standard cells and placed and routed by the stock OpenROAD
-flow (flow bench, signoff sim of the control's change, before the whole run). The power row counts
-the supply and the references of the transistor netlist, in which the control runs in d_cosim and
-draws nothing. The flow estimates the control's own power at 219 uW at its typical corner with its
-inputs toggling at a quarter of the clock, which you add to the power row. Its routed clock to
-output is 1.842 ns for sel and 1.064 ns for the window enables at the slow corner, and every
-converter bench delays the control's outputs by the 1.84 ns of sel. The coarse thermometer passes
-through latches that are open while the clock is high in state 2, so a coarse decision that ends
-4 ns after a falling edge made 0.96 ns late by a 55% duty cycle and the strobe's gate delay still
-has 0.428 ns of setup to their closing edge at the slow corner, and sel still follows it within
-1.842 ns.
+flow (flow bench, whole run of commit 7010f7d). The power row counts the supply and the references
+of the transistor netlist, in which the control runs in d_cosim and draws nothing. The row
+power_with_control adds the control as the flow routed it: the sine bench's post runs the routed
+netlist on the kit's standard-cell transistor netlists, each net with its capacitance from the
+flow's SPEF, on the part's own clock, reset and dout waveforms with 20 fF on every output, and
+counts its supply power and the charge into its input pins over the same conversions. That sum, the
+macro's whole power from vdd, vrefp and vrefn, is 4.945 mW to 4.961 mW at tt over the eight sine
+parts, of which the control draws 107.8 uW to 118.8 uW (sine, the same whole run). The control's
+routed clock to output is 1.719 ns for sel and 0.701 ns for the window enables at the slow corner,
+and every converter bench delays the control's outputs by the 1.72 ns of sel. The coarse thermometer
+passes through latches that are open while the clock is high in state 2, so a coarse decision that
+ends 4 ns after a falling edge made 0.96 ns late by a 55% duty cycle and the strobe's gate delay
+still has 0.628 ns of setup to their closing edge at the slow corner, and sel still follows it
+within 1.719 ns.
 
 The model draws 200 instances with fixed seeds from the mismatch of every string segment, every
 unit capacitor and each slice's comparator offset, with sampled kT/C noise and the comparator noise.
@@ -276,8 +294,8 @@ Curves
    Power at tt by block. The preamplifiers are seven times the loop bench's two tail currents, the
    bias is the startup bench's supply power, and the string is the references' share of the sine
    bench's power. The rest of the sine bench's total is taken by the switch drivers, the latches
-   and the phase driver. The control runs in d_cosim and draws nothing there, so its power is the
-   flow bench's figure, stated under Performance.
+   and the phase driver. The control runs in d_cosim and draws nothing in the sine bench, so its
+   bar is the sine post's transistor run of the routed control on the same part.
 
 .. figure:: comparator_slice_layout.png
 

@@ -775,6 +775,19 @@ Control's supply power
    part 0 and select_step at ss_cold at 45%, 50% and 55% duty returned every code with the new
    control and delay (signoff sims).
 
+SNDR at ss_cold on transistors
+   The datasheet had estimated that the level-dependent aperture delay at ss_cold limits the
+   SNDR to about 34 dB there, and the SNDR row reads the model, which takes a fixed delay. The
+   sine bench's eight parts at ss_cold (signoff sim of commit 7010f7d, extracted slice, no noise,
+   nominal devices) returned 64 conversions with worst errors of 1 LSB in seven parts and 2 LSB in
+   part 0. A least-squares fit of amplitude, phase and offset at the tone's frequency gives
+   35.89 dB, against 36.76 dB for an ideal 6-bit quantiser of the input at the same stated
+   instants, so the distortion and the converter's other errors there cost 0.87 dB, where the
+   estimate had put the SNDR at about 34 dB. Noise and mismatch
+   are not in that run, so the row is listed as not shown at ss_cold on transistors
+   (sndr_ss_cold_transistors). The same fit of the eight sine parts at tt of the whole run of
+   commit 7010f7d gives 37.33 dB. The fit was computed from the parts' tables outside the benches.
+
 Agreement bench
 ---------------
 
@@ -936,6 +949,15 @@ CPU of the fifth delivery
    a corner and clock, held_charge 138 s, flow 116 s, logic 15 s, loop and startup under 2 s.
    vrsettle with its fifteen frames takes 276 s at ss_cold (signoff sim); it is a design bench and
    runs in `make crossings`, not in CI.
+
+CPU of the sixth delivery
+   From the whole run of commit 7010f7d (eight runs side by side on 8 cores, extracted slice): a
+   codes part 291 s to 333 s, a select_step part 311 s to 342 s, a sine part 307 s to 325 s, and its
+   post's transistor run of the routed control 228 s to 239 s more, an offset sample 42 s to 66 s,
+   decision 210 s in espsub's run and 474 s in the slice's own, sampling_ramp 232 s to 316 s,
+   agreement 537 s to 542 s, model 105 s to 197 s for each of its printed runs, held_charge 114 s,
+   logic 13 s, loop and startup under 2 s. The flow bench now only times the routed control (under
+   1 s); `make flow` routes it before the run in 108 s of CPU (make flow of the tree of commit bd9ce7d, run here).
 
 Parallel fingers merged for simulation
    Magic writes every finger as a device of its own, so the drawn slice extracted to 311 MOS
@@ -1110,4 +1132,12 @@ with 22 of 24 spec items passed; the two that failed, sampling_lag and sampling_
 are on the pending list, and the faults passed 3 of 3. The stretch row linearity_40msps was not
 measured at tt and ss_cold (Held-charge bench at 160 MHz). The comparator slice gave SIGNOFF PASS.
 `.ci/run` on a clean clone of commit 950907d took 3,394 s (57 minutes), with the same verdicts and
-the stretch rows measured at every corner; the README's results come from it.
+the stretch rows measured at every corner.
+
+`.ci/run` on a clean clone of commit 7010f7d (8 cores, empty HOME, the routed control counted in the
+power at typical) took 3,439 s (57 minutes), its espsub spec group 3,001 s; the flow now routes the
+control in `make test` before signoff runs. espsub ended SIGNOFF OPEN with 24 of 26 spec items
+passed; the two that failed, sampling_lag and sampling_spread at ss_cold, are on the pending list,
+and the faults passed 3 of 3. The eight sine parts gave 4.837 mW to 4.843 mW of supply and string
+and 4.945 mW to 4.961 mW with the routed control, whose codes matched the converter's in every part.
+The comparator slice gave SIGNOFF PASS. The README's results come from this run.
