@@ -129,8 +129,9 @@ def write_view(verilog, spef, cells):
     for net, name in joined.items():
         if net in capacitances or name in capacitances:
             capacitances[name] = capacitances.get(name, 0.0) + capacitances.pop(net, 0.0)
+    cells_found = instances(verilog)
     used = set()
-    for cell, instance, connections in instances(verilog):
+    for cell, instance, connections in cells_found:
         if cell not in pins:
             raise ViewError(f"cell {cell} of {instance} is not in the kit's SPICE file")
         nodes = []
@@ -138,8 +139,8 @@ def write_view(verilog, spef, cells):
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
             elif connections.get(pin) is None:
-                # A pin that the Verilog leaves out or leaves empty is open, as the clock tree's
-                # load cells leave their outputs.
+                # A pin that the Verilog leaves out or leaves empty is open, as a clock tree's dummy
+                # load cell leaves its output.
                 nodes.append(spice_net(f"{instance}.{pin}.open", made))
             else:
                 nodes.append(spice_net(connections[pin], made))
@@ -159,7 +160,7 @@ def write_view(verilog, spef, cells):
         lines.append(f"cwire{index} {spice_net(net, made)} vss {capacitances[net]:.4e}")
     lines.append(".ends espsub_control_routed")
     total = sum(capacitances[net] for net in used)
-    return "\n".join(lines) + "\n", len(instances(verilog)), total
+    return "\n".join(lines) + "\n", len(cells_found), total
 
 
 def main():
