@@ -1140,4 +1140,8 @@ control in `make test` before signoff runs. espsub ended SIGNOFF OPEN with 24 of
 passed; the two that failed, sampling_lag and sampling_spread at ss_cold, are on the pending list,
 and the faults passed 3 of 3. The eight sine parts gave 4.837 mW to 4.843 mW of supply and string
 and 4.945 mW to 4.961 mW with the routed control, whose codes matched the converter's in every part.
-The comparator slice gave SIGNOFF PASS. The README's results come from this run.
+The comparator slice gave SIGNOFF PASS. The README's results come from this run. `.ci/run` on a
+clean clone of commit c953c87, which adds one shared window mean for the two power figures and the
+documents, took 3,560 s (59 minutes) with the same verdicts and the same power figures. Commit
+df43865 after it changes only how the view writer counts cells; its views were compared byte for
+byte with those before, and it had no whole run.
