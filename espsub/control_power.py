@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasurementError, crossings, read_table, window_mean
+from .waveform import MeasurementError, crossings, read_table, valid_codes, window_mean
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEW = ROOT / "build" / "flow" / "espsub_control_routed.spice"
@@ -136,16 +136,7 @@ def average_power(path, start, end, begin=0.0):
 
 def output_codes(table, vdd, start, end):
     """Codes read in the middle of each valid pulse that rises within [start, end]."""
-    time = table["time"]
-    rises = crossings(time, table["v(valid)"], vdd / 2, rising=True)
-    falls = crossings(time, table["v(valid)"], vdd / 2, rising=False)
-    codes = []
-    for rise in rises[(rises >= start - 1e-12) & (rises <= end + 1e-12)]:
-        after = falls[falls > rise]
-        if len(after):
-            middle = (rise + after[0]) / 2
-            codes.append(sum(int(np.interp(middle, time, table[f"v(code{bit})"]) > vdd / 2) << bit for bit in range(6)))
-    return codes
+    return [code for rise, code in valid_codes(table, vdd) if start - 1e-12 <= rise <= end + 1e-12]
 
 
 def control_power(table, vdd, folder, start, end):

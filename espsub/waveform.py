@@ -58,23 +58,37 @@ def window_mean(time, values, start, end):
     return float(np.sum((points[1:] + points[:-1]) / 2 * np.diff(window)) / (end - start))
 
 
+def valid_codes(table, vdd):
+    """(rise of valid, code) of each valid pulse that also falls: the code is read in the middle of
+    the pulse."""
+    time = column(table, "time")
+    half = vdd / 2
+    rises = crossings(time, column(table, "v(valid)"), half, rising=True)
+    falls = crossings(time, column(table, "v(valid)"), half, rising=False)
+    bits = [column(table, f"v(code{bit})") for bit in range(BITS)]
+    found = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if not len(after):
+            continue
+        middle = (rise + after[0]) / 2
+        found.append((rise, sum(int(np.interp(middle, time, bits[bit]) > half) << bit for bit in range(BITS))))
+    return found
+
+
 def conversions(table, vdd, aperture=None):
     """(sampling instant, code) of each conversion: the code is read in the middle of its valid pulse.
     The input was taken at the last falling edge of az2 before valid rose or, given the stated aperture
     delay, that long after the last falling clock edge before that az2 edge."""
     time = column(table, "time")
     half = vdd / 2
-    rises = crossings(time, column(table, "v(valid)"), half, rising=True)
-    falls = crossings(time, column(table, "v(valid)"), half, rising=False)
     samples = crossings(time, column(table, "v(xdut.az2)"), half, rising=False)
     if aperture is not None:
         clock_falls = crossings(time, column(table, "v(clk)"), half, rising=False)
-    bits = [column(table, f"v(code{bit})") for bit in range(BITS)]
     found = []
-    for rise in rises:
-        after = falls[falls > rise]
+    for rise, code in valid_codes(table, vdd):
         before = samples[samples < rise]
-        if not len(after) or not len(before):
+        if not len(before):
             continue
         instant = before[-1]
         if aperture is not None:
@@ -82,8 +96,6 @@ def conversions(table, vdd, aperture=None):
             if not len(edges):
                 raise MeasurementError(f"no falling clock edge before the az2 edge at {instant:.4g} s")
             instant = edges[-1] + aperture
-        middle = (rise + after[0]) / 2
-        code = sum(int(np.interp(middle, time, bits[bit]) > half) << bit for bit in range(BITS))
         found.append((instant, code))
     return found
 
